@@ -1,0 +1,52 @@
+# REBOS build, benches and tests
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/rebos.toml
+CORNER   ?= tt
+
+LEAVES := ptat_bias bg_core ea_input ea_gain out_stage cal_switch sign_det lvl_up lvl_down
+NETLISTS := $(LEAVES:%=build/spice/%.spice)
+RTL := rtl/rebos_cal.sv rtl/rebos_cal_cosim.sv
+
+.PHONY: all netlists logic rail bench test signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so check that a subcircuit came out
+build/spice/%.spice: design/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/spice -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+logic: build/rtl/rebos_cal.vvp
+
+build/rtl/rebos_cal.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -s rebos_cal_cosim -o $@ $(RTL)
+
+# the main job: power up, calibrate and regulate at typical
+rail: all
+	signoff sim $(CONFIG) rail --corner $(CORNER)
+
+# any bench at one corner: make bench BENCH=psrr CORNER=slow_cold
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: all
+	bash tests/run.sh
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {out_stage} -560 -620 0 0 0.6 0.6 {}
+C {iopin.sym} -540 -460 0 0 {name=p1 lab=VDD33}
+C {iopin.sym} -540 -430 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -540 -400 0 0 {name=p3 lab=vg}
+C {iopin.sym} -540 -370 0 0 {name=p4 lab=VOUT}
+C {iopin.sym} -540 -340 0 0 {name=p5 lab=ib_out}
+C {opin.sym} -540 -310 0 0 {name=p6 lab=st_en}
+
+T {follower: 50 x 20u fingers, VGS 1.2-1.4 V at 10 mA leaves 0.3 V for stage 2 at 3.0 V} 0 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN l=0.45u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -470 0 1 {name=l1 lab=VDD33}
+C {lab_pin.sym} -20 -440 0 0 {name=l2 lab=vg}
+C {lab_pin.sym} 20 -410 0 1 {name=l3 lab=VOUT}
+C {lab_pin.sym} 20 -440 0 1 {name=l4 lab=VSS}
+T {sink: 25 x 20u, 50 times MP2} 0 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP l=0.45u w=500u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -290 0 1 {name=l5 lab=VOUT}
+C {lab_pin.sym} -20 -260 0 0 {name=l6 lab=vgp}
+C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -260 0 1 {name=l8 lab=VOUT}
+
+T {class-AB shift: 1/50 replicas of MN and MP, 1 uA, so 50 uA quiescent} 300 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -440 0 0 {name=MN2 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -470 0 1 {name=l9 lab=vg}
+C {lab_pin.sym} 280 -440 0 0 {name=l10 lab=vg}
+C {lab_pin.sym} 320 -410 0 1 {name=l11 lab=x}
+C {lab_pin.sym} 320 -440 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -320 0 0 {name=MP2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -350 0 1 {name=l13 lab=x}
+C {lab_pin.sym} 280 -320 0 0 {name=l14 lab=vgp}
+C {lab_pin.sym} 320 -290 0 1 {name=l15 lab=vgp}
+C {lab_pin.sym} 320 -320 0 1 {name=l16 lab=x}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l17 lab=vgp}
+C {lab_pin.sym} 280 -200 0 0 {name=l18 lab=nb}
+C {lab_pin.sym} 320 -170 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 320 -200 0 1 {name=l20 lab=VSS}
+
+T {bias: 1 uA in from ptat_bias, turned into an nmos reference} 600 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -440 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -470 0 1 {name=l21 lab=VDD33}
+C {lab_pin.sym} 580 -440 0 0 {name=l22 lab=ib_out}
+C {lab_pin.sym} 620 -410 0 1 {name=l23 lab=ib_out}
+C {lab_pin.sym} 620 -440 0 1 {name=l24 lab=VDD33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -440 0 0 {name=MB2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -470 0 1 {name=l25 lab=VDD33}
+C {lab_pin.sym} 780 -440 0 0 {name=l26 lab=ib_out}
+C {lab_pin.sym} 820 -410 0 1 {name=l27 lab=nb}
+C {lab_pin.sym} 820 -440 0 1 {name=l28 lab=VDD33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -320 0 0 {name=MB3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -350 0 1 {name=l29 lab=nb}
+C {lab_pin.sym} 780 -320 0 0 {name=l30 lab=nb}
+C {lab_pin.sym} 820 -290 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 820 -320 0 1 {name=l32 lab=VSS}
+
+T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 uA: 20 to 30 mA} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MLS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 1 {name=l33 lab=ns}
+C {lab_pin.sym} -20 -40 0 0 {name=l34 lab=vg}
+C {lab_pin.sym} 20 -10 0 1 {name=l35 lab=VOUT}
+C {lab_pin.sym} 20 -40 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -40 0 0 {name=MLP1 l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -70 0 1 {name=l37 lab=VDD33}
+C {lab_pin.sym} 180 -40 0 0 {name=l38 lab=ns}
+C {lab_pin.sym} 220 -10 0 1 {name=l39 lab=ns}
+C {lab_pin.sym} 220 -40 0 1 {name=l40 lab=VDD33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MLP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -70 0 1 {name=l41 lab=VDD33}
+C {lab_pin.sym} 380 -40 0 0 {name=l42 lab=ns}
+C {lab_pin.sym} 420 -10 0 1 {name=l43 lab=lim}
+C {lab_pin.sym} 420 -40 0 1 {name=l44 lab=VDD33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 80 0 0 {name=MLR l=2u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 50 0 1 {name=l45 lab=lim}
+C {lab_pin.sym} 380 80 0 0 {name=l46 lab=nb}
+C {lab_pin.sym} 420 110 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 420 80 0 1 {name=l48 lab=VSS}
+T {pulls vg down past the limit} 560 20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 80 0 0 {name=MLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 50 0 1 {name=l49 lab=vg}
+C {lab_pin.sym} 580 80 0 0 {name=l50 lab=lim}
+C {lab_pin.sym} 620 110 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 620 80 0 1 {name=l52 lab=VSS}
+
+T {VOUT detector: st_en high while VOUT is below about 0.9 V} 0 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 280 0 0 {name=MDP l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 250 0 1 {name=l53 lab=VDD33}
+C {lab_pin.sym} -20 280 0 0 {name=l54 lab=ib_out}
+C {lab_pin.sym} 20 310 0 1 {name=l55 lab=dn}
+C {lab_pin.sym} 20 280 0 1 {name=l56 lab=VDD33}
+T {long device: trips near one threshold plus 0.2 V} 60 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MD1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l57 lab=dn}
+C {lab_pin.sym} -20 400 0 0 {name=l58 lab=VOUT}
+C {lab_pin.sym} 20 430 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 280 0 0 {name=MDI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 250 0 1 {name=l65 lab=VDD33}
+C {lab_pin.sym} 180 280 0 0 {name=l66 lab=dn}
+C {lab_pin.sym} 220 310 0 1 {name=l67 lab=dnb}
+C {lab_pin.sym} 220 280 0 1 {name=l68 lab=VDD33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 380 0 0 {name=MDI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 350 0 1 {name=l69 lab=dnb}
+C {lab_pin.sym} 180 380 0 0 {name=l70 lab=dn}
+C {lab_pin.sym} 220 410 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 220 380 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 280 0 0 {name=MDI3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 250 0 1 {name=l73 lab=VDD33}
+C {lab_pin.sym} 380 280 0 0 {name=l74 lab=dnb}
+C {lab_pin.sym} 420 310 0 1 {name=l75 lab=st_en}
+C {lab_pin.sym} 420 280 0 1 {name=l76 lab=VDD33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 380 0 0 {name=MDI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 350 0 1 {name=l77 lab=st_en}
+C {lab_pin.sym} 380 380 0 0 {name=l78 lab=dnb}
+C {lab_pin.sym} 420 410 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 420 380 0 1 {name=l80 lab=VSS}
+
+T {wire} 800 200 0 0 0.25 0.25 {}
+C {capa.sym} 800 260 0 0 {name=C1 value=50f}
+C {lab_pin.sym} 800 230 0 1 {name=l81 lab=vg}
+C {lab_pin.sym} 800 290 0 1 {name=l82 lab=VSS}
+C {capa.sym} 900 260 0 0 {name=C2 value=50f}
+C {lab_pin.sym} 900 230 0 1 {name=l83 lab=VOUT}
+C {lab_pin.sym} 900 290 0 1 {name=l84 lab=VSS}
+C {capa.sym} 1000 260 0 0 {name=C3 value=20f}
+C {lab_pin.sym} 1000 230 0 1 {name=l85 lab=vgp}
+C {lab_pin.sym} 1000 290 0 1 {name=l86 lab=VSS}

@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# REBOS tests: measurement code and the calibration logic
+set -u
+cd "$(dirname "$0")/.."
+passed=0
+failed=0
+
+run() {
+    local name=$1
+    shift
+    echo "-- $name"
+    if "$@"; then
+        passed=$((passed + 1))
+    else
+        echo "FAILED: $name"
+        failed=$((failed + 1))
+    fi
+}
+
+# loop-gain measurement of the stability bench
+run loopgain python3 -m unittest -v tests.test_loopgain
+
+# calibration sequence around a comparator model, in Icarus
+logic_tb() {
+    mkdir -p build/tests
+    iverilog -g2012 -o build/tests/rebos_cal_tb.vvp rtl/rebos_cal.sv tests/rebos_cal_tb.sv || return 1
+    vvp -n build/tests/rebos_cal_tb.vvp | tee build/tests/rebos_cal_tb.log
+    grep -q '^failures = 0$' build/tests/rebos_cal_tb.log &&
+        grep -q '^unknown_outputs = 0$' build/tests/rebos_cal_tb.log
+}
+run rebos_cal_tb logic_tb
+
+# typed-out schematics equal what their scripts write
+schematics_typed() {
+    local out
+    out=$(mktemp -d)
+    SCH_DIR=$out python3 tools/schgen/error_amp_cells.py || return 1
+    SCH_DIR=$out python3 tools/schgen/level_shifters_sch.py || return 1
+    python3 tools/schgen/ptat_bias_sch.py tools/schgen/ptat_bias_cells.py "$out/ptat_bias.sch" || return 1
+    local cell status=0
+    for cell in ea_input ea_gain sign_det lvl_up lvl_down ptat_bias; do
+        cmp -s "$out/$cell.sch" "design/$cell.sch" || { echo "design/$cell.sch differs from its script"; status=1; }
+    done
+    rm -rf "$out"
+    return $status
+}
+run schematics_typed schematics_typed
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,74 @@
+# Design failures
+
+Each failure met while the first cut was built, with its cause and its fix. Figures come from the
+schematic netlists, in the bench and corner named.
+
+## Output kick at release (vout_peak_v 1.36 to 1.56 V)
+The first whole-circuit runs peaked at 1.39 V (ideal logic levels) and 1.56 V (rail, with the logic) when the
+parks opened. While eo was held at VSS, the start current left the first stage unbalanced, so the Miller
+capacitor wound up and eo jumped by about 2 V within 100 ns of release. Fix: the logic holds eq high while
+the parks are closed outside CAL, so stage 1 is balanced when they open. The base tap was also made four
+times stiffer (4.8 to 19 uA), which speeds up the 144 bases on the tap node. The peak with ideal levels fell
+to 1.21 V.
+
+## Net names that differ only in case
+ngspice folds case, so the tap resistors Rt and Rb of bg_core collided with RA and RB ("device already
+exists"). Renamed RTT and RTB. The same folding joined the pin EN and an internal net en of the
+co-simulation harness, so the kit buffer fought the bench and the logic never started. Its internal nets
+are now en_o, cal_o, eq_o and park_o.
+
+## VOUT detector that never cut the start current
+Two stacked hv nmos thresholds put the trip point at 1.39 V (tt) and 1.62 V (slow_cold), above the 1.20 V
+output, so the 0.2 uA start current would have stayed on and shifted VOUT. One long device (1u/10u) on a
+0.125 uA load trips at 0.73 V (tt), 0.83 V (slow_cold) and 0.60 V (fast_hot).
+
+## Current limit below its window
+With a 2 uA reference the limit acted at 12.8 mA (tt) and 11.0 mA (slow_cold), inside the 10 mA operating
+range. A 3.5 uA reference (MLR 7u/2u) gives 24.0, 20.8 and 26.6 mA at 1.0 V output (tt, slow_cold,
+fast_hot), inside the 15 to 40 mA window.
+
+## Trim LSB twice too large
+The DAC unit was sized for a weak-inversion gm1 of about 80 uS. The input pair, with its bulk on VDD33, sits
+in moderate inversion, where gm1 is 43 uS, so the LSB came out at 0.64 mV. A two-step division of the
+zero-TC reference (8, then 18) gives 0.33 mV.
+
+## Amplifier unity-gain frequency too low
+With the second-stage nmos in strong inversion, its pole sat near 20 MHz and Cc had to be 0.39 pF, leaving
+16.8 MHz. A wider stage-2 nmos and load at the same current density, Cc 0.18 pF and Rz 31 kohm give
+25 to 26 MHz into 2 pF.
+
+## Weak class-AB pull-up
+A plain copy of the first-stage current drove the pull-up mirror, which then reached only twice its idle
+current. Subtracting 3 uA (from ib_s2) from that copy lets it reach 2.6 times idle: 79 uA at tt and 62 uA at
+slow_cold with stage 1 fully switched. For a small error the pull-up is still near its idle 30 uA.
+
+## sign_det over its current budget
+Drain-induced barrier lowering raised the second stage's current and sign_det drew 4.08 uA at tt. Its second
+load is now 0.5 uA, and it draws 3.6 uA at most.
+
+## bias_ok high on a dead rail
+The first bias_ok comparator took its reference from the vcas stack, which needs about 2.3 V, so at low
+VDD33 the reference collapsed and bias_ok read high at 1.45 V (fast_hot). A separate reference,
+VBE + I*R9, stays valid down to about 1.3 V. Below roughly 1.15 V (tt), 1.47 V (slow_cold) and 0.65 V
+(fast_hot), with pA currents in the core, bias_ok_h still follows VDD33; this is open (see the README).
+
+## Zero-TC current that drifted
+The CTAT share of iz_dac fell only about 1700 ppm/K, because the copying nmos's VGS shrinks as its current
+falls when hot, and iz moved -4 % / +5.8 % over temperature. Rebalanced to about 0.35 uA PTAT and 0.65 uA
+CTAT with a wider copying nmos: within +-0.4 %.
+
+## Bias outputs that moved with the pin voltage
+Plain 4u/4u sinks moved 2.8 % over pin voltages from 1.5 to 2.8 V. Cascodes on every sink, and one in the
+reference branch, bring this to 0.18 %.
+
+## lvl_up flag drawing 0.25 uA
+The VDD12-absent flag's pull-up was four 10 um pmos gated by VDD12, which VDD33 - VDD12 still turns on
+hard. Two diodes in the stack and a weak pmos that latches the flag bring it to 40 nA at fast_hot.
+
+## lvl_down switching at a threshold, not mid-rail
+The first lvl_down switched where its hv nmos turned on (about 1 V), so its delay from 50 % was negative
+(-212 ns with 1 us edges). An hv inverter pair with a mid-rail threshold now drives both pull-downs.
+
+## Offset bench with VDD33 up at time zero
+With VDD33 at 3.3 V in the operating point, gmin and source stepping both failed ("timestep too small").
+The bench now ramps VDD33 in 1 us and raises EN at 2 us.
