@@ -1,0 +1,112 @@
+# REBOS
+
+REBOS is a capacitor-less 1.20 V supply for IHP SG13G2 in which the bandgap core is itself the regulator.
+From the 3.3 V pad rail (VDD33, 3.0 to 3.6 V) it delivers 1.20 V at 0 to 10 mA into 50 pF on chip, from
+-40 to 125 C, to a quiet analog island. The error amplifier's offset, which the bandgap's resistor ratio
+multiplies about eight times into the output, is nulled at every enable by a 6-bit successive-approximation
+trim, with the amplifier serving as its own comparator. The calibration logic runs from the chip's 1.2 V
+core supply (VDD12).
+
+```
+ VDD33 ─┬────────────┬───────────────────┬───────────────────────────┐
+  ┌─────┴─────┐ ib,iz│ ┌─────────────────┴─┐ eo ┌─────┐ vg ┌──────────┴─┐
+  │ ptat_bias ├──────┼►│ error_amp         ├────┤ S_g ├────┤ out_stage  ├──┬── VOUT 1.20 V
+  │ start-up  │ vcas │ │ ea_input: P pair, │    └─────┘    │ N follower │ ═╧═ 50 pF
+  │ bias_ok   │ vcm  │ │  6-bit DAC, ½LSB  │               │ P sink     │
+  └──┬──┬─────┘      │ │ ea_gain: load, EQ,│               │ I limit    │
+     │  │     ┌──────┴┐│  class-AB, Cc/S_cc│               └─────┬──────┘
+     │  │     │bg_core│└──▲─────▲─────▲────┘                     │ VOUT
+     │  │     │Q1 16x1├─a─┘     │     │ trim_h<5:0>, cal_h, eq_h │
+     │  │     │Q2 128 ├─b───────┘     │                          │
+     │  │     │casc,  │◄─ tap of VOUT (bases) ◄──────────────────┤
+     │  │     │tap    │◄─ start current into b while VOUT < 0.7 V┘
+     │  │     └───────┘         ┌─────────┐     ┌───────────┐
+     │  └─ bias_ok ─► lvl_down ─►          │     │ rebos_cal ├─► DONE
+     │      eo ─► sign_det ─► lvl_down ─►  │ ──► │ SAR (SV)  │◄─ CLK, EN, SKIP (VDD12)
+     │                                    lvl_up ×10 ◄─────────┘
+     └── cal_switch: a, b → vcm during CAL, vg and eo parked, S_g
+```
+
+## Results
+
+Figures from the schematic netlists (with the kit's junction areas and estimated wire loads), with the
+calibration logic running in Icarus through ngspice's d_cosim. No block is drawn yet, so no figure comes
+from an extracted layout. Each figure comes from the CI run `signoff run signoff/rebos.toml` on this
+commit; the run's own table is build/signoff/rebos/spec/table.md.
+
+RESULTS_TABLE
+
+Only a run whose last line is SIGNOFF PASS is signed off. This design is not: the run ends with SIGNOFF
+OPEN, and every item that is not met stands in `signoff/pending` with its reason.
+
+## Getting started
+
+On a machine of the project's kind (chip: the IHP SG13G2 kit in $PDK_ROOT, xschem, ngspice 45, Icarus
+Verilog and the `signoff` command), two commands set it up and run it:
+
+    make rail      # netlists every leaf, compiles the logic, powers up, calibrates and regulates at typical
+    make test      # the project's tests (loop-gain measurement, calibration logic, typed-out schematics)
+
+`make rail` prints the trim code that the search chose, VOUT, the time to ready and the output error.
+`make bench BENCH=psrr CORNER=slow_cold` runs any bench at one corner, and `make signoff` runs the whole
+sign-off, which takes about half an hour on 8 cores. CI (`.ci/run`) does all three.
+
+`signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of
+the specification, with the mismatch samples where they are asked for, and holds each figure to its limit.
+Its last line is its verdict.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD33 | supply | 3.0 to 3.6 V | pad rail, feeds every analog block |
+| VSS | supply | 0 | ground and substrate |
+| VOUT | output | 1.20 V | regulated output, 0 to 10 mA, 50 pF on chip, no external capacitor |
+| VDD12 | supply | 1.08 to 1.32 V | core supply of the calibration logic and level shifters |
+| EN | input | VDD12 | high enables; low resets the logic and parks the output |
+| CLK | input | VDD12 | 1 MHz bench clock for the calibration |
+| SKIP | input | VDD12 | high skips the search and regulates at mid-scale code |
+| DONE | output | VDD12 | high once VOUT is calibrated and settled; held until EN falls |
+
+## Operation
+
+With EN low the logic is in reset, the bias is off, and the follower gate and the amplifier output are
+held at VSS. When EN rises the bias starts, and the logic waits for bias_ok (bias running and VDD33 above
+2.7 V) and then 20 more cycles. During the search (cal high) the amplifier's inputs are both switched to
+vcm, a replica of the core's node a, and its Miller capacitor is switched out, so that it decides like a
+comparator. Each of the six bits takes five cycles: the trial bit is set, stage 1 is equalised for one
+cycle, three cycles pass, and the sign is sampled through two flops; the bit is kept when eo is low. A
+half-LSB unit is on during the search, so the code that remains leaves at most half an LSB.
+
+Release takes two steps. For one cycle the inputs are back on the core with the parks still closed and
+stage 1 still equalised; then the parks open. A 0.2 uA start current into node b makes the amplifier lift
+the follower gate, and a detector on VOUT cuts it once VOUT passes about 0.7 V. DONE rises 16 cycles
+after release, about 77 us after EN, and the code holds until EN falls. If bias_ok falls at any time,
+the sequence starts again with DONE low.
+
+The core's two npn13G2 groups (16 and 128 single-emitter units) are emitter followers on a tap of VOUT,
+with sg13_hv cascodes on their collectors. Where a = b, I = VT ln 8 / R1 (8 uA a side) and
+VB = VBE1 + (RA/R1) VT ln 8, the zero-TC bandgap of about 1.037 V; the tap lifts it to 1.20 V.
+
+## Files
+
+| path | contents |
+|---|---|
+| design/*.sch | leaf cells (xschem): ptat_bias, bg_core, ea_input, ea_gain, out_stage, cal_switch, sign_det, lvl_up, lvl_down |
+| design/error_amp.spice, design/rebos.spice | the SPICE levels above them; rebos is the analog top |
+| rtl/rebos_cal.sv | calibration sequencer (synthesisable SystemVerilog); rebos_cal_cosim.sv packs its ports for d_cosim |
+| benches/*.sp | ngspice benches; cosim.inc joins the analog top and the logic, fixed.inc holds the logic levels |
+| benches/loopgain.py | phase margin and crossover from the stability bench's Tian probe |
+| signoff/rebos.toml | the sign-off configuration; rebos.limits.toml is the locked copy of the specification's rows |
+| signoff/pending | every row and part not met or not built yet, with its reason |
+| tests/ | tests of the measurement code and of the logic, planted faults, test inputs |
+| tools/schgen/ | scripts that typed out six of the leaf schematics (see its README) |
+| doc/design_review.rst | findings of the design reviews and what covers each |
+| docs/review.md | status of each review finding's covering run |
+| docs/failures.md | design failures met so far, with cause and fix |
+
+## Not done yet
+
+The core and the amplifier input are not drawn, so nothing is extracted; the real-number model, the logic's
+self-checking bench around the model and the OpenROAD flow are not written; three of the four planted
+faults are not built. These stand in `signoff/pending`, with the rows that they would measure.
