@@ -38,11 +38,13 @@ meas tran vout_raw find v(vout) at=49u
 meas tran vout_v find v(vout) at=134u
 let vos_raw_mv = 1000 * ab_raw
 let vos_res_mv = 1000 * abs(ab_res)
-if (vout_raw lt 1.176) | (vout_raw gt 1.224) | (t_skip gt 46u)
+* regulating: the loop holds VOUT near 1.2 V (the core's own mismatch, which no trim sees, may move it
+* past the 2 % of the vout rows; those rows judge it)
+if (vout_raw lt 1.1) | (vout_raw gt 1.3) | (t_skip gt 46u)
   echo "offset: not regulating at mid-scale code, raw offset not read"
   let vos_raw_mv = 1000
 end
-if (vout_v lt 1.176) | (vout_v gt 1.224) | (t_cal gt 130u)
+if (vout_v lt 1.1) | (vout_v gt 1.3) | (t_cal gt 130u)
   echo "offset: not regulating after calibration, residual not read"
   let vos_res_mv = 1000
 end
