@@ -1,5 +1,5 @@
 offset: amplifier offset before and after calibration, in one mismatch draw
-* VDD33 is up within 1 us, before EN. EN with SKIP reads the untrimmed offset at mid-scale code; EN falls;
+* Both supplies ramp up within 1 us from an all-zero start (no operating point), before EN. EN with SKIP reads the untrimmed offset at mid-scale code; EN falls;
 * EN again without SKIP calibrates, and the residual is read in regulation at 1 mA.
 .include $ROOT/design/error_amp.spice
 .include $ROOT/design/rebos.spice
@@ -7,11 +7,11 @@ offset: amplifier offset before and after calibration, in one mismatch draw
 
 Vsup vsup 0 pwl(0 0 1u {vdd})
 Rsup vsup vdd 1
-V12 s12 0 {vdd12}
+V12 s12 0 pwl(0 0 1u {vdd12})
 R12 s12 vdd12 1
 Vdrv drv 0 {vdd12}
 Ven en_s 0 pwl(0 0 2u 0 2.01u {vdd12} 50u {vdd12} 50.01u 0 53u 0 53.01u {vdd12})
-Vsk sk_s 0 pwl(0 {vdd12} 51u {vdd12} 51.01u 0)
+Vsk sk_s 0 pwl(0 0 1u {vdd12} 51u {vdd12} 51.01u 0)
 Xb_en en en_s drv 0 sg13g2_buf_1
 Xb_sk skip sk_s drv 0 sg13g2_buf_1
 Vclk clk_s 0 pulse(0 {vdd12} 0.5u 10n 10n 490n 1u)
@@ -23,19 +23,19 @@ Il vout 0 1m
 
 .option method=gear
 .save v(vout) v(done) v(vdd12) v(x1.xana.a) v(x1.xana.b)
-.tran 10n 135u
+.tran 10n 140u uic
 
 .control
 set num_threads=1
 run
 let done_share = v(done) / v(vdd12)
-meas tran t_skip when done_share=0.5 rise=1
-meas tran t_cal when done_share=0.5 rise=2
+meas tran t_skip when done_share=0.5 rise=1 td=3u
+meas tran t_cal when done_share=0.5 rise=1 td=53u
 let ab = v(x1.xana.a) - v(x1.xana.b)
 meas tran ab_raw avg ab from=46u to=49u
-meas tran ab_res avg ab from=130u to=134u
+meas tran ab_res avg ab from=135u to=139u
 meas tran vout_raw find v(vout) at=49u
-meas tran vout_v find v(vout) at=134u
+meas tran vout_v find v(vout) at=139u
 let vos_raw_mv = 1000 * ab_raw
 let vos_res_mv = 1000 * abs(ab_res)
 * regulating: the loop holds VOUT near 1.2 V (the core's own mismatch, which no trim sees, may move it
@@ -44,7 +44,7 @@ if (vout_raw lt 1.1) | (vout_raw gt 1.3) | (t_skip gt 46u)
   echo "offset: not regulating at mid-scale code, raw offset not read"
   let vos_raw_mv = 1000
 end
-if (vout_v lt 1.1) | (vout_v gt 1.3) | (t_cal gt 130u)
+if (vout_v lt 1.1) | (vout_v gt 1.3) | (t_cal gt 135u)
   echo "offset: not regulating after calibration, residual not read"
   let vos_res_mv = 1000
 end
