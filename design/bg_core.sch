@@ -102,3 +102,7 @@ C {lab_pin.sym} 1400 -30 0 1 {name=l52 lab=VSS}
 C {capa.sym} 1500 -60 0 0 {name=C4 value=10f}
 C {lab_pin.sym} 1500 -90 0 1 {name=l53 lab=e2}
 C {lab_pin.sym} 1500 -30 0 1 {name=l54 lab=VSS}
+T {speed-up across RTT, 4 pF: the tap follows fast moves of VOUT in spite of 144 bases} 1600 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -60 0 0 {name=CF model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -90 0 1 {name=l55 lab=VOUT}
+C {lab_pin.sym} 1600 -30 0 1 {name=l56 lab=vb}

@@ -12,8 +12,8 @@ C {iopin.sym} -540 -370 0 0 {name=p4 lab=VOUT}
 C {iopin.sym} -540 -340 0 0 {name=p5 lab=ib_out}
 C {opin.sym} -540 -310 0 0 {name=p6 lab=st_en}
 
-T {follower: 50 x 20u fingers, VGS 1.2-1.4 V at 10 mA leaves 0.3 V for stage 2 at 3.0 V} 0 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN l=0.45u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower: 75 x 20u fingers, small VGS step from 1 to 10 mA, and 0.3 V left for stage 2 at 3.0 V} 0 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN l=0.45u w=1500u ng=75 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l1 lab=VDD33}
 C {lab_pin.sym} -20 -440 0 0 {name=l2 lab=vg}
 C {lab_pin.sym} 20 -410 0 1 {name=l3 lab=VOUT}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -260 0 1 {name=l8 lab=VOUT}
 
 T {class-AB shift: 1/50 replicas of MN and MP, 1 uA, so 50 uA quiescent} 300 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -440 0 0 {name=MN2 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -440 0 0 {name=MN2 l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -470 0 1 {name=l9 lab=vg}
 C {lab_pin.sym} 280 -440 0 0 {name=l10 lab=vg}
 C {lab_pin.sym} 320 -410 0 1 {name=l11 lab=x}

@@ -12,7 +12,7 @@ P = dict(
     w6="20u", l6="1u", ng6=4,
     w8="16u", l8="4u",
     w9="2u", l9="1u", w7="16u", ng7=8,
-    rzl="120u", ccw="9u", ccl="9u",
+    rzl="120u", ccw="10u", ccl="10u",
 )
 if len(sys.argv) > 1:
     for kv in sys.argv[1:]:
@@ -68,7 +68,7 @@ s.mos("pmos", "MB1", "x9", "ib_s2", "VDD33", "VDD33", P["wb1"], "2u", P["ngb1"],
 s.mos("nmos", "MSC", "o2", "cal_hb", "cz", "VSS", "2u", "0.45u", 1, "S_cc, open in cal; low Ron beside Rz")
 s.mos("nmos", "MSD", "cz", "cal_h", "VSS", "VSS", "0.5u", "0.45u", 1, "holds Cc's free plate in cal")
 s.rppd("RZ", "cz", "cm", "1u", P["rzl"], "31 kohm: LHP zero near p2 = gm6/CL")
-s.cmim("CC", "cm", "eo", P["ccw"], P["ccl"], "0.12 pF: regulator crossover near 4.4 MHz at tt, fast enough for the 100 ns load step")
+s.cmim("CC", "cm", "eo", P["ccw"], P["ccl"], "0.15 pF: regulator crossover near 3.5 MHz, with the speed-up capacitor in bg_core")
 s.inv("IC", "cal_h", "cal_hb")
 s.wire("CW1", "x9"); s.wire("CW2", "cz", "5f"); s.wire("CW4", "eo")
 s.write(D + "ea_gain.sch")

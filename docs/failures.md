@@ -11,6 +11,24 @@ the parks are closed outside CAL, so stage 1 is balanced when they open. The bas
 times stiffer (4.8 to 19 uA), which speeds up the 144 bases on the tap node. The peak with ideal levels fell
 to 1.21 V.
 
+## Load step against the release kick
+With Cc at 0.18 pF the 10 to 1 mA release of the load step overshot by 104.4 mV at tt and 105.7 mV at
+slow_cold (loadstep, 100 mV limit). Cutting Cc to 0.12 pF brought the step to 88.4, 91.3 and 92.1 mV
+(tt, slow_cold, fast_hot), but the faster amplifier slewed the follower gate at about 20 V/us after
+release, and the CI run of commit 64bb802 showed vout_peak_v of 1.49 V (tt), 1.48 V (slow_cold) and
+1.32 V (fast_hot) in rail. The cause of the kick was the core's lag: with 144 bases on the tap and low
+currents in the emitter followers during the rise, a - b still read -145 mV when VOUT was only 75 mV
+below its target.
+
+Attempts, all on the schematic, loadstep dv_mv and the release peak of a bench with ideal logic levels
+(which starts VOUT at -0.47 V and so reads high):
+1. A 1.35 pF capacitor from the follower gate to the class-AB sink gate, Cc 0.18 pF: 105.9 mV at tt.
+2. A 1.35 pF speed-up capacitor across RTT, Cc 0.18 pF: 87.0 mV at tt but 109.0 mV at fast_hot; peak 1.203 V.
+3. A 4 pF speed-up capacitor, Cc 0.12 pF: 89.0 mV at fast_hot, peak 1.34 V.
+4. The 1.35 pF speed-up capacitor and a follower of 1500 um, Cc 0.18 pF: 98.8 mV at fast_hot.
+5. A 4 pF speed-up capacitor, a follower of 1500 um, Cc 0.15 pF: 84.4, 85.8 and 89.5 mV (tt, slow_cold,
+   fast_hot), phase margin 73 to 92 degrees, peak 1.24 V. This is the design now.
+
 ## Net names that differ only in case
 ngspice folds case, so the tap resistors Rt and Rb of bg_core collided with RA and RB ("device already
 exists"). Renamed RTT and RTB. The same folding joined the pin EN and an internal net en of the
