@@ -31,10 +31,35 @@ core supply (VDD12).
 
 Figures from the schematic netlists (with the kit's junction areas and estimated wire loads), with the
 calibration logic running in Icarus through ngspice's d_cosim. No block is drawn yet, so no figure comes
-from an extracted layout. Each figure comes from the CI run `signoff run signoff/rebos.toml` on this
-commit; the run's own table is build/signoff/rebos/spec/table.md.
+from an extracted layout. Each figure comes from the CI run of commit 630510c (`.ci/run` in a clean
+clone, which runs `signoff run signoff/rebos.toml`), and the run writes its own table to
+build/signoff/rebos/spec/table.md.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| function_typ: largest output error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.108 | | | met |
+| function: the same at every corner | at most 2 % | 0.108 | 0.529 | 0.691 | met |
+| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2013 | 1.2063 | 1.1918 | met |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.200 | 0.172 | 0.175 | met |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.57 | 1.54 | 1.55 | printed |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1776 to 1.2232 | 1.1882 to 1.2230 | 1.1623 to 1.2189 | missed at fast_hot |
+| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 78.8 | 80.6 | 75.2 | met |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 47.0 | 46.0 | 47.9 | met |
+| load_step: 1 to 10 mA and back, 100 ns edges | at most 100 mV | 84.4 | 85.8 | 89.5 | met |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 78.8 / 90.4 | 82.3 / 91.9 | 73.0 / 88.0 | met |
+| startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 75.5 | met |
+| iq: VDD33 current, no load, after calibration | at most 180 uA | 165.7 | | | met |
+| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.27 | 1.20 | 0 | met |
+| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 19.3 | | | met |
+| supply_order: largest VOUT with VDD12 absent, then EN low (a row of the project's own) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | met |
+| model: real-number model against the transistors | at most 2 mV | | | | not built yet |
+| logic_bench, logic_reset: the logic's bench around the model (Icarus) | 0 | | | | not built yet |
+| flow_violations, slack_slow, slack_fast: the routed logic | 0, at least 0 ns | | | | not built yet |
+
+Other figures of the same run: the loop crosses over at 3.66, 3.02 and 4.36 MHz at 0.1 mA (tt,
+slow_cold, fast_hot); the output peaks at 1.239, 1.264 and 1.192 V when the parks open; the nominal
+circuit calibrates to code 32 at every corner; the logic draws 1.3 nA from VDD12 at rest. The CI run took
+1493 s on 8 cores.
 
 Only a run whose last line is SIGNOFF PASS is signed off. This design is not: the run ends with SIGNOFF
 OPEN, and every item that is not met stands in `signoff/pending` with its reason.
@@ -104,6 +129,23 @@ VB = VBE1 + (RA/R1) VT ln 8, the zero-TC bandgap of about 1.037 V; the tap lifts
 | doc/design_review.rst | findings of the design reviews and what covers each |
 | docs/review.md | status of each review finding's covering run |
 | docs/failures.md | design failures met so far, with cause and fix |
+
+## Known limits
+
+- At slow_cold the output peaks at 1.264 V for a few hundred nanoseconds when the parks open, 3.8 mV over
+  the 1.26 V that the plan sets for it.
+- The core's own npn mismatch, which the trim cannot see, spreads VOUT by 9.4 mV (one sigma) at fast_hot
+  over the 10 samples, so mean minus three sigma falls to 1.162 V there (stretch row vout_mismatch).
+- Below about 1.15 V of VDD33 (tt), 1.47 V (slow_cold) or 0.65 V (fast_hot), bias_ok follows VDD33
+  instead of staying low, because the bias currents are then in the picoampere range. The sequence
+  restarts when bias_ok falls as VDD33 passes that level, and runs again once VDD33 is above 2.7 V.
+- The second flop on sign samples on the falling clock edge, to leave the comparator three whole cycles
+  after eq; this is a half-cycle (500 ns) path for the logic's timing.
+- The block benches (bg_core, ptat_bias_dc, ptat_bias_ok, ea_ac, ea_dac, ea_cmp, lvl_up, lvl_down,
+  cal_stub) are listed in the configuration but judged by no row, so `signoff run` does not run them; run
+  them with `make bench`. The amplifier's benches feed it from ideal 1 uA bias sources.
+- Not run yet: the overload-recovery run (R1), the rail on a 1 ms VDD33 ramp (R3), calibration at -40 C
+  held to 125 C (R8), and each block's shortest bench at the crossings of the corners.
 
 ## Not done yet
 
