@@ -1,7 +1,8 @@
 # Design failures
 
-Each failure met while the first cut was built, with its cause and its fix. Figures come from the
-schematic netlists, in the bench and corner named.
+Each failure met while the first cut was built, with its cause and its fix. Figures come from
+development runs (`signoff sim signoff/rebos.toml BENCH --corner C`, or the same on a block's own bench)
+on the schematic netlists of the time, in the bench and corner named, except where a CI run is named.
 
 ## Output kick at release (vout_peak_v 1.36 to 1.56 V)
 The first whole-circuit runs peaked at 1.39 V (ideal logic levels) and 1.56 V (rail, with the logic) when the
