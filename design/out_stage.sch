@@ -60,7 +60,7 @@ C {lab_pin.sym} 820 -290 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 -320 0 1 {name=l32 lab=VSS}
 
 T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 uA: 20 to 30 mA} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MLS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MLS l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l33 lab=ns}
 C {lab_pin.sym} -20 -40 0 0 {name=l34 lab=vg}
 C {lab_pin.sym} 20 -10 0 1 {name=l35 lab=VOUT}

@@ -45,6 +45,9 @@ output, so the 0.2 uA start current would have stayed on and shifted VOUT. One l
 With a 2 uA reference the limit acted at 12.8 mA (tt) and 11.0 mA (slow_cold), inside the 10 mA operating
 range. A 3.5 uA reference (MLR 7u/2u) gives 24.0, 20.8 and 26.6 mA at 1.0 V output (tt, slow_cold,
 fast_hot), inside the 15 to 40 mA window.
+When the follower grew to 1500 um its 2 um replica was left as it was, so the ratio became 1/750 and the
+limit moved to 36.0, 31.2 and 39.9 mA, at the edge of the window. The replica is now 3 um (1/500 again):
+23.4, 20.0 and 26.2 mA (a development bench at 1.0 V output, after the CI run of 330a7d2).
 
 ## Trim LSB twice too large
 The DAC unit was sized for a weak-inversion gm1 of about 80 uS. The input pair, with its bulk on VDD33, sits
