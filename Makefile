@@ -9,8 +9,11 @@ CORNER   ?= tt
 LEAVES := ptat_bias bg_core ea_input ea_gain out_stage cal_switch sign_det lvl_up lvl_down
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 RTL := rtl/rebos_cal.sv rtl/rebos_cal_cosim.sv
+PYTHON_EXE ?= python3
+DRAWN := bg_core ea_input
+GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic rail bench test signoff clean
+.PHONY: all netlists logic layout rail bench test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists logic
@@ -25,6 +28,13 @@ build/spice/%.spice: design/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 logic: build/rtl/rebos_cal.vvp
+
+# the drawn leaves: one KLayout script a cell
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 build/rtl/rebos_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
