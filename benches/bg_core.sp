@@ -14,19 +14,19 @@ Il vout 0 1m
 .control
 set num_threads=1
 op
-let vbg = v(x1.xana.xcore.vb)
+let vbg = v(x1.xana.xc.xcore.vb)
 let tap = (v(vout) - vbg) / vbg
-let icore = 1e6 * v(x1.xana.a) / 48e3
+let icore = 1e6 * v(x1.xana.xc.a) / 48e3
 echo "vbg_v = $&vbg"
 echo "tap_ratio = $&tap"
 echo "core_ua_per_side = $&icore"
 set vbg27 = "$&vbg"
 option temp=-40
 op
-set cold = "$&v(x1.xana.xcore.vb)"
+set cold = "$&v(x1.xana.xc.xcore.vb)"
 option temp=125
 op
-let hot = v(x1.xana.xcore.vb)
+let hot = v(x1.xana.xc.xcore.vb)
 let tc = 1e6 * (hot - $cold) / ($vbg27 * 165)
 echo "vbg_tc_ppm = $&tc"
 .endc

@@ -22,7 +22,7 @@ CL vout 0 50p
 Il vout 0 1m
 
 .option method=gear
-.save v(vout) v(done) v(vdd12) v(x1.xana.a) v(x1.xana.b)
+.save v(vout) v(done) v(vdd12) v(x1.xana.xc.a) v(x1.xana.xc.b)
 .tran 10n 140u uic
 
 .control
@@ -31,7 +31,7 @@ run
 let done_share = v(done) / v(vdd12)
 meas tran t_skip when done_share=0.5 rise=1 td=3u
 meas tran t_cal when done_share=0.5 rise=1 td=53u
-let ab = v(x1.xana.a) - v(x1.xana.b)
+let ab = v(x1.xana.xc.a) - v(x1.xana.xc.b)
 meas tran ab_raw avg ab from=46u to=49u
 meas tran ab_res avg ab from=135u to=139u
 meas tran vout_raw find v(vout) at=49u

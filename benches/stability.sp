@@ -6,10 +6,12 @@ stability: loop gain of the regulator at the follower gate (Tian probe)
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 V12 vdd12 0 {vdd12}
-X1 vdd 0 vout vdd12 rebos_fixed code=32
+X1 vdd 0 vout vdd12 vg vgo rebos_core_fixed code=32
+* Tian probe: voltage in series between the amplifier's output and the follower's gate, current into vg
+Vtian vg vgo dc 0 ac 0
 CL vout 0 50p
 Il vout 0 {iload}
-Itian 0 x1.xana.vg dc 0 ac 0
+Itian 0 vg dc 0 ac 0
 .nodeset v(vout)=1.2
 
 .control
@@ -22,16 +24,16 @@ if (vout_v lt 1.176) | (vout_v gt 1.224)
   echo "pm_deg = 0"
   quit 0
 end
-alter @v.x1.xana.vtian[acmag] = 1
+alter @vtian[acmag] = 1
 alter @itian[acmag] = 0
 ac dec 40 100 1g
-let vx1 = v(x1.xana.vg)
-let ii1 = i(v.x1.xana.vtian)
-alter @v.x1.xana.vtian[acmag] = 0
+let vx1 = v(vg)
+let ii1 = i(vtian)
+alter @vtian[acmag] = 0
 alter @itian[acmag] = 1
 ac dec 40 100 1g
-let vx2 = v(x1.xana.vg)
-let ii2 = i(v.x1.xana.vtian)
+let vx2 = v(vg)
+let ii2 = i(vtian)
 let vx1 = ac1.vx1
 let ii1 = ac1.ii1
 wrdata loopgain.dat vx1 ii1 vx2 ii2

@@ -17,7 +17,7 @@ CL vout 0 50p
 Rl vout 0 100k
 
 .option method=gear
-.save v(vout) v(vdd) v(vdd12) v(x1.xana.en_h) v(x1.xana.vg)
+.save v(vout) v(vdd) v(vdd12) v(x1.xana.xc.en_h) v(x1.xana.vg)
 .tran 20n 70u
 
 .control
@@ -25,6 +25,6 @@ set num_threads=1
 run
 meas tran vout_max_v max v(vout) from=0 to=70u
 meas tran vg_max_v max v(x1.xana.vg) from=0 to=70u
-meas tran en_h_max_v max v(x1.xana.en_h) from=0 to=70u
+meas tran en_h_max_v max v(x1.xana.xc.en_h) from=0 to=70u
 .endc
 .end

@@ -1,5 +1,8 @@
 * rebos: capacitor-less 1.20 V supply, analog top
-.subckt rebos VDD33 VSS VOUT VDD12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sign bias_ok
+* rebos_core holds every block, with the amplifier's output vg and the follower's gate vg_o as two ports;
+* rebos joins them. The stability bench opens the loop between the two with its own probe.
+.subckt rebos_core VDD33 VSS VOUT VDD12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sign bias_ok
++ vg vg_o
 
 * logic in, 1.2 V to 3.3 V
 xlu_en    VDD33 VSS VDD12 en    en_h    lvl_up
@@ -28,7 +31,8 @@ xamp  VDD33 VSS inp inn eo cal_h eq_h trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 tr
 xsd   VDD33 VSS eo ib_sd sign_h sign_det
 xout  VDD33 VSS vg_o VOUT ib_out st_en out_stage
 
-* loop-gain probe at the follower gate: 0 V, a wire unless a bench drives it
-vtian vg vg_o dc 0
+.ends rebos_core
 
+.subckt rebos VDD33 VSS VOUT VDD12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sign bias_ok
+xc VDD33 VSS VOUT VDD12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sign bias_ok vg vg rebos_core
 .ends rebos
