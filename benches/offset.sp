@@ -19,7 +19,8 @@ Rclk clk_s clk 1k
 Cclk clk 0 10f
 X1 vdd 0 vout vdd12 en clk skip done rebos_ip
 CL vout 0 50p
-Il vout 0 1m
+* 1 mA that needs 0.1 V of headroom: a parked VOUT is not pulled below ground
+Bl vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
 
 .option method=gear
 .save v(vout) v(done) v(vdd12) v(x1.xana.xc.a) v(x1.xana.xc.b)

@@ -1,5 +1,5 @@
 rail: power-up, calibration and regulation of the whole IP with its logic
-* VDD33 ramps in 10 us with the 1 mA load, EN rises at 1 us; the load steps to 0, 0.1 and 10 mA after 115 us
+* VDD33 ramps in 10 us with the 1 mA load (headroom-limited), EN rises at 1 us; the load steps to 0, 0.1 and 10 mA after 115 us
 .include $ROOT/design/error_amp.spice
 .include $ROOT/design/rebos.spice
 .include $ROOT/benches/cosim.inc
@@ -17,7 +17,10 @@ Rclk clk_s clk 1k
 Cclk clk 0 10f
 X1 vdd 0 vout vdd12 en clk skip done rebos_ip
 CL vout 0 50p
-Il vout 0 pwl(0 0 10u 1m 115u 1m 115.1u 0 135u 0 135.1u 0.1m 155u 0.1m 155.1u 10m)
+* the load draws its current only with 0.1 V of headroom, as a chip's load does: nothing from a parked VOUT.
+* A B-source pwl extrapolates past its last point, so the last point is held to 1 s.
+Bl vout 0 i = pwl(time, 0, 0, 10u, 1m, 115u, 1m, 115.1u, 0, 135u, 0, 135.1u, 0.1m, 155u, 0.1m, 155.1u, 10m, 1, 10m)
++ * min(max(v(vout), 0) / 0.1, 1)
 
 .option method=gear
 .save v(vout) v(done) v(en) v(vdd12) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
@@ -35,6 +38,8 @@ meas tran v_0 find v(vout) at=134u
 meas tran v_100u find v(vout) at=154u
 meas tran v_10m find v(vout) at=174u
 meas tran vout_peak_v max v(vout) from=0 to=114u
+meas tran vout_min_v min v(vout) from=0 to=114u
+echo "vout_min_v = $&vout_min_v"
 
 * ready: done raised and VOUT inside 1% of its value at 114 us for good
 let lo = 0.99 * vout_v

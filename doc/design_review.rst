@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before the first circuit was drawn, by reading: once against the REBOS
 specification and its locked limits, and once more against the plan alone. Each finding below names its
 failing case, its severity, the fix taken into the plan, and the test or run that covers it. The status of
-each covering run is kept in the review status table (docs/review.md).
+each covering run is kept in the review status table (doc/review.md).
 
 First review
 ------------

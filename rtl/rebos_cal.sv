@@ -57,6 +57,11 @@ module rebos_cal #(
   logic [4:0] cnt;    // bias and settle counts
   logic [2:0] phase;  // cycle within a bit
   logic [2:0] bitn;   // bit under trial
+  logic       held;   // code found: kept until en falls
+  logic       ready;  // settled since bias_ok last returned
+
+  // a running rail never says ready while bias_ok is low
+  assign done = held & ready & bok;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -69,11 +74,23 @@ module rebos_cal #(
       eq_o   <= 1'b1;
       park_o <= 1'b1;
       trim_o <= MID;
-      done   <= 1'b0;
+      held   <= 1'b0;
+      ready  <= 1'b0;
     end else begin
       en_o <= 1'b1;
-      if (!bok) begin
-        // bias absent or lost: wait again, VOUT parked
+      if (held) begin
+        // After done the code and the parks hold whatever bias_ok does, so
+        // a supply dip never resets the trim of a running rail; done comes
+        // back WAIT_SETTLE cycles after bias_ok does, with no new search.
+        if (!bok) begin
+          ready <= 1'b0;
+          cnt   <= '0;
+        end else if (!ready) begin
+          cnt <= cnt + 1'b1;
+          if (cnt == 5'(WAIT_SETTLE - 1)) ready <= 1'b1;
+        end
+      end else if (!bok) begin
+        // bias absent or lost before done: wait again, VOUT parked
         state  <= S_WAIT;
         cnt    <= '0;
         phase  <= '0;
@@ -82,7 +99,6 @@ module rebos_cal #(
         eq_o   <= 1'b1;
         park_o <= 1'b1;
         trim_o <= MID;
-        done   <= 1'b0;
       end else begin
         case (state)
           S_WAIT: begin
@@ -131,10 +147,11 @@ module rebos_cal #(
             cnt <= cnt + 1'b1;
             if (cnt == 5'(WAIT_SETTLE - 1)) begin
               state <= S_DONE;
-              done  <= 1'b1;
+              held  <= 1'b1;
+              ready <= 1'b1;
             end
           end
-          default: ;  // S_DONE: hold the code until en falls
+          default: ;  // S_DONE: the held branch above
         endcase
       end
     end

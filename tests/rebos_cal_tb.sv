@@ -112,14 +112,35 @@ module rebos_cal_tb;
     #5000 bias_ok = 1'b1;
     wait (done);
     check(trim_o == 6'd20, "code after a bias_ok drop");
-    // bias_ok lost after done
+    // bias_ok lost after done: code and parks held, done low, no new search
     repeat (5) @(posedge clk);
-    bias_ok = 1'b0;
-    repeat (4) @(posedge clk);
-    #10 check(!done && park_o && en_o && trim_o == 6'd32, "bias_ok lost after done");
-    // en low resets at once
+    cal_cycles = 0;
+    #137 bias_ok = 1'b0;
+    repeat (3) @(posedge clk);
+    #10 check(!done && !park_o && en_o && !cal_o && trim_o == 6'd20, "bias_ok lost after done");
+    repeat (30) @(posedge clk);
+    #10 check(!done && !park_o && trim_o == 6'd20, "held through a long loss of bias_ok");
+    // done again WAIT_SETTLE cycles after bias_ok returns, plus the two flops
     bias_ok = 1'b1;
+    cyc = 0;
+    while (!done && cyc < 100) begin
+      @(posedge clk);
+      cyc++;
+      #10 check_known("after bias_ok returned");
+    end
+    check(done && trim_o == 6'd20 && !park_o, "done again with the held code");
+    check(cyc >= 16 && cyc <= 19, $sformatf("done %0d cycles after bias_ok returned", cyc));
+    check(cal_cycles == 0, $sformatf("%0d cal cycles after done", cal_cycles));
+    $display("bias_ok lost after done: code = %0d  done again %0d cycles after it returned", trim_o, cyc);
+    // a short drop of bias_ok after done
+    #137 bias_ok = 1'b0;
+    @(posedge clk);
+    #300 bias_ok = 1'b1;
+    repeat (3) @(posedge clk);
+    #10 check(!done && trim_o == 6'd20, "done low after a one-cycle drop");
     wait (done);
+    check(trim_o == 6'd20 && cal_cycles == 0, "code held after a one-cycle drop");
+    // en low resets at once
     #100 en = 1'b0;
     #10 check(!en_o && park_o && !done && trim_o == 6'd32, "asynchronous reset");
     $display("failures = %0d", failures);

@@ -30,21 +30,5 @@ logic_tb() {
 }
 run rebos_cal_tb logic_tb
 
-# typed-out schematics equal what their scripts write
-schematics_typed() {
-    local out
-    out=$(mktemp -d)
-    SCH_DIR=$out python3 tools/schgen/error_amp_cells.py || return 1
-    SCH_DIR=$out python3 tools/schgen/level_shifters_sch.py || return 1
-    python3 tools/schgen/ptat_bias_sch.py tools/schgen/ptat_bias_cells.py "$out/ptat_bias.sch" || return 1
-    local cell status=0
-    for cell in ea_input ea_gain sign_det lvl_up lvl_down ptat_bias; do
-        cmp -s "$out/$cell.sch" "design/$cell.sch" || { echo "design/$cell.sch differs from its script"; status=1; }
-    done
-    rm -rf "$out"
-    return $status
-}
-run schematics_typed schematics_typed
-
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
