@@ -34,9 +34,9 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=inb}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VSS}
 T {M4: second inverter} 540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=p}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=inbb}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=g5}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VSS}
 T {M5: thick-oxide pull-down: its drain stays within VDD12} 740 60 0 0 0.2 0.2 {}
@@ -46,13 +46,13 @@ C {lab_pin.sym} -20 300 0 0 {name=l22 lab=inb}
 C {lab_pin.sym} 20 330 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VSS}
 T {M6: thick-oxide pull-down, as M5} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M7 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 330 0 1 {name=l25 lab=p}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=q}
 C {lab_pin.sym} 220 270 0 1 {name=l27 lab=VDD12}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=VDD12}
-T {M7: latch pull-up on VDD12: weak against M5} 140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M8 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M7: latch pull-up on VDD12: long, weak against M5 on its lowered gate} 140 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M8 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=l29 lab=q}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=p}
 C {lab_pin.sym} 420 270 0 1 {name=l31 lab=VDD12}
@@ -86,3 +86,39 @@ C {devices/capa.sym} 600 1000 0 0 {name=C4 m=1 value=5f footprint=1206 device="c
 C {lab_pin.sym} 600 970 0 1 {name=l47 lab=q}
 C {lab_pin.sym} 600 1030 0 1 {name=l48 lab=VSS}
 T {C4: wire} 620 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l49 lab=VDD33}
+C {lab_pin.sym} -20 600 0 0 {name=l50 lab=inbb}
+C {lab_pin.sym} 20 630 0 1 {name=l51 lab=g5}
+C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
+T {M11: follower into M5's gate, so that setting takes two thresholds of VDD33. Below about 1.3 V the input's high level is VDD33 itself, not a valid bias_ok} -60 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=M13 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l57 lab=g5}
+C {lab_pin.sym} 180 600 0 0 {name=l58 lab=inb}
+C {lab_pin.sym} 220 630 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 220 600 0 1 {name=l60 lab=VSS}
+T {M13: clears M5's gate} 140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=M12 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l53 lab=p}
+C {lab_pin.sym} 380 600 0 0 {name=l54 lab=VDD33}
+C {lab_pin.sym} 420 570 0 1 {name=l55 lab=VDD12}
+C {lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD12}
+T {M12: thick gate on VDD33: with VDD33 absent it pulls p to VDD12, so the output starts and stays low; off once VDD33 passes VDD12} 340 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M14 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l61 lab=q}
+C {lab_pin.sym} 580 600 0 0 {name=l62 lab=nq}
+C {lab_pin.sym} 620 630 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 620 600 0 1 {name=l64 lab=VSS}
+T {M14: holds q low, so the output low, until M5's gate is valid} 540 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=M15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l65 lab=nq}
+C {lab_pin.sym} 780 600 0 0 {name=l66 lab=g5}
+C {lab_pin.sym} 820 570 0 1 {name=l67 lab=VDD12}
+C {lab_pin.sym} 820 600 0 1 {name=l68 lab=VDD12}
+T {M15: thick-oxide inverter on VDD12: g5 reaches VDD33 less a threshold} 740 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=M16 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 1 {name=l69 lab=nq}
+C {lab_pin.sym} 980 600 0 0 {name=l70 lab=g5}
+C {lab_pin.sym} 1020 630 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1020 600 0 1 {name=l72 lab=VSS}
+T {M16: long, so that the inverter trips high and the shifter sets only from about 1.5 V of VDD33} 940 660 0 0 0.2 0.2 {}
