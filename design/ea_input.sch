@@ -290,43 +290,3 @@ C {lab_pin.sym} 1620 1530 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 1580 1500 0 0 {name=l179 lab=cal_h}
 C {lab_pin.sym} 1620 1500 0 1 {name=l180 lab=VSS}
 T {local complement} 1540 1550 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1470 0 1 {name=l181 lab=cs}
-C {lab_pin.sym} 2000 1530 0 1 {name=l182 lab=VSS}
-T {wire} 1940 1550 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1500 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1470 0 1 {name=l183 lab=pz}
-C {lab_pin.sym} 2400 1530 0 1 {name=l184 lab=VSS}
-T {wire} 2340 1550 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1500 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 1470 0 1 {name=l185 lab=o1}
-C {lab_pin.sym} 2800 1530 0 1 {name=l186 lab=VSS}
-T {wire} 2740 1550 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1770 0 1 {name=l187 lab=o2}
-C {lab_pin.sym} 0 1830 0 1 {name=l188 lab=VSS}
-T {wire} -60 1850 0 0 0.2 0.2 {}
-C {capa.sym} 400 1800 0 0 {name=CWD0 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1770 0 1 {name=l189 lab=d0}
-C {lab_pin.sym} 400 1830 0 1 {name=l190 lab=VSS}
-T {wire} 340 1850 0 0 0.2 0.2 {}
-C {capa.sym} 800 1800 0 0 {name=CWD1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1770 0 1 {name=l191 lab=d1}
-C {lab_pin.sym} 800 1830 0 1 {name=l192 lab=VSS}
-T {wire} 740 1850 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1800 0 0 {name=CWD2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1770 0 1 {name=l193 lab=d2}
-C {lab_pin.sym} 1200 1830 0 1 {name=l194 lab=VSS}
-T {wire} 1140 1850 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1800 0 0 {name=CWD3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1770 0 1 {name=l195 lab=d3}
-C {lab_pin.sym} 1600 1830 0 1 {name=l196 lab=VSS}
-T {wire} 1540 1850 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1800 0 0 {name=CWD4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1770 0 1 {name=l197 lab=d4}
-C {lab_pin.sym} 2000 1830 0 1 {name=l198 lab=VSS}
-T {wire} 1940 1850 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1800 0 0 {name=CWD5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1770 0 1 {name=l199 lab=d5}
-C {lab_pin.sym} 2400 1830 0 1 {name=l200 lab=VSS}
-T {wire} 2340 1850 0 0 0.2 0.2 {}
