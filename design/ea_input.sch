@@ -67,7 +67,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l29 lab=pz}
 C {lab_pin.sym} 2820 30 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 2780 0 0 0 {name=l31 lab=nz}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VSS}
-T {1/8 uA from the unit reference} 2740 50 0 0 0.2 0.2 {}
+T {sinks 1/8 uA from the unit reference MZ4} 2740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MZ4 l=8u w=9u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=VDD33}
 C {lab_pin.sym} 20 330 0 1 {name=l34 lab=pz}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l37 lab=VDD33}
 C {lab_pin.sym} 420 330 0 1 {name=l38 lab=d0}
 C {lab_pin.sym} 380 300 0 0 {name=l39 lab=pz}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=VDD33}
-T {bit 0: 1 units} 340 350 0 0 0.2 0.2 {}
+T {bit 0: 1 unit} 340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MSA0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l41 lab=d0}
 C {lab_pin.sym} 820 330 0 1 {name=l42 lab=o1}
