@@ -39,7 +39,7 @@ vp inp inpdc dc 0 ac 1
 bfb fb 0 v = 0.147 * v(eo) - 0.34 + v(inpdc)
 lfb fb inn 1e9
 cfb inn 0 1
-.save v(eo) v(inn) v(inp) v(inpdc) i(vs) i(veu) i(ved)
+.save v(eo) v(inn) v(inp) v(inpdc) i(vs) i(veu) i(ved) v(xea.o1) v(xea.xin.cs)
 .control
 set num_threads=1
 op
@@ -53,17 +53,24 @@ let ipu = i(veu) * 1e6
 let ipd = -i(ved) * 1e6
 echo "pullup_ua = $&ipu"
 echo "pulldown_ua = $&ipd"
-let gm1 = @n.xea.xin.xm1.nsg13_hv_pmos[gm] * 1e6
-let id1 = @n.xea.xin.xm1.nsg13_hv_pmos[ids] * 1e6
+* ea_input is drawn and its devices lose their names: the pair is read through ea_gain's diode XM3
+let gl3 = @n.xea.xg.xm3.nsg13_hv_nmos[gm] + @n.xea.xg.xm3.nsg13_hv_nmos[gds]
+set gl3s = "$&gl3"
+let is1 = (@n.xea.xg.xm3.nsg13_hv_nmos[ids] + @n.xea.xg.xm4.nsg13_hv_nmos[ids]) * 1e6
 let gm6 = @n.xea.xg.xm6.nsg13_hv_nmos[gm] * 1e6
 let id6 = @n.xea.xg.xm6.nsg13_hv_nmos[ids] * 1e6
 let id9 = @n.xea.xg.xm9.nsg13_hv_pmos[ids] * 1e6
 let id8 = @n.xea.xg.xm8.nsg13_hv_nmos[ids] * 1e6
 let id7 = -@n.xea.xg.xm7.nsg13_hv_pmos[ids] * 1e6
-let idt = -@n.xea.xin.xmt.nsg13_hv_pmos[ids] * 1e6
-echo "id7_ua = $&id7 id8_ua = $&id8 idtail_ua = $&idt"
-echo "gm1_us = $&gm1 id1_ua = $&id1 gm6_us = $&gm6 id6_ua = $&id6 id9_ua = $&id9"
+* first-stage current: the tail and the DAC's 64 units
+echo "id7_ua = $&id7 id8_ua = $&id8 is1_ua = $&is1"
+echo "gm6_us = $&gm6 id6_ua = $&id6 id9_ua = $&id9"
 ac dec 40 1 1e9
+* M1's gm + gmb at 1 Hz: inn is held by cfb, the tail node drives M1's source, its current goes into XM3
+let vo1 = mag(v(xea.o1))
+let vcs = mag(v(xea.xin.cs))
+let gms1 = vo1[0] / vcs[0] * $gl3s * 1e6
+echo "gms1_us = $&gms1"
 let gdb = vdb(eo)
 let ph = cph(v(eo)) * 180 / pi
 meas ac a0_db find gdb at=1
