@@ -37,7 +37,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=cs}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=o1}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD33}
-T {80 um2 a side: sigma(Vos) 1.3 mV; bulk on VDD33 lifts cs for 0 V inputs} 740 50 0 0 0.2 0.2 {}
+T {80 um2 a side, four 10u fingers: sigma(Vos) 0.76 mV with the DAC (ea_input_vos, 300 samples, tt, schematic); bulk on VDD33 lifts cs for 0 V inputs} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=cs}
 C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=o2}
