@@ -5,7 +5,8 @@
 # ring of dummies, bit 5 spread point-symmetrically about the array's centre, the unit mirror MZ4 among
 # them and MZ, MZ1 in its last two rows; below it a row of switch slices (one a bit and one for the
 # half-LSB unit) and the nmos MZ2/MZ3 on a ptap1 row on VSS. Metal1 runs vertically in the devices,
-# Metal2 horizontally in tracks over each row, Metal3 vertically between the blocks.
+# Metal2 horizontally in tracks over each row, Metal3 vertically between the blocks. ntap1 columns at
+# both sides and in the middle of the array keep every P+ area within 20 um of a well tie (LU.a).
 # Usage: $PYTHON_EXE layout/ea_input.py build/gds/ea_input.gds
 import os
 import sys
@@ -98,9 +99,7 @@ CP, RP = 9.0, 3.0                                    # column and row pitch
 AX, AY = 3.0, 0.0                                    # left dummy column; top dummy row
 NC = 6
 X_LEFT, X_RIGHT = -0.2, 80.4                         # Metal2 tracks
-
-
-GAP = 2.4                                            # ntap1 column between columns 2 and 3
+GAP = 2.4                                            # ntap1 column between columns 2 and 3 (LU.a)
 
 
 def ux(c):
