@@ -37,7 +37,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=cs}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=o1}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD33}
-T {80 um2 a side: sigma(Vos) 1.3 mV; bulk on VDD33 lifts cs for 0 V inputs} 740 50 0 0 0.2 0.2 {}
+T {80 um2 a side, four 10u fingers: sigma(Vos) 0.76 mV with the DAC (ea_input_vos, 300 samples, tt, schematic); bulk on VDD33 lifts cs for 0 V inputs} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=cs}
 C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=o2}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l29 lab=pz}
 C {lab_pin.sym} 2820 30 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 2780 0 0 0 {name=l31 lab=nz}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VSS}
-T {1/8 uA from the unit reference} 2740 50 0 0 0.2 0.2 {}
+T {sinks 1/8 uA from the unit reference MZ4} 2740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MZ4 l=8u w=9u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=VDD33}
 C {lab_pin.sym} 20 330 0 1 {name=l34 lab=pz}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l37 lab=VDD33}
 C {lab_pin.sym} 420 330 0 1 {name=l38 lab=d0}
 C {lab_pin.sym} 380 300 0 0 {name=l39 lab=pz}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=VDD33}
-T {bit 0: 1 units} 340 350 0 0 0.2 0.2 {}
+T {bit 0: 1 unit} 340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MSA0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l41 lab=d0}
 C {lab_pin.sym} 820 330 0 1 {name=l42 lab=o1}
@@ -290,43 +290,3 @@ C {lab_pin.sym} 1620 1530 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 1580 1500 0 0 {name=l179 lab=cal_h}
 C {lab_pin.sym} 1620 1500 0 1 {name=l180 lab=VSS}
 T {local complement} 1540 1550 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1470 0 1 {name=l181 lab=cs}
-C {lab_pin.sym} 2000 1530 0 1 {name=l182 lab=VSS}
-T {wire} 1940 1550 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1500 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1470 0 1 {name=l183 lab=pz}
-C {lab_pin.sym} 2400 1530 0 1 {name=l184 lab=VSS}
-T {wire} 2340 1550 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1500 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 1470 0 1 {name=l185 lab=o1}
-C {lab_pin.sym} 2800 1530 0 1 {name=l186 lab=VSS}
-T {wire} 2740 1550 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1770 0 1 {name=l187 lab=o2}
-C {lab_pin.sym} 0 1830 0 1 {name=l188 lab=VSS}
-T {wire} -60 1850 0 0 0.2 0.2 {}
-C {capa.sym} 400 1800 0 0 {name=CWD0 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1770 0 1 {name=l189 lab=d0}
-C {lab_pin.sym} 400 1830 0 1 {name=l190 lab=VSS}
-T {wire} 340 1850 0 0 0.2 0.2 {}
-C {capa.sym} 800 1800 0 0 {name=CWD1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1770 0 1 {name=l191 lab=d1}
-C {lab_pin.sym} 800 1830 0 1 {name=l192 lab=VSS}
-T {wire} 740 1850 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1800 0 0 {name=CWD2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1770 0 1 {name=l193 lab=d2}
-C {lab_pin.sym} 1200 1830 0 1 {name=l194 lab=VSS}
-T {wire} 1140 1850 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1800 0 0 {name=CWD3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1770 0 1 {name=l195 lab=d3}
-C {lab_pin.sym} 1600 1830 0 1 {name=l196 lab=VSS}
-T {wire} 1540 1850 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1800 0 0 {name=CWD4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1770 0 1 {name=l197 lab=d4}
-C {lab_pin.sym} 2000 1830 0 1 {name=l198 lab=VSS}
-T {wire} 1940 1850 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1800 0 0 {name=CWD5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1770 0 1 {name=l199 lab=d5}
-C {lab_pin.sym} 2400 1830 0 1 {name=l200 lab=VSS}
-T {wire} 2340 1850 0 0 0.2 0.2 {}
