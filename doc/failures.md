@@ -94,3 +94,34 @@ The first lvl_down switched where its hv nmos turned on (about 1 V), so its dela
 ## Offset bench with VDD33 up at time zero
 With VDD33 at 3.3 V in the operating point, gmin and source stepping both failed ("timestep too small").
 The bench now ramps VDD33 in 1 us and raises EN at 2 us.
+
+## Start-up load that held VOUT below ground
+The start-up benches loaded VOUT with an ideal 1 mA sink from time zero, which pulled the parked output to
+about -0.45 V through the follower's junctions before release: no load on a chip does that. Every bench
+that starts the rail from 0 V now loads it with a current that needs 0.1 V of headroom (a B-source scaled
+by min(VOUT/0.1 V, 1)). With it, the lowest VOUT before release in the rail bench is -1.0 mV at tt
+(`signoff sim signoff/rebos.toml rail --corner tt`, schematic).
+
+## B-source pwl that ran on past its last point
+The first headroom-limited load used a B-source `pwl(time, ...)` ending at the 10 mA step. Unlike a
+current source's PWL, the B-source function extrapolates its last segment, so the load grew past 1 A and the
+rail read 1.4 mV at 174 us (`rail`, tt, schematic). The last point is now held to 1 s in every such load.
+
+## bias_ok high on a slow VDD33 ramp
+On a 1 ms VDD33 ramp with EN already high, DONE rose at 185.5 us, with VDD33 at 0.61 V and VOUT dead
+(`rail_ramp`, tt, schematic). Below about 1.15 V the bias_ok comparator cannot pull its output low, so
+its high level is VDD33 itself; lvl_down's latch had nothing that held it low there. Its pull-up pmos lost
+its hold as soon as VDD33 passed a threshold, and the set transistor then leaked the latch over. Three
+changes: a thick-gate pmos on VDD33 holds the output low while VDD33 is absent; the set transistor's gate
+is fed through a follower, so that it takes about two thresholds of VDD33; and an inverter on that gate
+holds the reset side while it is low. The shifter now sets, with its input tied to a VDD33 ramping over
+1 ms, at 1.14 V (tt), 1.39 V (slow_cold), 0.79 V (fast_hot) and 1.01 V (slow_hot) of VDD33
+(`lvl_down_ramp`, schematic), with delays of 1.1 to 5.1 ns (`lvl_down`, schematic). A first try with a
+diode under the set transistor left the latch's low node a threshold above ground, and it never set at
+slow_cold.
+
+## Restart after DONE
+The first logic parked VOUT and reset the trim to mid-scale whenever bias_ok fell, even after DONE, so a
+VDD33 dip on a running rail dropped VOUT for a whole new 80 us sequence and could end at another code
+(32, then 33 after a dip to 0 V at slow_cold, `dip`, schematic). The logic now holds the code after DONE;
+DONE is the held flag and the synchronised bias_ok, and comes back WAIT_SETTLE cycles after bias_ok does.
