@@ -130,3 +130,27 @@ C {lab_pin.sym} 900 290 0 1 {name=l84 lab=VSS}
 C {capa.sym} 1000 260 0 0 {name=C3 value=20f}
 C {lab_pin.sym} 1000 230 0 1 {name=l85 lab=vgp}
 C {lab_pin.sym} 1000 290 0 1 {name=l86 lab=VSS}
+T {VOUT-rise detector: CD lifts gd on a fast rise, MDD pulls vg down 40 times the injected current} 0 500 0 0 0.25 0.25 {}
+T {so vg cannot ride up with VOUT on an overload release, and a load release is met early} 0 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 620 0 0 {name=CD model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 590 0 1 {name=l87 lab=VOUT}
+C {lab_pin.sym} 0 650 0 1 {name=l88 lab=gd}
+T {4.7 pF: on a release VOUT rises at about 0.5 V/us (overload, tt)} 60 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MDB l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l89 lab=VDD33}
+C {lab_pin.sym} 180 600 0 0 {name=l90 lab=ib_out}
+C {lab_pin.sym} 220 630 0 1 {name=l91 lab=gd}
+C {lab_pin.sym} 220 600 0 1 {name=l92 lab=VDD33}
+T {1/16 of MB1: 60 nA keeps gd at threshold} 160 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 640 0 0 {name=MDR l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 610 0 1 {name=l93 lab=gd}
+C {lab_pin.sym} 380 640 0 0 {name=l94 lab=gd}
+C {lab_pin.sym} 420 670 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 420 640 0 1 {name=l96 lab=VSS}
+T {diode} 400 690 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 640 0 0 {name=MDD l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 610 0 1 {name=l97 lab=vg}
+C {lab_pin.sym} 580 640 0 0 {name=l98 lab=gd}
+C {lab_pin.sym} 620 670 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 620 640 0 1 {name=l100 lab=VSS}
+T {40 x MDR: 2.4 uA idle} 600 690 0 0 0.25 0.25 {}
