@@ -86,7 +86,7 @@ T {31 kohm: LHP zero near p2 = gm6/CL} 1140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 1 {name=l47 lab=cm}
 C {lab_pin.sym} 1600 330 0 1 {name=l48 lab=eo}
-T {0.15 pF: regulator crossover near 3.5 MHz, with the speed-up capacitor in bg_core} 1540 350 0 0 0.2 0.2 {}
+T {0.15 pF: regulator crossover 2.2 to 3.3 MHz at 0.1 mA, with the speed-up capacitor in bg_core and the rise detector} 1540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPIC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l49 lab=VDD33}
 C {lab_pin.sym} 2020 330 0 1 {name=l50 lab=cal_hb}

@@ -59,7 +59,7 @@ C {lab_pin.sym} 780 -320 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 820 -290 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 -320 0 1 {name=l32 lab=VSS}
 
-T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 uA: 20 to 30 mA} 0 -120 0 0 0.25 0.25 {}
+T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 uA PTAT: 12.8 mA (slow_cold) to 41.4 mA (fast_hot) in overload, schematic} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MLS l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l33 lab=ns}
 C {lab_pin.sym} -20 -40 0 0 {name=l34 lab=vg}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 580 80 0 0 {name=l50 lab=lim}
 C {lab_pin.sym} 620 110 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 620 80 0 1 {name=l52 lab=VSS}
 
-T {VOUT detector: st_en high while VOUT is below about 0.9 V} 0 200 0 0 0.25 0.25 {}
+T {VOUT detector: st_en high while VOUT is below 0.60 to 0.83 V (fast_hot to slow_cold)} 0 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 280 0 0 {name=MDP l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l53 lab=VDD33}
 C {lab_pin.sym} -20 280 0 0 {name=l54 lab=ib_out}
@@ -135,7 +135,7 @@ T {so vg cannot ride up with VOUT on an overload release, and a load release is 
 C {sg13g2_pr/cap_cmim.sym} 0 620 0 0 {name=CD model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 590 0 1 {name=l87 lab=VOUT}
 C {lab_pin.sym} 0 650 0 1 {name=l88 lab=gd}
-T {4.7 pF: on a release VOUT rises at about 0.5 V/us (overload, tt)} 60 660 0 0 0.25 0.25 {}
+T {4.7 pF: after its first 0.8 V an overload release rises at about 0.2 V/us (tt, schematic)} 60 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MDB l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l89 lab=VDD33}
 C {lab_pin.sym} 180 600 0 0 {name=l90 lab=ib_out}
@@ -153,4 +153,4 @@ C {lab_pin.sym} 620 610 0 1 {name=l97 lab=vg}
 C {lab_pin.sym} 580 640 0 0 {name=l98 lab=gd}
 C {lab_pin.sym} 620 670 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 620 640 0 1 {name=l100 lab=VSS}
-T {40 x MDR: 2.4 uA idle} 600 690 0 0 0.25 0.25 {}
+T {40 x MDR} 600 690 0 0 0.25 0.25 {}
