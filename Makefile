@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 DRAWN := bg_core ea_input
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic layout rail bench test signoff clean
+.PHONY: all netlists logic layout rail bench long test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists logic
@@ -47,6 +47,11 @@ rail: all
 # any bench at one corner: make bench BENCH=psrr CORNER=slow_cold
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# runs too long for CI, recorded in doc/design_review.rst: make long CORNER=slow_cold
+long: all
+	signoff sim benches/long.toml rail_ramp trim_drift --corner $(CORNER) --out build/signoff/long_$(CORNER)
+	signoff sim benches/long.toml dip --corner $(CORNER) --at vdip=2.5,0 --out build/signoff/long_dip_$(CORNER)
 
 test: all
 	bash tests/run.sh

@@ -1,116 +1,123 @@
-trim_drift: residual offset trimmed at -40 C and held to 125 C, in one mismatch draw
-* The code is found at -40 C bit by bit on the sign of the residual, as the search does, and the nearer of
-* the two codes about the null is kept, as the half-LSB unit makes the search choose; it is then held while
-* the die is taken to 125 C. The residual is V(a) - V(b) in regulation at 1 mA. Each trial code is set at
-* 27 C and the die then cooled, because a cold operating point does not converge from a changed code (the
-* level shifters' latches flip).
+trim_drift: an input offset trimmed at -40 C and held to 125 C
+* A threshold-like offset of +-6.6 mV at the amplifier's input does not move with temperature; the code that
+* nulls it best at -40 C is held, and the residual read again at 125 C. The amplifier runs on ptat_bias,
+* so the tail's and the DAC unit's drifts are both in. A DC loop holds eo near 2.3 V, so that
+* v(inn) - v(inp) is the trim plus the amplifier's own offset.
 .include $ROOT/design/error_amp.spice
-.include $ROOT/design/rebos.spice
-.include $ROOT/benches/fixed.inc
 
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-V12 vdd12 0 {vdd12}
-X1 vdd 0 vout vdd12 rebos_fixed code=32
-CL vout 0 50p
-Il vout 0 1m
-.nodeset v(vout)=1.2
+vs vdd 0 {vdd}
+rs vdd vdd33 1
+xbias vdd33 0 vdd33 ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+xl3 ib_out ib_out vdd33 vdd33 sg13_hv_pmos w=2u l=2u ng=1 m=1
+xl4 ib_sd ib_sd vdd33 vdd33 sg13_hv_pmos w=2u l=2u ng=1 m=1
+xl5 ib_st ib_st vdd33 vdd33 sg13_hv_pmos w=2u l=2u ng=1 m=1
+vcal calh 0 0
+veq eq 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 {vdd}
+xea vdd33 0 inp inn eo calh eq t0 t1 t2 t3 t4 t5 ib_tail ib_s2 iz_dac error_amp
+vp inp 0 0.34
+efb inn 0 eo 0 0.147
+.save v(eo) v(inn) v(inp) v(vdd)
 
 .control
 set num_threads=1
-let n = 0
-let t = 0
+let vt = vector(64)
 let c = 0
-let bit = 32
-let r = 0
-let r0 = 0
-let r63 = 0
-let rc = 0
-let rising = 1
-let v12 = 0
-let res_cold = 0
-let vout_cold = 0
-op
-let v12 = v(vdd12)
+let k = 0
+let vh = 0
+let lsb_cold = 0
+let change = 0
+let target = vector(2)
+let target[0] = 6.6
+let target[1] = -6.6
+let best = vector(2)
+let res_cold = vector(2)
+let res_hot = vector(2)
 
-* trials 0 and 1: codes 0 and 63 for the trim's direction; 2 to 7: the six bits; 8 and 9: the code found
-* and the one above it; 10: the nearer of the two, cold, then hot
-while n lt 11
-  if n eq 0
-    let t = 0
-  end
-  if n eq 1
-    let t = 63
-  end
-  if (n ge 2) & (n le 7)
-    let t = c + bit
-  end
-  if n eq 8
-    let t = c
-  end
-  if n eq 9
-    let t = c + 1
-  end
-  if n eq 10
-    let t = c
-  end
-  let l0 = v12 * (t - 2 * floor(t / 2))
-  let l1 = v12 * (floor(t / 2) - 2 * floor(t / 4))
-  let l2 = v12 * (floor(t / 4) - 2 * floor(t / 8))
-  let l3 = v12 * (floor(t / 8) - 2 * floor(t / 16))
-  let l4 = v12 * (floor(t / 16) - 2 * floor(t / 32))
-  let l5 = v12 * (floor(t / 32) - 2 * floor(t / 64))
-  alter @v.x1.xlev.vt0[dc] = $&l0
-  alter @v.x1.xlev.vt1[dc] = $&l1
-  alter @v.x1.xlev.vt2[dc] = $&l2
-  alter @v.x1.xlev.vt3[dc] = $&l3
-  alter @v.x1.xlev.vt4[dc] = $&l4
-  alter @v.x1.xlev.vt5[dc] = $&l5
-  option temp=27
+* up at 27 C, then cold by continuation
+op
+let vh = v(vdd)
+option temp=-40
+op
+
+* the trim at every code, cold
+while c lt 64
+  let b0 = vh * (c - 2 * floor(c / 2))
+  let b1 = vh * (floor(c / 2) - 2 * floor(c / 4))
+  let b2 = vh * (floor(c / 4) - 2 * floor(c / 8))
+  let b3 = vh * (floor(c / 8) - 2 * floor(c / 16))
+  let b4 = vh * (floor(c / 16) - 2 * floor(c / 32))
+  let b5 = vh * (floor(c / 32) - 2 * floor(c / 64))
+  alter @vt0[dc] = $&b0
+  alter @vt1[dc] = $&b1
+  alter @vt2[dc] = $&b2
+  alter @vt3[dc] = $&b3
+  alter @vt4[dc] = $&b4
+  alter @vt5[dc] = $&b5
   op
-  option temp=-40
+  let vt[c] = 1000 * (v(inn) - v(inp))
+  let c = c + 1
+end
+let lsb_cold = (vt[63] - vt[0]) / 63
+
+* the code that nulls each offset best, cold and then hot
+while k lt 2
+  let c = 0
+  let best[k] = 0
+  while c lt 64
+    if abs(vt[c] - target[k]) lt abs(vt[best[k]] - target[k])
+      let best[k] = c
+    end
+    let c = c + 1
+  end
+  let res_cold[k] = vt[best[k]] - target[k]
+  let k = k + 1
+end
+option temp=125
+let k = 0
+while k lt 2
+  let c = best[k]
+  let b0 = vh * (c - 2 * floor(c / 2))
+  let b1 = vh * (floor(c / 2) - 2 * floor(c / 4))
+  let b2 = vh * (floor(c / 4) - 2 * floor(c / 8))
+  let b3 = vh * (floor(c / 8) - 2 * floor(c / 16))
+  let b4 = vh * (floor(c / 16) - 2 * floor(c / 32))
+  let b5 = vh * (floor(c / 32) - 2 * floor(c / 64))
+  alter @vt0[dc] = $&b0
+  alter @vt1[dc] = $&b1
+  alter @vt2[dc] = $&b2
+  alter @vt3[dc] = $&b3
+  alter @vt4[dc] = $&b4
+  alter @vt5[dc] = $&b5
   op
-  let r = 1000 * (v(x1.xana.xc.a) - v(x1.xana.xc.b))
-  if n eq 0
-    let r0 = r
-  end
-  if n eq 1
-    let r63 = r
-    let rising = r63 gt r0
-  end
-  if (n ge 2) & (n le 7)
-    if ((rising gt 0.5) & (r le 0)) | ((rising lt 0.5) & (r ge 0))
-      let c = t
-    end
-    let bit = bit / 2
-  end
-  if n eq 8
-    let rc = r
-    if c ge 63
-      let n = 9
-    end
-  end
-  if n eq 9
-    if abs(r) lt abs(rc)
-      let c = t
-    end
-  end
-  let n = n + 1
+  let res_hot[k] = 1000 * (v(inn) - v(inp)) - target[k]
+  let k = k + 1
 end
 
-let res_cold = r
-let vout_cold = v(vout)
-option temp=125
-op
-let res_hot = 1000 * (v(x1.xana.xc.a) - v(x1.xana.xc.b))
-let change = abs(res_hot - res_cold)
-let lsb = abs(r63 - r0) / 63
-echo "code = $&c"
-echo "lsb_cold_mv = $&lsb"
-echo "res_cold_mv = $&res_cold"
-echo "res_hot_mv = $&res_hot"
+let d0 = abs(res_hot[0] - res_cold[0])
+let d1 = abs(res_hot[1] - res_cold[1])
+let change = d0
+if d1 gt change
+  let change = d1
+end
+let code_pos = best[0]
+let code_neg = best[1]
+let rc0 = res_cold[0]
+let rh0 = res_hot[0]
+let rc1 = res_cold[1]
+let rh1 = res_hot[1]
+echo "lsb_cold_mv = $&lsb_cold"
+echo "code_pos = $&code_pos"
+echo "res_cold_pos_mv = $&rc0"
+echo "res_hot_pos_mv = $&rh0"
+echo "code_neg = $&code_neg"
+echo "res_cold_neg_mv = $&rc1"
+echo "res_hot_neg_mv = $&rh1"
 echo "res_change_mv = $&change"
-echo "vout_cold_v = $&vout_cold"
-echo "vout_hot_v = $&v(vout)"
 .endc
 .end

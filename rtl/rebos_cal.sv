@@ -79,15 +79,27 @@ module rebos_cal #(
     end else begin
       en_o <= 1'b1;
       if (held) begin
-        // After done the code and the parks hold whatever bias_ok does, so
-        // a supply dip never resets the trim of a running rail; done comes
-        // back WAIT_SETTLE cycles after bias_ok does, with no new search.
+        // After done the code holds until en falls, whatever bias_ok does.
+        // While bias_ok is low the output is parked with stage 1 equalised,
+        // because a rail that returns from a collapsed VDD33 with the loop
+        // open overshoots; when it returns, the two-step release runs again
+        // with the held code and done follows WAIT_SETTLE cycles later.
         if (!bok) begin
-          ready <= 1'b0;
-          cnt   <= '0;
+          state  <= S_REL;
+          park_o <= 1'b1;
+          eq_o   <= 1'b1;
+          ready  <= 1'b0;
+          cnt    <= '0;
+        end else if (state == S_REL) begin
+          park_o <= 1'b0;
+          eq_o   <= 1'b0;
+          state  <= S_SETTLE;
         end else if (!ready) begin
           cnt <= cnt + 1'b1;
-          if (cnt == 5'(WAIT_SETTLE - 1)) ready <= 1'b1;
+          if (cnt == 5'(WAIT_SETTLE - 1)) begin
+            state <= S_DONE;
+            ready <= 1'b1;
+          end
         end
       end else if (!bok) begin
         // bias absent or lost before done: wait again, VOUT parked

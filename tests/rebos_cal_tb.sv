@@ -68,7 +68,7 @@ module rebos_cal_tb;
     end
   endtask
 
-  int cyc, cal_cycles, eq_pulses;
+  int cyc, cal_cycles, eq_pulses, open_at;
   int ks[9] = '{0, 1, 5, 31, 32, 33, 37, 62, 63};
   always @(posedge clk) if (cal_o) cal_cycles++;
   always @(posedge clk) if (cal_o && eq_o) eq_pulses++;  // one equalised cycle a bit
@@ -112,24 +112,28 @@ module rebos_cal_tb;
     #5000 bias_ok = 1'b1;
     wait (done);
     check(trim_o == 6'd20, "code after a bias_ok drop");
-    // bias_ok lost after done: code and parks held, done low, no new search
+    // bias_ok lost after done: code held, output parked, done low, no new search
     repeat (5) @(posedge clk);
     cal_cycles = 0;
     #137 bias_ok = 1'b0;
     repeat (3) @(posedge clk);
-    #10 check(!done && !park_o && en_o && !cal_o && trim_o == 6'd20, "bias_ok lost after done");
+    #10 check(!done && park_o && eq_o && en_o && !cal_o && trim_o == 6'd20, "bias_ok lost after done");
     repeat (30) @(posedge clk);
-    #10 check(!done && !park_o && trim_o == 6'd20, "held through a long loss of bias_ok");
-    // done again WAIT_SETTLE cycles after bias_ok returns, plus the two flops
+    #10 check(!done && park_o && !cal_o && trim_o == 6'd20, "held through a long loss of bias_ok");
+    // done again after the two flops, one parked cycle and WAIT_SETTLE cycles
     bias_ok = 1'b1;
     cyc = 0;
+    open_at = 0;
     while (!done && cyc < 100) begin
       @(posedge clk);
       cyc++;
       #10 check_known("after bias_ok returned");
+      check(!(eq_o && !park_o), "eq with the parks open after bias_ok returned");
+      if (!park_o && open_at == 0) open_at = cyc;
     end
+    check(open_at >= 3 && open_at <= 4, $sformatf("parks open %0d cycles after bias_ok returned", open_at));
     check(done && trim_o == 6'd20 && !park_o, "done again with the held code");
-    check(cyc >= 16 && cyc <= 19, $sformatf("done %0d cycles after bias_ok returned", cyc));
+    check(cyc >= 17 && cyc <= 20, $sformatf("done %0d cycles after bias_ok returned", cyc));
     check(cal_cycles == 0, $sformatf("%0d cal cycles after done", cal_cycles));
     $display("bias_ok lost after done: code = %0d  done again %0d cycles after it returned", trim_o, cyc);
     // a short drop of bias_ok after done
