@@ -1,6 +1,7 @@
 dip: VDD33 dips after DONE at 10 mA, and the rail's return
 * After DONE the load steps to 10 mA; VDD33 then dips to vdip twice, with 1 us and then 10 us edges,
-* for 10 us each. The code is held through the dips; DONE falls with bias_ok and comes back alone.
+* for 10 us each. The code is held through the dips. DONE falls with bias_ok, and the rail is parked while
+* bias_ok is low and released again with the held code when it returns.
 .include $ROOT/design/error_amp.spice
 .include $ROOT/design/rebos.spice
 .include $ROOT/benches/cosim.inc
@@ -14,13 +15,12 @@ Rsup vsup vdd 1
 Bl vout 0 i = pwl(time, 0, 0, 10u, 1m, 85u, 1m, 86u, 10m, 1, 10m) * min(max(v(vout), 0) / 0.1, 1)
 
 .option method=gear
-.save v(x1.en_o) v(x1.park_o) v(x1.cal_o) v(x1.eq_o) v(x1.bias_ok) v(x1.xana.vg) v(en) v(x1.xana.xc.st_en) v(vout) v(done) v(vdd12) v(vdd) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
+.save v(vout) v(done) v(vdd12) v(vdd) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
 .tran 10n 230u
 
 .control
 set num_threads=1
 run
-wrdata dip_wave.dat v(vout) v(done) v(x1.en_o) v(x1.park_o) v(x1.bias_ok) v(x1.xana.vg) v(x1.trim0) v(x1.xana.xc.st_en) v(vdd) v(en) v(x1.cal_o)
 let done_share = v(done) / v(vdd12)
 meas tran t_done when done_share=0.5 rise=1
 meas tran vout_v find v(vout) at=99u

@@ -121,4 +121,10 @@ C {lab_pin.sym} 1020 570 0 1 {name=l69 lab=nq}
 C {lab_pin.sym} 980 600 0 0 {name=l70 lab=g5}
 C {lab_pin.sym} 1020 630 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1020 600 0 1 {name=l72 lab=VSS}
-T {M16: long, so that the inverter trips high and the shifter sets only from about 1.5 V of VDD33} 940 660 0 0 0.2 0.2 {}
+T {M16: long, so that the inverter trips high: with its input on VDD33 the shifter sets only from 1.2 to 1.6 V of VDD33 over the corners (lvl_down_ramp)} 940 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M17 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l73 lab=g5}
+C {lab_pin.sym} 1180 600 0 0 {name=l74 lab=VDD12}
+C {lab_pin.sym} 1220 630 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1220 600 0 1 {name=l76 lab=VSS}
+T {M17: weak sink on M5's gate: when VDD33 collapses, M13 loses its drive and M11 cannot pull down, so only this empties g5 (a few hundred nA while the output is high)} 1140 660 0 0 0.2 0.2 {}

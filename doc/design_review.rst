@@ -98,3 +98,67 @@ Second review
      - lvl_up has a VDD12-absent detector that holds its output low, so en_h is low; with en_h low the
        bias is off and cal_switch holds vg at VSS whatever park_h and cal_h are.
      - supply_order (a row of the project's own, at every corner), lvl_up (VDD12 absent)
+
+Review of the drawn core and the changed sequence
+-------------------------------------------------
+
+After the first circuit ran at three corners on schematics, the changed parts of the plan (hold after
+DONE, start-up loads, the loop probe out of the product, the drawn core) were read against the
+specification, the netlists, the logic and the sign-off tool's rules for drawn blocks. R12 to R16 were
+found by reading; R17 to R19 by runs of that circuit on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - DONE stays high on a rail out of regulation after a VDD33 dip (slow_cold, 10 mA, VDD33 at 2.6 V);
+       the return from a deeper dip had never been run.
+     - serious
+     - The code holds until EN falls; DONE is the held flag and the synchronised bias_ok, back
+       WAIT_SETTLE cycles after bias_ok. The return from 0 V overshot (1.54 V at tt), so the rail is
+       parked while bias_ok is low and released again in two steps with the held code.
+     - rebos_cal_tb (bias_ok lost before and after DONE); dip (VDD33 to 2.5 V and 0 V, 1 and 10 us edges)
+   * - R13
+     - Dummy devices with terminals on different nets are unmatched in LVS.
+     - serious
+     - Every dummy has all terminals on one net.
+     - LVS of bg_core and ea_input
+   * - R14
+     - One ptap1 ring leaves the middle of the npn array 25 to 46 um from a contacted tie (LU.b).
+     - serious
+     - Contacted ptap1 rows across the array, symmetric about both centroids.
+     - DRC of bg_core; the project's own tie-distance script in make test
+   * - R15
+     - bg_core cannot fit 110 by 110 um.
+     - minor
+     - The area is taken from the drawn cell.
+     - bg_core.area_um2 in the README
+   * - R16
+     - The plan matched RA to RB, but VOUT moves 0.44 V per unit error of RA/R1, and R1 sat outside the group.
+     - serious
+     - R1 as two halves at the centre of the interdigitated RA/RB group.
+     - bg_core's own row on the extracted cell
+   * - R17
+     - The load step misses 100 mV at slow transistors, 3.0 V and 125 C (112.7 mV).
+     - serious
+     - A fourth corner, slow_hot, for every row; a VOUT rise detector in out_stage pulls the follower
+       gate down as VOUT rises.
+     - loadstep and every row at slow_hot
+   * - R18
+     - Overload: the limit spans 12.6 to 41.8 mA, and VOUT overshoots to 1.6 to 1.8 V after a short is
+       released, because the follower gate rides up with VOUT.
+     - serious
+     - The VOUT rise detector of R17 holds the gate down on release; the limit's window is kept by its
+       reference.
+     - overload at every corner
+   * - R19
+     - A dip below bias_ok after DONE reset the trim and collapsed the rail for a new search.
+     - serious
+     - The hold of R12.
+     - dip

@@ -111,14 +111,16 @@ rail read 1.4 mV at 174 us (`rail`, tt, schematic). The last point is now held t
 On a 1 ms VDD33 ramp with EN already high, DONE rose at 185.5 us, with VDD33 at 0.61 V and VOUT dead
 (`rail_ramp`, tt, schematic). Below about 1.15 V the bias_ok comparator cannot pull its output low, so
 its high level is VDD33 itself; lvl_down's latch had nothing that held it low there. Its pull-up pmos lost
-its hold as soon as VDD33 passed a threshold, and the set transistor then leaked the latch over. Three
+its hold as soon as VDD33 passed a threshold, and the set transistor then leaked the latch over. The
 changes: a thick-gate pmos on VDD33 holds the output low while VDD33 is absent; the set transistor's gate
-is fed through a follower, so that it takes about two thresholds of VDD33; and an inverter on that gate
-holds the reset side while it is low. The shifter now sets, with its input tied to a VDD33 ramping over
-1 ms, at 1.14 V (tt), 1.39 V (slow_cold), 0.79 V (fast_hot) and 1.01 V (slow_hot) of VDD33
-(`lvl_down_ramp`, schematic), with delays of 1.1 to 5.1 ns (`lvl_down`, schematic). A first try with a
-diode under the set transistor left the latch's low node a threshold above ground, and it never set at
-slow_cold.
+is fed through a follower, so that it takes about two thresholds of VDD33; an inverter on that gate holds
+the reset side while it is low; and a weak sink empties that gate when VDD33 collapses (without it,
+bias_ok stayed high through a dip of VDD33 to 0 V, `dip` at tt, because nothing discharged the gate). The
+shifter now sets, with its input tied to a VDD33 ramping over 1 ms, at 1.42 V (tt), 1.60 V (slow_cold),
+1.19 V (fast_hot) and 1.37 V (slow_hot) of VDD33 (`lvl_down_ramp`, schematic), with delays of 1.1 to
+5.0 ns (`lvl_down`, schematic). On the 1 ms ramp DONE then rose at 893.5 us with VDD33 at 2.95 V and
+code 32 (`rail_ramp`, tt, schematic, before the weak sink was added). A first try with a diode under the
+set transistor left the latch's low node a threshold above ground, and it never set at slow_cold.
 
 ## Restart after DONE
 The first logic parked VOUT and reset the trim to mid-scale whenever bias_ok fell, even after DONE, so a
