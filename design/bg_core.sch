@@ -41,27 +41,27 @@ C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=vb}
 C {lab_pin.sym} 320 -170 0 1 {name=l15 lab=e2}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=VSS}
 
-T {R1 6.7k: 8 uA at 27 C from VT*ln(8)} 360 -110 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 320 -60 0 0 {name=R1 w=1e-6 l=25.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -90 0 1 {name=l17 lab=e2}
-C {lab_pin.sym} 320 -30 0 1 {name=l18 lab=b}
-T {RA = RB = 48k: RA/R1 = 7.1 puts VB at zero TC} 40 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 100 0 0 {name=RA w=1e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 70 0 1 {name=l19 lab=a}
-C {lab_pin.sym} 20 130 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/rppd.sym} 320 100 0 0 {name=RB w=1e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 70 0 1 {name=l21 lab=b}
-C {lab_pin.sym} 320 130 0 1 {name=l22 lab=VSS}
+T {R1 6.8k, two halves at the centre of RA/RB: 8 uA a side at 27 C from VT*ln(8)} 360 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 320 -60 0 0 {name=R1[1:0] w=1e-6 l=12.84e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -90 0 1 {name=l17 lab=e2,r1m}
+C {lab_pin.sym} 320 -30 0 1 {name=l18 lab=r1m,b}
+T {RA = RB = 48k, four units each, A B B A: RA/R1 = 7.1} 40 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 100 0 0 {name=RA[3:0] w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 70 0 1 {name=l19 lab=a,ra[2:0]}
+C {lab_pin.sym} 20 130 0 1 {name=l20 lab=ra[2:0],VSS}
+C {sg13g2_pr/rppd.sym} 320 100 0 0 {name=RB[3:0] w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 70 0 1 {name=l21 lab=b,rb[2:0]}
+C {lab_pin.sym} 320 130 0 1 {name=l22 lab=rb[2:0],VSS}
 
-T {tap: RTT/RTB = 0.158 lifts VB = 1.037 V to 1.20 V, 4.8 uA} 600 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 620 -400 0 0 {name=RTT w=2e-6 l=66.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 -430 0 1 {name=l23 lab=VOUT}
-C {lab_pin.sym} 620 -370 0 1 {name=l24 lab=vb}
-C {sg13g2_pr/rppd.sym} 620 -300 0 0 {name=RTB w=2e-6 l=419.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 -330 0 1 {name=l25 lab=vb}
-C {lab_pin.sym} 620 -270 0 1 {name=l26 lab=VSS}
+T {tap: 3 and 19 equal units, RTT/RTB = 0.158 lifts VB = 1.037 V to 1.20 V, 19 uA from VOUT} 600 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 620 -400 0 0 {name=RTT[2:0] w=2e-6 l=22.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 -430 0 1 {name=l23 lab=VOUT,rt[1:0]}
+C {lab_pin.sym} 620 -370 0 1 {name=l24 lab=rt[1:0],vb}
+C {sg13g2_pr/rppd.sym} 620 -300 0 0 {name=RTB[18:0] w=2e-6 l=22.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 -330 0 1 {name=l25 lab=vb,tb[17:0]}
+C {lab_pin.sym} 620 -270 0 1 {name=l26 lab=tb[17:0],VSS}
 
-T {start current: 1 uA from the bias, 1:5 down, 0.2 uA into b (8 mV on RB)} 600 -180 0 0 0.25 0.25 {}
+T {start current: 1 uA from the bias, 1:5 down, 0.2 uA into b (10 mV on RB)} 600 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l27 lab=VDD33}
 C {lab_pin.sym} 580 -100 0 0 {name=l28 lab=ib_st}
@@ -89,19 +89,6 @@ C {lab_pin.sym} 980 0 0 0 {name=l44 lab=st_en}
 C {lab_pin.sym} 1020 30 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l46 lab=VSS}
 
-T {wire} 1200 -120 0 0 0.25 0.25 {}
-C {capa.sym} 1200 -60 0 0 {name=C1 value=20f}
-C {lab_pin.sym} 1200 -90 0 1 {name=l47 lab=a}
-C {lab_pin.sym} 1200 -30 0 1 {name=l48 lab=VSS}
-C {capa.sym} 1300 -60 0 0 {name=C2 value=20f}
-C {lab_pin.sym} 1300 -90 0 1 {name=l49 lab=b}
-C {lab_pin.sym} 1300 -30 0 1 {name=l50 lab=VSS}
-C {capa.sym} 1400 -60 0 0 {name=C3 value=20f}
-C {lab_pin.sym} 1400 -90 0 1 {name=l51 lab=vb}
-C {lab_pin.sym} 1400 -30 0 1 {name=l52 lab=VSS}
-C {capa.sym} 1500 -60 0 0 {name=C4 value=10f}
-C {lab_pin.sym} 1500 -90 0 1 {name=l53 lab=e2}
-C {lab_pin.sym} 1500 -30 0 1 {name=l54 lab=VSS}
 T {speed-up across RTT, 4 pF: the tap follows fast moves of VOUT in spite of 144 bases} 1600 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -60 0 0 {name=CF model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -90 0 1 {name=l55 lab=VOUT}
