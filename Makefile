@@ -16,7 +16,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 .PHONY: all netlists logic layout rail bench test signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
