@@ -46,5 +46,17 @@ schematics_typed() {
 }
 run schematics_typed schematics_typed
 
+# the project's own layout rules: unit tests, then every drawn GDS
+run layout_rules_unit "${PYTHON_EXE:-python3}" -m unittest -v tests.test_layout_rules
+layout_rules() {
+    local gds status=0
+    compgen -G "build/gds/*.gds" >/dev/null || { echo "no GDS in build/gds: run make layout"; return 1; }
+    for gds in build/gds/*.gds; do
+        "${PYTHON_EXE:-python3}" tools/layout_rules.py "$gds" || status=1
+    done
+    return $status
+}
+run layout_rules layout_rules
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
