@@ -2,7 +2,8 @@ bg_core alone: output and bandgap voltage with the loop closed by an ideal ampli
 * The amplifier drives VOUT so that a = b (gain about 1.5e5, 1.2 V at a = b); vcas from a source as the
 * bias gives it, start switch off (st_en low), 1 uA drawn from ib_st as the bias draws it, 1 mA load at VOUT.
 * Supply first, then the amplifier, ramp up in a transient: an operating point solved at once fails at
-* -40 C on the extracted cell (NaN in the first iteration).
+* -40 C on the extracted cell (NaN in the first iteration). Without rshunt the schematic's transient
+* stalls at slow_hot ('timestep too small' at a Q1 unit).
 Vsup vdd 0 pwl(0 0 5u {vdd})
 Vcas vcas 0 pwl(0 0 5u 2.0)
 Vst st_en 0 0
@@ -12,7 +13,7 @@ X1 vdd 0 vout a b vcas st_en ib_st bg_core
 * smooth and bounded, 0 to 3.3 V
 Bamp vout 0 v = v(ramp)*1.65*(1 + tanh(1e5*(v(b) - v(a)) - 0.2819))
 Il vout 0 1m
-.option method=gear
+.option method=gear rshunt=1e12
 .tran 10n 35u
 .save v(vout) v(a) v(b) v(x1.vb)
 
