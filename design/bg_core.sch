@@ -6,7 +6,7 @@ S {}
 E {}
 T {bg_core} -560 -620 0 0 0.6 0.6 {}
 T {Q1 and Q2: emitter followers on the VOUT tap; a = b when I*R1 = VT*ln(8)} -560 -560 0 0 0.3 0.3 {}
-T {VB = VBE1 + (RA/R1)*VT*ln(8) = 1.037 V at zero TC, VOUT = VB*(1 + RTT/RTB)} -560 -530 0 0 0.3 0.3 {}
+T {VB = VBE1 + (RA/R1)*VT*ln(8) = 1.037 V at 27 C (bg_core_alone, tt; -14 ppm/K in bg_core, tt), VOUT = VB*(1 + RTT/RTB)} -560 -530 0 0 0.3 0.3 {}
 C {iopin.sym} -540 -460 0 0 {name=p1 lab=VDD33}
 C {iopin.sym} -540 -430 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -540 -400 0 0 {name=p3 lab=VOUT}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=vb}
 C {lab_pin.sym} 320 -170 0 1 {name=l15 lab=e2}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=VSS}
 
-T {R1 6.8k, two halves at the centre of RA/RB: 8 uA a side at 27 C from VT*ln(8)} 360 -110 0 0 0.25 0.25 {}
+T {R1 6.8k, two halves at the centre of RA/RB: VT*ln(8)/R1 = 8 uA a side at 27 C (8.1 in bg_core, tt)} 360 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 320 -60 0 0 {name=R1[1:0] w=1e-6 l=12.84e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -90 0 1 {name=l17 lab=e2,r1m}
 C {lab_pin.sym} 320 -30 0 1 {name=l18 lab=r1m,b}
@@ -53,7 +53,7 @@ C {sg13g2_pr/rppd.sym} 320 100 0 0 {name=RB[3:0] w=1e-6 l=46.15e-6 model=rppd bo
 C {lab_pin.sym} 320 70 0 1 {name=l21 lab=b,rb[2:0]}
 C {lab_pin.sym} 320 130 0 1 {name=l22 lab=rb[2:0],VSS}
 
-T {tap: 3 and 19 equal units, RTT/RTB = 0.158 lifts VB = 1.037 V to 1.20 V, 19 uA from VOUT} 600 -480 0 0 0.25 0.25 {}
+T {tap: 3 and 19 equal units, RTT/RTB = 0.158 lifts VB = 1.037 V to 1.20 V, 1.20 V / 63k = 19 uA from VOUT} 600 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 620 -400 0 0 {name=RTT[2:0] w=2e-6 l=22.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -430 0 1 {name=l23 lab=VOUT,rt[1:0]}
 C {lab_pin.sym} 620 -370 0 1 {name=l24 lab=rt[1:0],vb}
