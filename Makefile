@@ -16,7 +16,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 .PHONY: all netlists logic layout rail bench long test signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -29,8 +29,8 @@ build/spice/%.spice: design/%.sch
 
 logic: build/rtl/rebos_cal.vvp
 
-# the drawn leaves: one KLayout script a cell
-layout: $(GDS)
+# the drawn leaves: one KLayout script a cell; a leaf whose script is not written yet is left out
+layout: $(filter $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py)),$(GDS))
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds

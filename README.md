@@ -106,8 +106,18 @@ half-LSB unit is on during the search, so the code that remains leaves at most h
 Release takes two steps. For one cycle the inputs are back on the core with the parks still closed and
 stage 1 still equalised; then the parks open. A 0.2 uA start current into node b makes the amplifier lift
 the follower gate, and a detector on VOUT cuts it once VOUT passes about 0.7 V. DONE rises 16 cycles
-after release, about 77 us after EN, and the code holds until EN falls. If bias_ok falls at any time,
-the sequence starts again with DONE low.
+after release, about 77 us after EN, and the code holds until EN falls. If bias_ok falls before DONE,
+the sequence starts again.
+
+After DONE the code is kept whatever bias_ok does, so a VDD33 dip never starts a new search. DONE is the
+held flag and the synchronised bias_ok: it falls with bias_ok, and while bias_ok is low the output is
+parked with stage 1 equalised. When bias_ok returns, the two-step release runs again with the held code,
+and DONE rises 19 cycles later. A rail that came back from a collapsed VDD33 with its loop open would
+overshoot (1.54 V at tt after a dip to 0 V with 1 us edges), which the 1.2 V island must never see.
+
+A detector on VOUT (a 4.7 pF capacitor into a small nmos mirror in out_stage) pulls the follower gate down
+while VOUT rises fast. It shortens the load step's release and keeps VOUT from overshooting when a short
+on VOUT is removed, because the follower's gate otherwise rides up with VOUT through its gate capacitance.
 
 The core's two npn13G2 groups (16 and 128 single-emitter units) are emitter followers on a tap of VOUT,
 with sg13_hv cascodes on their collectors. Where a = b, I = VT ln 8 / R1 (8 uA a side) and
