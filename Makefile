@@ -29,8 +29,8 @@ build/spice/%.spice: design/%.sch
 
 logic: build/rtl/rebos_cal.vvp
 
-# the drawn leaves: one KLayout script a cell; a leaf whose script is not written yet is left out
-layout: $(filter $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py)),$(GDS))
+# the drawn leaves: one KLayout script a cell
+layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds
