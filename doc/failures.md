@@ -127,3 +127,9 @@ The first logic parked VOUT and reset the trim to mid-scale whenever bias_ok fel
 VDD33 dip on a running rail dropped VOUT for a whole new 80 us sequence and could end at another code
 (32, then 33 after a dip to 0 V at slow_cold, `dip`, schematic). The logic now holds the code after DONE;
 DONE is the held flag and the synchronised bias_ok, and comes back WAIT_SETTLE cycles after bias_ok does.
+
+## Rail stalled at slow_cold on the extracted core
+With bg_core extracted, the rail bench at slow_cold did not finish within signoff's 30 minute limit; the
+extracted netlist keeps the 52 shorted dummy npn13G2 of the array's ring, at zero current and -40 C, where
+npn13G2's self-heating node stalls the solver. With `rshunt=1e12` in the configuration's options the same
+run took 6.2 minutes (`signoff sim signoff/rebos.toml rail --corner slow_cold`, both leaves extracted).
