@@ -26,7 +26,7 @@ Vsh gsh 0 pwl(0 0 10u 0 10.1u {vdd} 30u {vdd} 30.1u 0)
 
 .control
 set num_threads=1
-tran 5n 60u
+tran 5n 60u 0 2n
 meas tran vout_v find v(vout) at=9.9u
 meas tran vsh_end find v(vout) at=29.9u
 meas tran vn_end find v(nsh) at=29.9u

@@ -59,7 +59,7 @@ C {lab_pin.sym} 780 -320 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 820 -290 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 -320 0 1 {name=l32 lab=VSS}
 
-T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 uA PTAT: 12.8 mA (slow_cold) to 41.4 mA (fast_hot) in overload, schematic} 0 -120 0 0 0.25 0.25 {}
+T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 times MLN: 20.2 mA (slow_cold) to 32.6 mA (fast_hot) in overload, ea_input extracted} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MLS l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l33 lab=ns}
 C {lab_pin.sym} -20 -40 0 0 {name=l34 lab=vg}
@@ -77,9 +77,59 @@ C {lab_pin.sym} 420 -10 0 1 {name=l43 lab=lim}
 C {lab_pin.sym} 420 -40 0 1 {name=l44 lab=VDD33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 80 0 0 {name=MLR l=2u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 50 0 1 {name=l45 lab=lim}
-C {lab_pin.sym} 380 80 0 0 {name=l46 lab=nb}
+C {lab_pin.sym} 380 80 0 0 {name=l46 lab=nbl}
 C {lab_pin.sym} 420 110 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 420 80 0 1 {name=l48 lab=VSS}
+T {limit reference: 0.3 uA PTAT plus VGS/R, which falls with temperature and rises in slow silicon} 900 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -40 0 0 {name=MLB l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -70 0 1 {name=l101 lab=VDD33}
+C {lab_pin.sym} 880 -40 0 0 {name=l102 lab=ib_out}
+C {lab_pin.sym} 920 -10 0 1 {name=l103 lab=ly}
+C {lab_pin.sym} 920 -40 0 1 {name=l104 lab=VDD33}
+T {1/2 of MB1} 860 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 80 0 0 {name=MLV1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 50 0 1 {name=l105 lab=ly}
+C {lab_pin.sym} 880 80 0 0 {name=l106 lab=lx}
+C {lab_pin.sym} 920 110 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 920 80 0 1 {name=l108 lab=VSS}
+T {VGS at 0.5 uA} 860 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 80 0 0 {name=MLV2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 50 0 1 {name=l109 lab=lz}
+C {lab_pin.sym} 1080 80 0 0 {name=l110 lab=ly}
+C {lab_pin.sym} 1120 110 0 1 {name=l111 lab=lx}
+C {lab_pin.sym} 1120 80 0 1 {name=l112 lab=VSS}
+T {holds lx at that VGS} 1060 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1300 80 0 0 {name=RLV w=0.5e-6 l=1700u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 50 0 1 {name=l113 lab=lx}
+C {lab_pin.sym} 1300 110 0 1 {name=l114 lab=VSS}
+T {880 k: 0.77 uA at tt} 1260 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 80 0 0 {name=CLV model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 50 0 1 {name=l115 lab=ly}
+C {lab_pin.sym} 1500 110 0 1 {name=l116 lab=VSS}
+T {0.38 pF: the VGS/R loop settles in 2 us without ringing} 1460 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -40 0 0 {name=MLQ1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -70 0 1 {name=l117 lab=VDD33}
+C {lab_pin.sym} 1080 -40 0 0 {name=l118 lab=lz}
+C {lab_pin.sym} 1120 -10 0 1 {name=l119 lab=lz}
+C {lab_pin.sym} 1120 -40 0 1 {name=l120 lab=VDD33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -40 0 0 {name=MLQ2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -70 0 1 {name=l121 lab=VDD33}
+C {lab_pin.sym} 1680 -40 0 0 {name=l122 lab=lz}
+C {lab_pin.sym} 1720 -10 0 1 {name=l123 lab=nbl}
+C {lab_pin.sym} 1720 -40 0 1 {name=l124 lab=VDD33}
+T {VGS/R copied} 1660 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -40 0 0 {name=MLB2 l=2u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -70 0 1 {name=l125 lab=VDD33}
+C {lab_pin.sym} 1880 -40 0 0 {name=l126 lab=ib_out}
+C {lab_pin.sym} 1920 -10 0 1 {name=l127 lab=nbl}
+C {lab_pin.sym} 1920 -40 0 1 {name=l128 lab=VDD33}
+T {PTAT 0.3 uA} 1860 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 80 0 0 {name=MLN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 50 0 1 {name=l129 lab=nbl}
+C {lab_pin.sym} 1880 80 0 0 {name=l130 lab=nbl}
+C {lab_pin.sym} 1920 110 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 1920 80 0 1 {name=l132 lab=VSS}
+T {reference diode, 1.07 uA at tt; MLR is 3.5 times it} 1860 130 0 0 0.25 0.25 {}
 T {pulls vg down past the limit} 560 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 80 0 0 {name=MLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 50 0 1 {name=l49 lab=vg}
@@ -130,12 +180,12 @@ C {lab_pin.sym} 900 290 0 1 {name=l84 lab=VSS}
 C {capa.sym} 1000 260 0 0 {name=C3 value=20f}
 C {lab_pin.sym} 1000 230 0 1 {name=l85 lab=vgp}
 C {lab_pin.sym} 1000 290 0 1 {name=l86 lab=VSS}
-T {VOUT-rise detector: CD lifts gd on a fast rise, MDD pulls vg down 40 times the injected current} 0 500 0 0 0.25 0.25 {}
+T {VOUT-rise detector: CD lifts gd on a fast rise, MDD pulls vg down 80 times the injected current} 0 500 0 0 0.25 0.25 {}
 T {so vg cannot ride up with VOUT on an overload release, and a load release is met early} 0 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 620 0 0 {name=CD model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 590 0 1 {name=l87 lab=VOUT}
 C {lab_pin.sym} 0 650 0 1 {name=l88 lab=gd}
-T {4.7 pF: after its first 0.8 V an overload release rises at about 0.2 V/us (tt, schematic)} 60 660 0 0 0.25 0.25 {}
+T {4.7 pF: 9.4 pF held gd below threshold longer after a short and raised the release peak (overload, slow_cold)} 60 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MDB l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l89 lab=VDD33}
 C {lab_pin.sym} 180 600 0 0 {name=l90 lab=ib_out}
@@ -148,9 +198,9 @@ C {lab_pin.sym} 380 640 0 0 {name=l94 lab=gd}
 C {lab_pin.sym} 420 670 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 420 640 0 1 {name=l96 lab=VSS}
 T {diode} 400 690 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 640 0 0 {name=MDD l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 640 0 0 {name=MDD l=1u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 610 0 1 {name=l97 lab=vg}
 C {lab_pin.sym} 580 640 0 0 {name=l98 lab=gd}
 C {lab_pin.sym} 620 670 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 620 640 0 1 {name=l100 lab=VSS}
-T {40 x MDR} 600 690 0 0 0.25 0.25 {}
+T {80 x MDR: twice the pull-down took 18 mV off the release peak (tt, slow_cold)} 600 690 0 0 0.25 0.25 {}
