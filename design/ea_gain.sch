@@ -111,3 +111,28 @@ C {capa.sym} 400 600 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic 
 C {lab_pin.sym} 400 570 0 1 {name=l61 lab=eo}
 C {lab_pin.sym} 400 630 0 1 {name=l62 lab=VSS}
 T {wire} 340 650 0 0 0.2 0.2 {}
+T {anti-windup: o2 held near o1 - 0.4 V while stage 1 is saturated, so stage 2 comes back within a short rise of o2} 800 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MCB l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l63 lab=VDD33}
+C {lab_pin.sym} 780 600 0 0 {name=l64 lab=ib_s2}
+C {lab_pin.sym} 820 630 0 1 {name=l65 lab=vc}
+C {lab_pin.sym} 820 600 0 1 {name=l66 lab=VDD33}
+T {1/10 of MB: 0.1 uA} 740 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MCD l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l67 lab=vc}
+C {lab_pin.sym} 1180 600 0 0 {name=l68 lab=vc}
+C {lab_pin.sym} 1220 630 0 1 {name=l69 lab=vr}
+C {lab_pin.sym} 1220 600 0 1 {name=l70 lab=VSS}
+T {shift: equal to MCL} 1140 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MCR l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l71 lab=vr}
+C {lab_pin.sym} 1580 600 0 0 {name=l72 lab=vr}
+C {lab_pin.sym} 1620 630 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 1620 600 0 1 {name=l74 lab=VSS}
+T {o1 replica at 1/300 of M3's density: vr sits about 0.2 V below o1} 1540 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MCL l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l75 lab=VDD33}
+C {lab_pin.sym} 1980 600 0 0 {name=l76 lab=vc}
+C {lab_pin.sym} 2020 630 0 1 {name=l77 lab=o2}
+C {lab_pin.sym} 2020 600 0 1 {name=l78 lab=VSS}
+T {clamp follower: about 0.3 nA at balance, microamperes once o2 falls 0.2 V below vr} 1940 650 0 0 0.2 0.2 {}
