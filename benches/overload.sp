@@ -21,14 +21,14 @@ Vsh gsh 0 pwl(0 0 10u 0 10.1u {vdd} 30u {vdd} 30.1u 0)
 .nodeset v(vout)=1.2
 * rshunt: without it the run stops with 'timestep too small' at an npn13G2 soon after the short begins;
 * 1e12 and 1e11 still stopped there with gear; trap and 1e10 run at tt and slow_cold, and move vout_v by 0.3 mV.
-* With the limit's VGS/R reference, 5 ns steps stopped there again (tt, slow_hot): the run takes steps of 2 ns at most.
+* With the limit's VGS/R reference, 5 ns steps stopped there again (tt), and 2 ns steps (slow_hot): steps of 1 ns at most.
 * 1e9 moved vout_v by 3 mV and the limit by 1.2 mA (slow_cold): not used.
 .option method=trap rshunt=1e10
 .save v(vout) v(nsh) v(x1.xana.vg) v(x1.xana.xc.eo) v(x1.xana.xc.xout.lim) v(x1.xana.xc.a) v(x1.xana.xc.b) v(x1.xana.xc.xamp.o1) v(x1.xana.xc.xamp.o2) v(vdd)
 
 .control
 set num_threads=1
-tran 5n 60u 0 2n
+tran 5n 60u 0 1n
 meas tran vout_v find v(vout) at=9.9u
 meas tran vsh_end find v(vout) at=29.9u
 meas tran vn_end find v(nsh) at=29.9u

@@ -59,7 +59,7 @@ C {lab_pin.sym} 780 -320 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 820 -290 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 -320 0 1 {name=l32 lab=VSS}
 
-T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 times MLN: 20.2 mA (slow_cold) to 32.6 mA (fast_hot) in overload, ea_input extracted} 0 -120 0 0 0.25 0.25 {}
+T {current limit: replica 1/500 of MN, mirrored 1/20 against 3.5 times MLN: 20.2 mA (slow_cold), 26.3 (tt), 30.9 (slow_hot), 32.7 mA (fast_hot) in overload, ea_input extracted} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MLS l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l33 lab=ns}
 C {lab_pin.sym} -20 -40 0 0 {name=l34 lab=vg}
@@ -203,4 +203,4 @@ C {lab_pin.sym} 620 610 0 1 {name=l97 lab=vg}
 C {lab_pin.sym} 580 640 0 0 {name=l98 lab=gd}
 C {lab_pin.sym} 620 670 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 620 640 0 1 {name=l100 lab=VSS}
-T {80 x MDR: twice the pull-down took 18 mV off the release peak (tt, slow_cold)} 600 690 0 0 0.25 0.25 {}
+T {80 x MDR: 30 mV off the release peak at slow_cold against 40 x, before the anti-windup in ea_gain (overload, ea_input extracted)} 600 690 0 0 0.25 0.25 {}
