@@ -111,7 +111,7 @@ C {capa.sym} 400 600 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic 
 C {lab_pin.sym} 400 570 0 1 {name=l61 lab=eo}
 C {lab_pin.sym} 400 630 0 1 {name=l62 lab=VSS}
 T {wire} 340 650 0 0 0.2 0.2 {}
-T {anti-windup: o2 held near o1 - 0.4 V while stage 1 is saturated, so stage 2 comes back within a short rise of o2} 800 540 0 0 0.2 0.2 {}
+T {anti-windup: o2 held near o1 - 0.4 V (hand estimate) while stage 1 is saturated; release peak after a short 1.272 to 1.228 V at slow_cold (overload, ea_input extracted)} 800 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MCB l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l63 lab=VDD33}
 C {lab_pin.sym} 780 600 0 0 {name=l64 lab=ib_s2}
@@ -135,4 +135,4 @@ C {lab_pin.sym} 2020 570 0 1 {name=l75 lab=VDD33}
 C {lab_pin.sym} 1980 600 0 0 {name=l76 lab=vc}
 C {lab_pin.sym} 2020 630 0 1 {name=l77 lab=o2}
 C {lab_pin.sym} 2020 600 0 1 {name=l78 lab=VSS}
-T {clamp follower: about 0.3 nA at balance, microamperes once o2 falls 0.2 V below vr} 1940 650 0 0 0.2 0.2 {}
+T {clamp follower: about 0.3 nA at balance by hand, so little load on o2; microamperes once o2 falls 0.2 V below vr} 1940 650 0 0 0.2 0.2 {}
