@@ -133,3 +133,63 @@ With bg_core extracted, the rail bench at slow_cold did not finish within signof
 extracted netlist keeps the 52 shorted dummy npn13G2 of the array's ring, at zero current and -40 C, where
 npn13G2's self-heating node stalls the solver. With `rshunt=1e12` in the configuration's options the same
 run took 6.2 minutes (`signoff sim signoff/rebos.toml rail --corner slow_cold`, both leaves extracted).
+
+## Load step over its limit at slow_hot
+At ss, 3.0 V and 125 C the load step was 112.7 mV (`loadstep`, slow_hot, schematic). The follower's VGS step
+hot is near its weak-inversion limit, so a larger follower helped little. A detector on VOUT (a capacitor
+into a small nmos mirror that pulls the follower gate down while VOUT rises) catches the release edge:
+89.0 mV with a 40 times mirror, 75.7 mV with the final 80 times mirror (slow_hot, ea_input extracted).
+
+## Overshoot when a short on VOUT is removed
+With 10 ohm on VOUT for 20 us and a 100 ns release, VOUT ran from 0.39 V to 1.74 V in about 40 ns
+(`overload`, tt, schematic): the limit current charged 50 pF while the follower's gate rode up with VOUT
+through its gate capacitance. The VOUT rise detector brought the peak to 1.389 V (0.5 pF), 1.340 V (1 pF),
+1.293 V (2.4 pF) and 1.263 V (4.7 pF) at tt, but after the short the first-stage output o2 sat at 0.14 V
+and took 0.3 to 0.4 us to come back once a = b, and the detector's gate spent the first 0.8 V of the
+release below ground. A larger capacitor alone, or a wider mirror on half the bias, made it worse; a clamp
+that held the detector near threshold met the peak but stretched recovery to 15.5 us. An anti-windup clamp
+that holds o2 within about 0.4 V below o1 while stage 1 is saturated gives 1.224 to 1.230 V at the four
+corners (ea_input extracted).
+
+## Current limit outside its window
+The limit compared the replica against a PTAT current, and the replica's own limit rises with temperature,
+so it spread from 12.8 mA (slow_cold) to 41.4 mA (fast_hot). A reference of 0.3 uA PTAT plus a VGS/R
+current, which falls with temperature and rises in slow silicon, gives 20.2 to 32.7 mA (`overload`, four
+corners, ea_input extracted).
+
+## Overload bench stopped at a ptat_bias npn13G2
+A short ramped in by an hv nmos switch stopped with 'timestep too small' at an npn13G2 of ptat_bias about
+40 ns after the short began, with gear and rshunt 1e12, at tt and slow_cold. trap integration with a step
+limit of 1 ns runs at all four corners.
+
+## ea_input's own DAC bench that did not converge
+An unbounded ideal loop (1e6 to 1e8 V/A) round ea_input drove inn volts outside the pair's range: no
+operating point at tt and slow_cold, and an LSB of 1785 mV hot. The loop is now bounded to +-50 mV (tanh)
+with a gain of about 430, so the step reads about 0.2 % low.
+
+## First DRC of ea_input
+pSD spacing of 0.26 um between the pair's fingers and 0.30 um between switch rows broke pSD.b; the kit deck
+also checks LU.a (P+ in an NWell within 20 um of an ntap), and the DAC's middle columns were 37 um from the
+side ntaps. The finger pitch became 3.4 um, an ntap1 column splits the array symmetrically, and the ntaps
+were lengthened to cover their via pads (M1.b, M1.d).
+
+## Probes lost on the extracted amplifier
+ea_ac read the pair's gm from @n.xea.xin.xm1, a device that the extracted netlist no longer has (the pair is
+drawn as fingers). It now reads the pair through ea_gain's mirror (gm plus gmb, 56.35 uS at tt).
+
+## bg_core layout
+- pSD drawn over the whole npn array passed DRC, but Magic then found no npn13G2 at all. pSD now covers only
+  the bands between unit rows.
+- The Metal5 drop to MC2's source stopped 0.3 um short; LVS found c2 open.
+- MS2's P+ was 28 um from the only ntap (LU.a in the kit deck): a second ntap1.
+- Units of RA, RB and R1 joined by metal add each unit's end resistance (about 35 ohm an end at 1 um), so
+  RA/R1 fell and VOUT dropped 3.7 mV at tt. The schematic now splits each resistor into the drawn units,
+  and R1's halves are 12.84 um instead of 12.94 um: VOUT of bg_core alone is 1.2014, 1.2065, 1.1920 and
+  1.2081 V (tt, slow_cold, fast_hot, slow_hot, schematic) and the same within 0.1 mV extracted.
+- bg_core's own bench did not find an operating point at slow_cold on the extracted cell, and stalled at
+  slow_hot on the schematic; it now ramps the supply and then the ideal amplifier, with rshunt 1e12.
+In the first CI run with both leaves extracted, the stability bench's operating point at slow_cold and
+10 mA was still singular at the dummies' internal nodes with rshunt 1e12; with 1e11 it converges (phase
+margin 94.9 degrees, `signoff sim signoff/rebos.toml stability --corner slow_cold --at iload=10m`). The same
+run found the planted Miller fault's patch stale after ea_gain gained its anti-windup clamp; the patch was
+made again against the current schematic.
