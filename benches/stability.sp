@@ -13,6 +13,8 @@ CL vout 0 50p
 Il vout 0 {iload}
 Itian 0 vg dc 0 ac 0
 .nodeset v(vout)=1.2
+* 10 pS a node: at slow_cold the extracted core's shorted dummy npn13G2 leave the operating point singular
+.option rshunt=1e11
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before the first circuit was drawn, by reading: once against the REBOS
 specification and its locked limits, and once more against the plan alone. Each finding below names its
 failing case, its severity, the fix taken into the plan, and the test or run that covers it. The status of
-each covering run is kept in the review status table (doc/review.md).
+each covering run is kept in the status table at the end of this page.
 
 First review
 ------------
@@ -154,11 +154,151 @@ found by reading; R17 to R19 by runs of that circuit on schematics.
      - Overload: the limit spans 12.6 to 41.8 mA, and VOUT overshoots to 1.6 to 1.8 V after a short is
        released, because the follower gate rides up with VOUT.
      - serious
-     - The VOUT rise detector of R17 holds the gate down on release; the limit's window is kept by its
-       reference.
+     - The VOUT rise detector of R17 holds the gate down on release, and an anti-windup clamp keeps stage
+       1's output within about 0.4 V of balance during the short; the limit compares its replica with
+       0.3 uA PTAT plus a VGS/R current, which keeps it inside 15 to 40 mA.
      - overload at every corner
    * - R19
      - A dip below bias_ok after DONE reset the trim and collapsed the rail for a new search.
      - serious
      - The hold of R12.
      - dip
+
+Status
+------
+
+Each finding's covering bench or run, its figure and its status. Runs named here:
+
+- CI: `.ci/run` in a clean clone of commit 642bbcf, which runs `signoff run` on the whole IP and on both
+  drawn blocks, at the four corners and with the mismatch samples of the offset row. bg_core and ea_input
+  are extracted there (capacitance only); every other block is a schematic.
+- sim: `signoff sim CONFIG BENCH --corner C` outside CI, on the netlists named in the row.
+- long: `make long` benches (benches/long.toml), run with `signoff sim` outside CI on the circuit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 43 10 20
+
+   * - id
+     - covered by
+     - figure (tt, slow_cold, fast_hot, slow_hot unless named)
+     - run
+     - status
+   * - R1
+     - rail; offset; overload
+     - VOUT after DONE 1.2011, 1.2062, 1.1916, 1.2076 V; overload: back within 1 % 2.28, 1.83, 2.74, 2.81 us after a 20 us short
+     - CI
+     - met at every corner
+   * - R2
+     - rail (vout_peak_v)
+     - 1.2234, 1.2272, 1.2164, 1.2302 V against the plan's 1.26 V
+     - CI
+     - met at every corner
+   * - R3
+     - bias_start; rail_ramp (1 ms VDD33 ramp, EN high)
+     - t_start_us 0.27, 1.20, 0, 0 (CI of d84cb65; no value at tt in the CI of 642bbcf, see the README); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32, VOUT
+       1.2013 V, no peak above it (all schematic, before lvl_down's weak sink and the anti-windup clamp).
+       Before lvl_down was mended DONE rose at 185.5 us with VDD33 at 0.61 V.
+     - CI, long
+     - met at tt; the other corners and the final circuit not run
+   * - R4
+     - offset (vos_residual); ea_input's own row (lsb)
+     - residual at most 0.221, 0.207, 0.172, 0.268 mV over 10 samples (CI); LSB 0.3315, 0.3389, 0.3311, 0.3372 mV on the
+       extracted ea_input (CI of ea_input.toml, the same run)
+     - CI
+     - met at every corner
+   * - R5
+     - ea_cmp (decision from the wrong rail, 0.17 mV input); offset at slow_cold
+     - 0.57 us at tt and 0.465 us at slow_cold against 3 us (sim, ea_input extracted, before the
+       anti-windup clamp)
+     - sim, CI
+     - met
+   * - R6
+     - psrr, stability, loadstep, drift print vout_v and fail outside 1.176 to 1.224 V
+     - vout_v 1.2011, 1.2062, 1.1916, 1.2076 V
+     - CI
+     - in place
+   * - R7
+     - offset (stretch row vout_mismatch)
+     - mean and 3 sigma 1.1804 to 1.2147, 1.1912 to 1.2162, 1.1648 to 1.2093, 1.1790 to 1.2268 V
+     - CI
+     - printed; under 1.176 V at fast_hot
+   * - R8
+     - trim_drift: an offset of +6.6 and -6.6 mV trimmed at -40 C, the code held to 125 C
+     - residual change 0.035 mV at tt (ea_input extracted, the final circuit); 0.037, 0.029, 0.038 and
+       0.029 mV at tt, slow_cold, fast_hot and slow_hot before the anti-windup clamp; against 0.2 mV
+     - long
+     - met at every corner
+   * - R9
+     - loadstep
+     - 59.2, 61.2, 64.8, 74.6 mV; margins 40.8, 38.8, 35.2, 25.4 mV
+     - CI
+     - met at every corner
+   * - R10
+     - CI wall time
+     - 47.6 minutes for the whole of .ci/run on 8 cores, against an aim of 45 minutes
+     - CI
+     - over the 45 minute aim by 2.6 minutes
+   * - R11
+     - bg_core's own row (vout_alone) and the bg_core block bench
+     - VOUT of the core closed by an ideal amplifier 1.2014, 1.2065, 1.1920, 1.2081 V on the extracted
+       cell; VBG 1.0373, 1.0418, 1.0292, 1.0426 V, tap ratio 0.1581 to 0.1587
+     - CI of bg_core.toml
+     - met at every corner
+   * - R12
+     - rebos_cal_tb (bias_ok lost before and after DONE); dip at 10 mA
+     - testbench: 0 failures, 0 unknown outputs. dip at tt, VDD33 to 0 V with 1 us edges: peak on
+       return 1.2013 V with the parked release and lvl_down's weak sink (1.5444 V with the parks left
+       open), DONE back 19 cycles after bias_ok, code held at 32 (a copy of the dip bench saving more
+       nodes, stopped after the first dip); to 2.5 V with both edges: peaks 1.2104 and 1.2256 V, DONE
+       back, code 32 (before the weak sink). Both runs: ea_input extracted, the rest schematic, before
+       the anti-windup clamp
+     - make test, long
+     - met at tt; the other corners and the final circuit not run
+   * - R13
+     - LVS of bg_core and ea_input
+     - match, with every dummy shorted on one net
+     - CI
+     - met
+   * - R14
+     - DRC of bg_core; tools/layout_rules.py in make test
+     - DRC clean; LU.b 0 violations on both cells (130 on a copy without the inner tie rows)
+     - CI
+     - met
+   * - R15
+     - bg_core.area_um2
+     - 23513 um2 (about 162 by 145 um)
+     - CI
+     - reported
+   * - R16
+     - bg_core's own row on the extracted cell
+     - as R11; extraction moves VOUT by less than 0.1 mV
+     - CI
+     - met
+   * - R17
+     - every row at slow_hot; loadstep
+     - load step at slow_hot 74.6 mV (112.7 mV before the rise detector)
+     - CI
+     - met
+   * - R18
+     - overload (rows overload_limit and overload_peak of the project's own)
+     - limit 26.3, 20.2, 32.7, 30.9 mA; peak after release 1.2243, 1.2282, 1.2171, 1.2310 V
+     - CI
+     - met at every corner
+   * - R19
+     - dip (as R12)
+     - as R12
+     - long
+     - met at tt
+   * - S1
+     - supply_order (a row of the project's own)
+     - 0.0010, 0.0012, 0.0054, 0.0010 V
+     - CI
+     - met at every corner
+
+Where extraction costs margin (sim at tt unless named): with ea_input extracted the amplifier's own
+crossover fell from 26.4 to 23.4 MHz and the regulator's phase margin from 78.8 to 78.1 degrees at
+0.1 mA, and the comparator's decision time rose from 0.42 to 0.57 us; the LSB and the offset did not move.
+With bg_core extracted the release peak at tt rose from 1.248 to 1.286 V, before the anti-windup clamp
+brought it to the figure of R2; VOUT and VBG did not move. The extracted core's dummy npn13G2 needed
+rshunt in the options (doc/failures.md).

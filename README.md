@@ -29,39 +29,53 @@ core supply (VDD12).
 
 ## Results
 
-Figures from the schematic netlists (with the kit's junction areas and estimated wire loads), with the
-calibration logic running in Icarus through ngspice's d_cosim. No block is drawn yet, so no figure comes
-from an extracted layout. Each figure comes from the CI run of commit 630510c (`.ci/run` in a clean
-clone, which runs `signoff run signoff/rebos.toml`), and the run writes its own table to
-build/signoff/rebos/spec/table.md.
+Each figure comes from the CI run of commit 642bbcf (`.ci/run` in a clean clone, which runs `signoff run`
+on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
+to build/signoff/rebos/spec/table.md. bg_core and ea_input are simulated from their extracted layouts
+(capacitance only); every other block from its schematic netlist, with the kit's junction areas and
+estimated wire loads. The calibration logic runs in Icarus through ngspice's d_cosim.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| function_typ: largest output error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.108 | | | met |
-| function: the same at every corner | at most 2 % | 0.108 | 0.529 | 0.691 | met |
-| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2013 | 1.2063 | 1.1918 | met |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.200 | 0.172 | 0.175 | met |
-| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.57 | 1.54 | 1.55 | printed |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1776 to 1.2232 | 1.1882 to 1.2230 | 1.1623 to 1.2189 | missed at fast_hot |
-| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 78.8 | 80.6 | 75.2 | met |
-| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 47.0 | 46.0 | 47.9 | met |
-| load_step: 1 to 10 mA and back, 100 ns edges | at most 100 mV | 84.4 | 85.8 | 89.5 | met |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 78.8 / 90.4 | 82.3 / 91.9 | 73.0 / 88.0 | met |
-| startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 75.5 | met |
-| iq: VDD33 current, no load, after calibration | at most 180 uA | 165.7 | | | met |
-| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.27 | 1.20 | 0 | met |
-| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 19.3 | | | met |
-| supply_order: largest VOUT with VDD12 absent, then EN low (a row of the project's own) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | met |
-| model: real-number model against the transistors | at most 2 mV | | | | not built yet |
-| logic_bench, logic_reset: the logic's bench around the model (Icarus) | 0 | | | | not built yet |
-| flow_violations, slack_slow, slack_fast: the routed logic | 0, at least 0 ns | | | | not built yet |
+| row | limit | tt | slow_cold | fast_hot | slow_hot | status |
+|---|---|---|---|---|---|---|
+| function_typ: largest output error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.096 |  |  |  | met |
+| function: the same at every corner | at most 2 % | 0.096 | 0.522 | 0.707 | 0.640 | met |
+| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2011 | 1.2062 | 1.1916 | 1.2076 | met |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.221 | 0.207 | 0.172 | 0.268 | met |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.37 | 1.35 | 1.35 | 1.35 | printed |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1804 to 1.2147 | 1.1912 to 1.2162 | 1.1648 to 1.2093 | 1.1790 to 1.2268 | met except at fast_hot |
+| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 78.2 | 80.1 | 74.6 | 75.5 | met |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 35.2 | 34.4 | 36.0 | 34.8 | met |
+| load_step: 1 to 10 mA and back, 100 ns edges | at most 100 mV | 59.2 | 61.2 | 64.8 | 74.6 | met |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.5 / 94.6 | 91.3 / 94.9 | 89.4 / 93.9 | 91.6 / 95.3 | met |
+| startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 75.5 | 77.5 | met |
+| iq: VDD33 current, no load, after calibration | at most 180 uA | 169.0 |  |  |  | met |
+| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | | | | | no value: the run at tt stopped ('timestep too small' at an npn13G2 of ptat_bias) with rshunt 1e11; met at every corner in the CI run of ebe013e's successor d84cb65 with rshunt 1e12 (0.27, 1.20, 0, 0 us) |
+| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 |  |  |  | met |
+| supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0010 | met |
+| overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
+| overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2243 | 1.2282 | 1.2171 | 1.2310 | met |
+| model: real-number model against the transistors | at most 2 mV | | | | | not built yet |
+| logic_bench, logic_reset: the logic's bench around the model (Icarus) | 0 | | | | | not built yet |
+| flow_violations, slack_slow, slack_fast: the routed logic | 0, at least 0 ns | | | | | not built yet |
 
-Other figures of the same run: the loop crosses over at 3.66, 3.02 and 4.36 MHz at 0.1 mA (tt,
-slow_cold, fast_hot); the output peaks at 1.239, 1.264 and 1.192 V when the parks open; the nominal
-circuit calibrates to code 32 at every corner; the logic draws 1.3 nA from VDD12 at rest. The CI run took
-1493 s on 8 cores.
+Other figures of the same run: the output peaks at 1.2234, 1.2272, 1.2164, 1.2302 V when the parks open (tt,
+slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.2, -0.6 mV;
+the nominal circuit calibrates to code 32 at every corner; the loop crosses over at
+2.12, 1.84, 2.38, 1.6 MHz at 0.1 mA; after a 20 us short VOUT is back
+within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took 47.6 minutes on 8 cores.
 
-Only a run whose last line is SIGNOFF PASS is signed off. This design is not: the run ends with SIGNOFF
+| drawn block | DRC | LVS | own row | area |
+|---|---|---|---|---|
+| bg_core | clean | match | vout_alone, the core closed by an ideal amplifier: 1.185 to 1.215 V, met at every corner | 23513 um2 |
+| ea_input | clean | match | lsb, the trim's step at the input: 0.28 to 0.38 mV, met at every corner | 7529.1 um2 |
+
+Both configurations end SIGNOFF PASS. The whole IP's run of 642bbcf ends SIGNOFF FAIL on two items
+besides the open rows of `signoff/pending`: bias_start gave no value at tt (above), and the planted Miller
+fault no longer moves the phase margin below 45 degrees, so it is now listed in `signoff/pending`. Since
+that run the configuration is back at rshunt 1e12, with 1e11 set only in the stability bench (whose
+slow_cold 10 mA run it rescues, checked alone with `signoff sim`); the whole of CI has not been run again.
+
+Only a run whose last line is SIGNOFF PASS is signed off. The whole IP is not: its run ends with SIGNOFF
 OPEN, and every item that is not met stands in `signoff/pending` with its reason.
 
 ## Getting started
@@ -74,8 +88,11 @@ Verilog and the `signoff` command), two commands set it up and run it:
     make test      # the project's tests (loop-gain measurement, calibration logic, layout rules)
 
 `make rail` prints the trim code that the search chose, VOUT, the time to ready and the output error.
-`make bench BENCH=psrr CORNER=slow_cold` runs any bench at one corner, and `make signoff` runs the whole
-sign-off, which takes about half an hour on 8 cores. CI (`.ci/run`) does all three.
+`make bench BENCH=psrr CORNER=slow_cold` runs any bench at one corner, `make long CORNER=tt` runs the
+benches too long for CI (a 1 ms VDD33 ramp, VDD33 dips after DONE, the trim held from -40 to 125 C), and
+`make signoff` runs the whole sign-off, which takes about 50 minutes on 8 cores. CI (`.ci/run`) runs the
+build, the tests and the sign-off. The layout scripts and the layout rules need KLayout's Python module
+(`$PYTHON_EXE`, python3 if unset).
 
 `signoff` is a tool that the project needs and does not contain: it runs the benches at the corners of
 the specification, with the mismatch samples where they are asked for, and holds each figure to its limit.
@@ -147,23 +164,26 @@ VB = VBE1 + (RA/R1) VT ln 8, the zero-TC bandgap of about 1.037 V; the tap lifts
 
 ## Known limits
 
-- At slow_cold the output peaks at 1.264 V for a few hundred nanoseconds when the parks open, 3.8 mV over
-  the 1.26 V that the plan sets for it.
-- The core's own npn mismatch, which the trim cannot see, spreads VOUT by 9.4 mV (one sigma) at fast_hot
-  over the 10 samples, so mean minus three sigma falls to 1.162 V there (stretch row vout_mismatch).
-- Below about 1.15 V of VDD33 (tt), 1.47 V (slow_cold) or 0.65 V (fast_hot), bias_ok follows VDD33
-  instead of staying low, because the bias currents are then in the picoampere range. The sequence
-  restarts when bias_ok falls as VDD33 passes that level, and runs again once VDD33 is above 2.7 V.
+- The core's own npn mismatch, which the trim cannot see, spreads VOUT over the 10 samples so that mean
+  minus three sigma falls below 1.176 V at fast_hot (stretch row vout_mismatch, see Results).
+- A VDD33 dip below bias_ok's 2.7 V after DONE parks the output for the dip and about 19 us after it;
+  the code is kept, and the rail comes back through the two-step release with no new search.
+- The ptat_bias comparator cannot drive bias_ok low below about 1.15 V of VDD33 (tt), 1.47 V (slow_cold)
+  or 0.65 V (fast_hot); lvl_down reads its input low until VDD33 reaches 1.42 V (tt), 1.60 V (slow_cold),
+  1.19 V (fast_hot) or 1.37 V (slow_hot) (`lvl_down_ramp`, schematic, a block bench outside CI).
+- The loop crosses over at 1.6 to 2.4 MHz at 0.1 mA, under the 3 MHz that the plan budgets; every
+  locked row that depends on it (load step, phase margin, start-up) is met at every corner.
 - The second flop on sign samples on the falling clock edge, to leave the comparator three whole cycles
   after eq; this is a half-cycle (500 ns) path for the logic's timing.
 - The block benches (bg_core, ptat_bias_dc, ptat_bias_ok, ea_ac, ea_dac, ea_cmp, lvl_up, lvl_down,
-  cal_stub) are listed in the configuration but judged by no row, so `signoff run` does not run them; run
-  them with `make bench`. The amplifier's benches feed it from ideal 1 uA bias sources.
-- Not run yet: the overload-recovery run (R1), the rail on a 1 ms VDD33 ramp (R3), calibration at -40 C
-  held to 125 C (R8), and each block's shortest bench at the crossings of the corners.
+  lvl_down_ramp, cal_stub) are listed in the configuration but judged by no row, so `signoff run` does not
+  run them; run them with `make bench`. The amplifier's benches feed it from ideal 1 uA bias sources.
+- The runs of `make long` (1 ms ramp, supply dips, trim drift) are recorded in doc/design_review.rst, at
+  the corners and on the circuit named there; they are not part of CI.
+- Not run yet: each block's shortest bench at the crossings of the corners.
 
 ## Not done yet
 
-The core and the amplifier input are not drawn, so nothing is extracted; the real-number model, the logic's
-self-checking bench around the model and the OpenROAD flow are not written; three of the four planted
-faults are not built. These stand in `signoff/pending`, with the rows that they would measure.
+The real-number model, the logic's self-checking bench around the model and the OpenROAD flow are not
+written, and two of the four planted faults (one that moves a model figure, one in the logic) come with
+them. These stand in `signoff/pending`, with the rows that they would measure.
