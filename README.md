@@ -49,7 +49,7 @@ estimated wire loads. The calibration logic runs in Icarus through ngspice's d_c
 | phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.5 / 94.6 | 91.3 / 94.9 | 89.4 / 93.9 | 91.6 / 95.3 | met |
 | startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 75.5 | 77.5 | met |
 | iq: VDD33 current, no load, after calibration | at most 180 uA | 169.0 |  |  |  | met |
-| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | | | | | no value: the run at tt stopped ('timestep too small' at an npn13G2 of ptat_bias) with rshunt 1e11; met at every corner in the CI run of ebe013e's successor d84cb65 with rshunt 1e12 (0.27, 1.20, 0, 0 us) |
+| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | | | | | no value: the run at tt stopped ('timestep too small' at an npn13G2 of ptat_bias) with rshunt 1e11; met at every corner in the CI run of d84cb65 with rshunt 1e12 (0.27, 1.20, 0, 0 us) |
 | drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 |  |  |  | met |
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0010 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
