@@ -58,10 +58,9 @@ module rebos_cal #(
   logic [2:0] phase;  // cycle within a bit
   logic [2:0] bitn;   // bit under trial
   logic       held;   // code found: kept until en falls
-  logic       ready;  // settled since bias_ok last returned
 
   // a running rail never says ready while bias_ok is low
-  assign done = held & ready & bok;
+  assign done = held & (state == S_DONE) & bok;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,32 +74,17 @@ module rebos_cal #(
       park_o <= 1'b1;
       trim_o <= MID;
       held   <= 1'b0;
-      ready  <= 1'b0;
     end else begin
       en_o <= 1'b1;
-      if (held) begin
+      if (held && !bok) begin
         // After done the code holds until en falls, whatever bias_ok does.
         // While bias_ok is low the output is parked with stage 1 equalised,
         // because a rail that returns from a collapsed VDD33 with the loop
-        // open overshoots; when it returns, the two-step release runs again
-        // with the held code and done follows WAIT_SETTLE cycles later.
-        if (!bok) begin
-          state  <= S_REL;
-          park_o <= 1'b1;
-          eq_o   <= 1'b1;
-          ready  <= 1'b0;
-          cnt    <= '0;
-        end else if (state == S_REL) begin
-          park_o <= 1'b0;
-          eq_o   <= 1'b0;
-          state  <= S_SETTLE;
-        end else if (!ready) begin
-          cnt <= cnt + 1'b1;
-          if (cnt == 5'(WAIT_SETTLE - 1)) begin
-            state <= S_DONE;
-            ready <= 1'b1;
-          end
-        end
+        // open overshoots; when it returns, the two-step release below runs
+        // again with the held code and done follows WAIT_SETTLE cycles later.
+        state  <= S_REL;
+        park_o <= 1'b1;
+        eq_o   <= 1'b1;
       end else if (!bok) begin
         // bias absent or lost before done: wait again, VOUT parked
         state  <= S_WAIT;
@@ -160,10 +144,9 @@ module rebos_cal #(
             if (cnt == 5'(WAIT_SETTLE - 1)) begin
               state <= S_DONE;
               held  <= 1'b1;
-              ready <= 1'b1;
             end
           end
-          default: ;  // S_DONE: the held branch above
+          default: ;  // S_DONE: hold the code until en falls
         endcase
       end
     end
