@@ -131,7 +131,8 @@ After DONE the code is kept whatever bias_ok does, so a VDD33 dip never starts a
 held flag and the synchronised bias_ok: it falls with bias_ok, and while bias_ok is low the output is
 parked with stage 1 equalised. When bias_ok returns, the two-step release runs again with the held code,
 and DONE rises 19 cycles later. A rail that came back from a collapsed VDD33 with its loop open would
-overshoot (1.54 V at tt after a dip to 0 V with 1 us edges), which the 1.2 V island must never see.
+overshoot (1.54 V at tt after a dip to 0 V with 1 us edges, `dip` in `make long`, ea_input extracted and
+the rest schematic, before the parked release), which the 1.2 V island must never see.
 
 A detector on VOUT (a 4.7 pF capacitor into a small nmos mirror in out_stage) pulls the follower gate down
 while VOUT rises fast. It shortens the load step's release and keeps VOUT from overshooting when a short
