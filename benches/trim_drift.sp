@@ -30,6 +30,7 @@ let vt = vector(64)
 let c = 0
 let k = 0
 let vh = 0
+let n = 0
 let lsb_cold = 0
 let change = 0
 let target = vector(2)
@@ -45,8 +46,27 @@ let vh = v(vdd)
 option temp=-40
 op
 
-* the trim at every code, cold
-while c lt 64
+* trials 0 to 63: the trim at every code, cold; 64 and 65: the code that nulls each offset best, hot
+while n lt 66
+  if n eq 64
+    while k lt 2
+      let c = 0
+      let best[k] = 0
+      while c lt 64
+        if abs(vt[c] - target[k]) lt abs(vt[best[k]] - target[k])
+          let best[k] = c
+        end
+        let c = c + 1
+      end
+      let res_cold[k] = vt[best[k]] - target[k]
+      let k = k + 1
+    end
+    option temp=125
+  end
+  let c = n
+  if n ge 64
+    let c = best[n - 64]
+  end
   let b0 = vh * (c - 2 * floor(c / 2))
   let b1 = vh * (floor(c / 2) - 2 * floor(c / 4))
   let b2 = vh * (floor(c / 4) - 2 * floor(c / 8))
@@ -60,44 +80,14 @@ while c lt 64
   alter @vt4[dc] = $&b4
   alter @vt5[dc] = $&b5
   op
-  let vt[c] = 1000 * (v(inn) - v(inp))
-  let c = c + 1
+  if n lt 64
+    let vt[n] = 1000 * (v(inn) - v(inp))
+  else
+    let res_hot[n - 64] = 1000 * (v(inn) - v(inp)) - target[n - 64]
+  end
+  let n = n + 1
 end
 let lsb_cold = (vt[63] - vt[0]) / 63
-
-* the code that nulls each offset best, cold and then hot
-while k lt 2
-  let c = 0
-  let best[k] = 0
-  while c lt 64
-    if abs(vt[c] - target[k]) lt abs(vt[best[k]] - target[k])
-      let best[k] = c
-    end
-    let c = c + 1
-  end
-  let res_cold[k] = vt[best[k]] - target[k]
-  let k = k + 1
-end
-option temp=125
-let k = 0
-while k lt 2
-  let c = best[k]
-  let b0 = vh * (c - 2 * floor(c / 2))
-  let b1 = vh * (floor(c / 2) - 2 * floor(c / 4))
-  let b2 = vh * (floor(c / 4) - 2 * floor(c / 8))
-  let b3 = vh * (floor(c / 8) - 2 * floor(c / 16))
-  let b4 = vh * (floor(c / 16) - 2 * floor(c / 32))
-  let b5 = vh * (floor(c / 32) - 2 * floor(c / 64))
-  alter @vt0[dc] = $&b0
-  alter @vt1[dc] = $&b1
-  alter @vt2[dc] = $&b2
-  alter @vt3[dc] = $&b3
-  alter @vt4[dc] = $&b4
-  alter @vt5[dc] = $&b5
-  op
-  let res_hot[k] = 1000 * (v(inn) - v(inp)) - target[k]
-  let k = k + 1
-end
 
 let d0 = abs(res_hot[0] - res_cold[0])
 let d1 = abs(res_hot[1] - res_cold[1])
