@@ -193,3 +193,15 @@ In the first CI run with both leaves extracted, the stability bench's operating 
 margin 94.9 degrees, `signoff sim signoff/rebos.toml stability --corner slow_cold --at iload=10m`). The same
 run found the planted Miller fault's patch stale after ea_gain gained its anti-windup clamp; the patch was
 made again against the current schematic.
+
+## The planted Miller fault stopped tripping
+The planted fault that draws the Miller capacitor's output plate to VSS in ea_gain turned phase_margin
+from pass to fail on the first circuit, but not after the out_stage rise detector and the ea_gain
+anti-windup clamp went in (CI of 642bbcf: phase_margin met under the fault). Cause: tied to VSS, the
+0.15 pF with RZ loads stage 1's output o2 and compensates the loop there as a dominant pole, so the
+loop stays stable. It stays in as a listed miss (`rebos:faults:miller_to_ground` in signoff/pending).
+The Miller fault that trips is the capacitor drawn 1 um by 1 um in place of 10 um by 10 um
+(tests/faults/miller_cap_size.patch): phase margin 19.0 degrees at tt, 0.1 mA (`signoff sim
+signoff/rebos.toml stability --corner tt` on a patched schematic copy) and 18.5 degrees at slow_cold,
+0.1 mA (the fault's run in `signoff run signoff/rebos.toml --only faults`, extracted core). A switch
+S_cc driven by cal_h in place of cal_hb also tripped (7.9 degrees at tt) and was not chosen.
