@@ -197,7 +197,8 @@ made again against the current schematic.
 ## The planted Miller fault stopped tripping
 The planted fault that draws the Miller capacitor's output plate to VSS in ea_gain turned phase_margin
 from pass to fail on the first circuit, but not after the out_stage rise detector and the ea_gain
-anti-windup clamp went in (CI of 642bbcf: phase_margin met under the fault). Cause: tied to VSS, the
+anti-windup clamp went in (CI of 642bbcf: phase_margin met under the fault). The likely cause, read from
+the circuit and not isolated by a run of its own: tied to VSS, the
 0.15 pF with RZ loads stage 1's output o2 and compensates the loop there as a dominant pole, so the
 loop stays stable. It stays in as a listed miss (`rebos:faults:miller_to_ground` in signoff/pending).
 The Miller fault that trips is the capacitor drawn 1 um by 1 um in place of 10 um by 10 um
