@@ -169,7 +169,7 @@ Status
 
 Each finding's covering bench or run, its figure and its status. Runs named here:
 
-- CI: `.ci/run` in a clean clone of commit 642bbcf, which runs `signoff run` on the whole IP and on both
+- CI: `.ci/run` in a clean clone of commit d4b09db, which runs `signoff run` on the whole IP and on both
   drawn blocks, at the four corners and with the mismatch samples of the offset row. bg_core and ea_input
   are extracted there (capacitance only); every other block is a schematic.
 - sim: `signoff sim CONFIG BENCH --corner C` outside CI, on the netlists named in the row.
@@ -191,19 +191,19 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R2
      - rail (vout_peak_v)
-     - 1.2234, 1.2272, 1.2164, 1.2302 V against the plan's 1.26 V
+     - 1.2233, 1.2271, 1.2163, 1.2302 V against the plan's 1.26 V
      - CI
      - met at every corner
    * - R3
      - bias_start; rail_ramp (1 ms VDD33 ramp, EN high)
-     - t_start_us 0.27, 1.20, 0, 0 (CI of d84cb65; no value at tt in the CI of 642bbcf, see the README); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32, VOUT
+     - t_start_us 0.27, 1.20, 0, 0 (CI); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32, VOUT
        1.2013 V, no peak above it (all schematic, before lvl_down's weak sink and the anti-windup clamp).
        Before lvl_down was mended DONE rose at 185.5 us with VDD33 at 0.61 V.
      - CI, long
-     - met at tt; the other corners and the final circuit not run
+     - bias_start met at every corner; rail_ramp met at tt, the other corners not run
    * - R4
      - offset (vos_residual); ea_input's own row (lsb)
-     - residual at most 0.221, 0.207, 0.172, 0.268 mV over 10 samples (CI); LSB 0.3315, 0.3389, 0.3311, 0.3372 mV on the
+     - residual at most 0.223, 0.209, 0.196, 0.270 mV over 10 samples (CI); LSB 0.3315, 0.3389, 0.3311, 0.3372 mV on the
        extracted ea_input (CI of ea_input.toml, the same run)
      - CI
      - met at every corner
@@ -220,7 +220,7 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - in place
    * - R7
      - offset (stretch row vout_mismatch)
-     - mean and 3 sigma 1.1804 to 1.2147, 1.1912 to 1.2162, 1.1648 to 1.2093, 1.1790 to 1.2268 V
+     - mean and 3 sigma 1.1802 to 1.2151, 1.1909 to 1.2165, 1.1645 to 1.2097, 1.1792 to 1.2261 V
      - CI
      - printed; under 1.176 V at fast_hot
    * - R8
@@ -231,14 +231,15 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R9
      - loadstep
-     - 59.2, 61.2, 64.8, 74.6 mV; margins 40.8, 38.8, 35.2, 25.4 mV
+     - 59.2, 61.3, 64.9, 74.6 mV; margins 40.8, 38.7, 35.1, 25.4 mV
      - CI
      - met at every corner
    * - R10
      - CI wall time
-     - 47.6 minutes for the whole of .ci/run on 8 cores, against an aim of 45 minutes
+     - 58.2 minutes for the whole of .ci/run on 8 cores, with other work at the lowest priority (nice 19)
+       beside it for most of the run; 47.6 minutes alone in the CI of 642bbcf; against an aim of 45 minutes
      - CI
-     - over the 45 minute aim by 2.6 minutes
+     - over the 45 minute aim (by 2.6 minutes when alone)
    * - R11
      - bg_core's own row (vout_alone) and the bg_core block bench
      - VOUT of the core closed by an ideal amplifier 1.2014, 1.2065, 1.1920, 1.2081 V on the extracted
