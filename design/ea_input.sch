@@ -4,289 +4,451 @@ K {}
 V {}
 S {}
 E {}
-T {ea_input: pmos pair, PTAT tail, 6-bit steered trim DAC, half-LSB unit} 0 -400 0 0 0.4 0.4 {}
-C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD33}
-C {iopin.sym} -600 -270 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -600 -240 0 0 {name=p3 lab=inp}
-C {ipin.sym} -600 -210 0 0 {name=p4 lab=inn}
-C {opin.sym} -600 -180 0 0 {name=p5 lab=o1}
-C {opin.sym} -600 -150 0 0 {name=p6 lab=o2}
-C {ipin.sym} -600 -120 0 0 {name=p7 lab=cal_h}
-C {ipin.sym} -600 -90 0 0 {name=p8 lab=trim_h0}
-C {ipin.sym} -600 -60 0 0 {name=p9 lab=trim_h1}
-C {ipin.sym} -600 -30 0 0 {name=p10 lab=trim_h2}
-C {ipin.sym} -600 0 0 0 {name=p11 lab=trim_h3}
-C {ipin.sym} -600 30 0 0 {name=p12 lab=trim_h4}
-C {ipin.sym} -600 60 0 0 {name=p13 lab=trim_h5}
-C {iopin.sym} -600 90 0 0 {name=p14 lab=ib_tail}
-C {iopin.sym} -600 120 0 0 {name=p15 lab=iz_dac}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD33}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ib_tail}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ib_tail}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD33}
-T {PTAT 1 uA diode; unit finger of the tail} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MT l=2u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDD33}
-C {lab_pin.sym} 420 30 0 1 {name=l6 lab=cs}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=ib_tail}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD33}
-T {tail 6 uA PTAT: gm1 flat over T} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=cs}
-C {lab_pin.sym} 820 30 0 1 {name=l10 lab=o1}
-C {lab_pin.sym} 780 0 0 0 {name=l11 lab=inn}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD33}
-T {80 um2 a side, four 10u fingers: sigma(Vos) 0.76 mV with the DAC (ea_input_vos, 300 samples, tt, schematic); bulk on VDD33 lifts cs for 0 V inputs} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=cs}
-C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=o2}
-C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=inp}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD33}
-T {matches M1} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MZ l=8u w=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=VDD33}
-C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=iz_dac}
-C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=iz_dac}
-C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDD33}
-T {zero-TC 1 uA diode, 8 units} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MZ1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=VDD33}
-C {lab_pin.sym} 2020 30 0 1 {name=l22 lab=nz}
-C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=iz_dac}
-C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VDD33}
-T {1/8 uA} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MZ2 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=nz}
-C {lab_pin.sym} 2420 30 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 2380 0 0 0 {name=l27 lab=nz}
-C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=VSS}
-T {nmos diode} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MZ3 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l29 lab=pz}
-C {lab_pin.sym} 2820 30 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 2780 0 0 0 {name=l31 lab=nz}
-C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VSS}
-T {sinks 1/8 uA from the unit reference MZ4} 2740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MZ4 l=8u w=9u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l33 lab=VDD33}
-C {lab_pin.sym} 20 330 0 1 {name=l34 lab=pz}
-C {lab_pin.sym} -20 300 0 0 {name=l35 lab=pz}
-C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VDD33}
-T {unit reference, 18 units: Iu = 1u/8/18, 2Iu/gm1 = LSB} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MU0 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l37 lab=VDD33}
-C {lab_pin.sym} 420 330 0 1 {name=l38 lab=d0}
-C {lab_pin.sym} 380 300 0 0 {name=l39 lab=pz}
-C {lab_pin.sym} 420 300 0 1 {name=l40 lab=VDD33}
-T {bit 0: 1 unit} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MSA0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l41 lab=d0}
-C {lab_pin.sym} 820 330 0 1 {name=l42 lab=o1}
-C {lab_pin.sym} 780 300 0 0 {name=l43 lab=tb0}
-C {lab_pin.sym} 820 300 0 1 {name=l44 lab=VDD33}
-T {bit high: into o1, raises eo} 740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MSB0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l45 lab=d0}
-C {lab_pin.sym} 1220 330 0 1 {name=l46 lab=o2}
-C {lab_pin.sym} 1180 300 0 0 {name=l47 lab=trim_h0}
-C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=VDD33}
-T {bit low: into o2} 1140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=MPI0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l49 lab=VDD33}
-C {lab_pin.sym} 1620 330 0 1 {name=l50 lab=tb0}
-C {lab_pin.sym} 1580 300 0 0 {name=l51 lab=trim_h0}
-C {lab_pin.sym} 1620 300 0 1 {name=l52 lab=VDD33}
-T {local complement} 1540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MNI0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l53 lab=tb0}
-C {lab_pin.sym} 2020 330 0 1 {name=l54 lab=VSS}
-C {lab_pin.sym} 1980 300 0 0 {name=l55 lab=trim_h0}
-C {lab_pin.sym} 2020 300 0 1 {name=l56 lab=VSS}
-T {local complement} 1940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MU1 l=8u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l57 lab=VDD33}
-C {lab_pin.sym} 2420 330 0 1 {name=l58 lab=d1}
-C {lab_pin.sym} 2380 300 0 0 {name=l59 lab=pz}
-C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=VDD33}
-T {bit 1: 2 units} 2340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 300 0 0 {name=MSA1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=d1}
-C {lab_pin.sym} 2820 330 0 1 {name=l62 lab=o1}
-C {lab_pin.sym} 2780 300 0 0 {name=l63 lab=tb1}
-C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=VDD33}
-T {bit high: into o1, raises eo} 2740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MSB1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l65 lab=d1}
-C {lab_pin.sym} 20 630 0 1 {name=l66 lab=o2}
-C {lab_pin.sym} -20 600 0 0 {name=l67 lab=trim_h1}
-C {lab_pin.sym} 20 600 0 1 {name=l68 lab=VDD33}
-T {bit low: into o2} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MPI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l69 lab=VDD33}
-C {lab_pin.sym} 420 630 0 1 {name=l70 lab=tb1}
-C {lab_pin.sym} 380 600 0 0 {name=l71 lab=trim_h1}
-C {lab_pin.sym} 420 600 0 1 {name=l72 lab=VDD33}
-T {local complement} 340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l73 lab=tb1}
-C {lab_pin.sym} 820 630 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 780 600 0 0 {name=l75 lab=trim_h1}
-C {lab_pin.sym} 820 600 0 1 {name=l76 lab=VSS}
-T {local complement} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MU2 l=8u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l77 lab=VDD33}
-C {lab_pin.sym} 1220 630 0 1 {name=l78 lab=d2}
-C {lab_pin.sym} 1180 600 0 0 {name=l79 lab=pz}
-C {lab_pin.sym} 1220 600 0 1 {name=l80 lab=VDD33}
-T {bit 2: 4 units} 1140 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MSA2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l81 lab=d2}
-C {lab_pin.sym} 1620 630 0 1 {name=l82 lab=o1}
-C {lab_pin.sym} 1580 600 0 0 {name=l83 lab=tb2}
-C {lab_pin.sym} 1620 600 0 1 {name=l84 lab=VDD33}
-T {bit high: into o1, raises eo} 1540 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MSB2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=l85 lab=d2}
-C {lab_pin.sym} 2020 630 0 1 {name=l86 lab=o2}
-C {lab_pin.sym} 1980 600 0 0 {name=l87 lab=trim_h2}
-C {lab_pin.sym} 2020 600 0 1 {name=l88 lab=VDD33}
-T {bit low: into o2} 1940 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MPI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l89 lab=VDD33}
-C {lab_pin.sym} 2420 630 0 1 {name=l90 lab=tb2}
-C {lab_pin.sym} 2380 600 0 0 {name=l91 lab=trim_h2}
-C {lab_pin.sym} 2420 600 0 1 {name=l92 lab=VDD33}
-T {local complement} 2340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MNI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 1 {name=l93 lab=tb2}
-C {lab_pin.sym} 2820 630 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 2780 600 0 0 {name=l95 lab=trim_h2}
-C {lab_pin.sym} 2820 600 0 1 {name=l96 lab=VSS}
-T {local complement} 2740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MU3 l=8u w=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l97 lab=VDD33}
-C {lab_pin.sym} 20 930 0 1 {name=l98 lab=d3}
-C {lab_pin.sym} -20 900 0 0 {name=l99 lab=pz}
-C {lab_pin.sym} 20 900 0 1 {name=l100 lab=VDD33}
-T {bit 3: 8 units} -60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l101 lab=d3}
-C {lab_pin.sym} 420 930 0 1 {name=l102 lab=o1}
-C {lab_pin.sym} 380 900 0 0 {name=l103 lab=tb3}
-C {lab_pin.sym} 420 900 0 1 {name=l104 lab=VDD33}
-T {bit high: into o1, raises eo} 340 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=MSB3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l105 lab=d3}
-C {lab_pin.sym} 820 930 0 1 {name=l106 lab=o2}
-C {lab_pin.sym} 780 900 0 0 {name=l107 lab=trim_h3}
-C {lab_pin.sym} 820 900 0 1 {name=l108 lab=VDD33}
-T {bit low: into o2} 740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l109 lab=VDD33}
-C {lab_pin.sym} 1220 930 0 1 {name=l110 lab=tb3}
-C {lab_pin.sym} 1180 900 0 0 {name=l111 lab=trim_h3}
-C {lab_pin.sym} 1220 900 0 1 {name=l112 lab=VDD33}
-T {local complement} 1140 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 1 {name=l113 lab=tb3}
-C {lab_pin.sym} 1620 930 0 1 {name=l114 lab=VSS}
-C {lab_pin.sym} 1580 900 0 0 {name=l115 lab=trim_h3}
-C {lab_pin.sym} 1620 900 0 1 {name=l116 lab=VSS}
-T {local complement} 1540 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MU4 l=8u w=8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=VDD33}
-C {lab_pin.sym} 2020 930 0 1 {name=l118 lab=d4}
-C {lab_pin.sym} 1980 900 0 0 {name=l119 lab=pz}
-C {lab_pin.sym} 2020 900 0 1 {name=l120 lab=VDD33}
-T {bit 4: 16 units} 1940 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 900 0 0 {name=MSA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 1 {name=l121 lab=d4}
-C {lab_pin.sym} 2420 930 0 1 {name=l122 lab=o1}
-C {lab_pin.sym} 2380 900 0 0 {name=l123 lab=tb4}
-C {lab_pin.sym} 2420 900 0 1 {name=l124 lab=VDD33}
-T {bit high: into o1, raises eo} 2340 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 900 0 0 {name=MSB4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l125 lab=d4}
-C {lab_pin.sym} 2820 930 0 1 {name=l126 lab=o2}
-C {lab_pin.sym} 2780 900 0 0 {name=l127 lab=trim_h4}
-C {lab_pin.sym} 2820 900 0 1 {name=l128 lab=VDD33}
-T {bit low: into o2} 2740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l129 lab=VDD33}
-C {lab_pin.sym} 20 1230 0 1 {name=l130 lab=tb4}
-C {lab_pin.sym} -20 1200 0 0 {name=l131 lab=trim_h4}
-C {lab_pin.sym} 20 1200 0 1 {name=l132 lab=VDD33}
-T {local complement} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MNI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l133 lab=tb4}
-C {lab_pin.sym} 420 1230 0 1 {name=l134 lab=VSS}
-C {lab_pin.sym} 380 1200 0 0 {name=l135 lab=trim_h4}
-C {lab_pin.sym} 420 1200 0 1 {name=l136 lab=VSS}
-T {local complement} 340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MU5 l=8u w=16u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l137 lab=VDD33}
-C {lab_pin.sym} 820 1230 0 1 {name=l138 lab=d5}
-C {lab_pin.sym} 780 1200 0 0 {name=l139 lab=pz}
-C {lab_pin.sym} 820 1200 0 1 {name=l140 lab=VDD33}
-T {bit 5: 32 units} 740 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MSA5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l141 lab=d5}
-C {lab_pin.sym} 1220 1230 0 1 {name=l142 lab=o1}
-C {lab_pin.sym} 1180 1200 0 0 {name=l143 lab=tb5}
-C {lab_pin.sym} 1220 1200 0 1 {name=l144 lab=VDD33}
-T {bit high: into o1, raises eo} 1140 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MSB5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l145 lab=d5}
-C {lab_pin.sym} 1620 1230 0 1 {name=l146 lab=o2}
-C {lab_pin.sym} 1580 1200 0 0 {name=l147 lab=trim_h5}
-C {lab_pin.sym} 1620 1200 0 1 {name=l148 lab=VDD33}
-T {bit low: into o2} 1540 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MPI5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l149 lab=VDD33}
-C {lab_pin.sym} 2020 1230 0 1 {name=l150 lab=tb5}
-C {lab_pin.sym} 1980 1200 0 0 {name=l151 lab=trim_h5}
-C {lab_pin.sym} 2020 1200 0 1 {name=l152 lab=VDD33}
-T {local complement} 1940 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MNI5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=l153 lab=tb5}
-C {lab_pin.sym} 2420 1230 0 1 {name=l154 lab=VSS}
-C {lab_pin.sym} 2380 1200 0 0 {name=l155 lab=trim_h5}
-C {lab_pin.sym} 2420 1200 0 1 {name=l156 lab=VSS}
-T {local complement} 2340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=MUF l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 1 {name=l157 lab=VDD33}
-C {lab_pin.sym} 2820 1230 0 1 {name=l158 lab=o2}
-C {lab_pin.sym} 2780 1200 0 0 {name=l159 lab=pz}
-C {lab_pin.sym} 2820 1200 0 1 {name=l160 lab=VDD33}
-T {fixed unit into o2: code 32 balanced} 2740 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MUH l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l161 lab=VDD33}
-C {lab_pin.sym} 20 1530 0 1 {name=l162 lab=dh}
-C {lab_pin.sym} -20 1500 0 0 {name=l163 lab=pz}
-C {lab_pin.sym} 20 1500 0 1 {name=l164 lab=VDD33}
-T {half-LSB unit} -60 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1500 0 0 {name=MSH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l165 lab=dh}
-C {lab_pin.sym} 420 1530 0 1 {name=l166 lab=o2}
-C {lab_pin.sym} 380 1500 0 0 {name=l167 lab=cal_hb}
-C {lab_pin.sym} 420 1500 0 1 {name=l168 lab=VDD33}
-T {cal: -LSB/2 at inp, residual centred} 340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MSH2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 1 {name=l169 lab=dh}
-C {lab_pin.sym} 820 1530 0 1 {name=l170 lab=VSS}
-C {lab_pin.sym} 780 1500 0 0 {name=l171 lab=cal_h}
-C {lab_pin.sym} 820 1500 0 1 {name=l172 lab=VDD33}
-T {dump when not in cal} 740 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPIC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l173 lab=VDD33}
-C {lab_pin.sym} 1220 1530 0 1 {name=l174 lab=cal_hb}
-C {lab_pin.sym} 1180 1500 0 0 {name=l175 lab=cal_h}
-C {lab_pin.sym} 1220 1500 0 1 {name=l176 lab=VDD33}
-T {local complement} 1140 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MNIC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l177 lab=cal_hb}
-C {lab_pin.sym} 1620 1530 0 1 {name=l178 lab=VSS}
-C {lab_pin.sym} 1580 1500 0 0 {name=l179 lab=cal_h}
-C {lab_pin.sym} 1620 1500 0 1 {name=l180 lab=VSS}
-T {local complement} 1540 1550 0 0 0.2 0.2 {}
+T {ea_input: pmos pair, PTAT tail, 6-bit steered trim DAC, half-LSB unit} -960 -580 0 0 0.4 0.4 {}
+T {input pair, PTAT tail} -960 -480 0 0 0.3 0.3 {}
+T {half-LSB unit} -440 -480 0 0 0.3 0.3 {}
+T {6-bit steered trim DAC: each unit into o1 (bit high) or o2 (bit low)} -80 -480 0 0 0.3 0.3 {}
+T {fixed unit} 2080 -480 0 0 0.3 0.3 {}
+T {zero-TC unit reference} 2360 -480 0 0 0.3 0.3 {}
+T {trim and cal inverters} -440 50 0 0 0.3 0.3 {}
+C {iopin.sym} -960 -400 0 1 {name=p1 lab=VDD33}
+C {iopin.sym} -960 360 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -520 -80 0 1 {name=p3 lab=inp}
+C {ipin.sym} -900 -140 0 0 {name=p4 lab=inn}
+C {opin.sym} 2280 0 0 0 {name=p5 lab=o1}
+C {opin.sym} 2280 -40 0 0 {name=p6 lab=o2}
+C {ipin.sym} -460 220 0 0 {name=p7 lab=cal_h}
+C {ipin.sym} -100 220 0 0 {name=p8 lab=trim_h0}
+C {ipin.sym} 260 220 0 0 {name=p9 lab=trim_h1}
+C {ipin.sym} 620 220 0 0 {name=p10 lab=trim_h2}
+C {ipin.sym} 980 220 0 0 {name=p11 lab=trim_h3}
+C {ipin.sym} 1340 220 0 0 {name=p12 lab=trim_h4}
+C {ipin.sym} 1700 220 0 0 {name=p13 lab=trim_h5}
+C {iopin.sym} -940 -180 0 1 {name=p14 lab=ib_tail}
+C {iopin.sym} 2560 -180 0 1 {name=p15 lab=iz_dac}
+N -960 -400 2820 -400 {}
+N -960 360 2820 360 {}
+N -520 80 1920 80 {}
+C {lab_pin.sym} -520 80 0 0 {name=l1 lab=VDD33}
+N -360 -340 2380 -340 {}
+C {lab_wire.sym} 2300 -340 0 0 {name=l2 lab=pz}
+N -800 0 2280 0 {}
+N -620 -40 2280 -40 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -840 -280 0 1 {name=MB l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -860 -310 -860 -400 {}
+N -860 -280 -880 -280 {}
+N -880 -280 -880 -400 {}
+N -820 -280 -780 -280 {}
+N -780 -280 -740 -280 {}
+N -860 -250 -860 -220 {}
+N -860 -220 -780 -220 {}
+N -780 -220 -780 -280 {}
+N -860 -220 -860 -180 {}
+N -860 -180 -940 -180 {}
+T {PTAT 1 uA diode;
+unit finger of the tail} -960 -300 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -720 -280 0 0 {name=MT l=2u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -700 -310 -700 -400 {}
+N -700 -280 -680 -280 {}
+N -680 -280 -680 -400 {}
+N -700 -250 -700 -200 {}
+T {tail 6 uA PTAT:
+gm1 flat over T} -670 -235 0 0 0.2 0.2 {}
+N -800 -200 -620 -200 {}
+C {lab_wire.sym} -760 -200 0 0 {name=l3 lab=cs}
+C {sg13g2_pr/sg13_hv_pmos.sym} -820 -140 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -900 -140 -840 -140 {}
+N -800 -170 -800 -200 {}
+N -800 -110 -800 0 {}
+N -800 -140 -710 -140 {}
+N -710 -140 -710 -80 {}
+N -710 -80 -700 -80 {}
+C {lab_pin.sym} -700 -80 0 1 {name=l4 lab=VDD33}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -140 0 1 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -580 -140 -560 -140 {}
+N -560 -140 -560 -80 {}
+N -560 -80 -520 -80 {}
+N -620 -170 -620 -200 {}
+N -620 -110 -620 -40 {}
+N -620 -140 -710 -140 {}
+T {M1, M2: 80 um2 a side, four 10u fingers:
+sigma(Vos) 0.76 mV with the DAC
+(ea_input_vos, 300 samples, tt,
+schematic); bulk on VDD33 lifts cs
+for 0 V inputs. M2 matches M1} -960 30 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -340 -280 0 0 {name=MUH l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -320 -310 -320 -400 {}
+N -320 -280 -300 -280 {}
+N -300 -280 -300 -400 {}
+N -360 -280 -360 -340 {}
+N -320 -250 -320 -200 {}
+N -400 -200 -320 -200 {}
+N -320 -200 -240 -200 {}
+C {lab_wire.sym} -360 -200 0 0 {name=l6 lab=dh}
+T {half-LSB unit} -290 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -140 0 0 {name=MSH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -440 -140 0 0 {name=l7 lab=cal_hb}
+N -400 -170 -400 -200 {}
+N -400 -110 -400 -40 {}
+N -400 -140 -320 -140 {}
+N -320 -140 -320 -80 {}
+N -320 -80 -310 -80 {}
+C {lab_pin.sym} -310 -80 0 1 {name=l8 lab=VDD33}
+T {cal: -LSB/2 at inp,
+residual centred} -450 -185 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -220 -140 0 1 {name=MSH2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -200 -140 0 1 {name=l9 lab=cal_h}
+N -240 -170 -240 -200 {}
+N -240 -140 -320 -140 {}
+N -240 -110 -240 -80 {}
+C {lab_pin.sym} -240 -80 0 1 {name=l11 lab=VSS}
+T {dump when
+not in cal} -190 -185 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 160 0 0 {name=MPIC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -360 130 -360 80 {}
+N -360 160 -340 160 {}
+N -340 160 -340 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 280 0 0 {name=MNIC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -360 310 -360 360 {}
+N -360 280 -340 280 {}
+N -340 280 -340 360 {}
+N -460 220 -420 220 {}
+N -420 160 -420 280 {}
+N -420 160 -400 160 {}
+N -420 280 -400 280 {}
+N -360 190 -360 220 {}
+N -360 220 -360 250 {}
+N -360 220 -300 220 {}
+C {lab_pin.sym} -300 220 0 1 {name=l12 lab=cal_hb}
+T {local complement} -330 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -280 0 0 {name=MU0 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 40 -310 40 -400 {}
+N 40 -280 60 -280 {}
+N 60 -280 60 -400 {}
+N 0 -280 0 -340 {}
+N 40 -250 40 -200 {}
+N -40 -200 40 -200 {}
+N 40 -200 120 -200 {}
+C {lab_wire.sym} 0 -200 0 0 {name=l13 lab=d0}
+T {bit 0: 1 unit} 70 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -140 0 0 {name=MSA0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -140 0 0 {name=l14 lab=tb0}
+N -40 -170 -40 -200 {}
+N -40 -110 -40 0 {}
+N -40 -140 40 -140 {}
+N 40 -140 40 -80 {}
+N 40 -80 50 -80 {}
+C {lab_pin.sym} 50 -80 0 1 {name=l15 lab=VDD33}
+T {bit high: into
+o1, raises eo} -45 -95 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -140 0 1 {name=MSB0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 160 -140 0 1 {name=l16 lab=trim_h0}
+N 120 -170 120 -200 {}
+N 120 -110 120 -40 {}
+N 120 -140 40 -140 {}
+T {bit low:
+into o2} 130 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 160 0 0 {name=MPI0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 130 0 80 {}
+N 0 160 20 160 {}
+N 20 160 20 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 280 0 0 {name=MNI0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 0 310 0 360 {}
+N 0 280 20 280 {}
+N 20 280 20 360 {}
+N -100 220 -60 220 {}
+N -60 160 -60 280 {}
+N -60 160 -40 160 {}
+N -60 280 -40 280 {}
+N 0 190 0 220 {}
+N 0 220 0 250 {}
+N 0 220 60 220 {}
+C {lab_pin.sym} 60 220 0 1 {name=l18 lab=tb0}
+T {local complement} 30 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=MU1 l=8u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 400 -310 400 -400 {}
+N 400 -280 420 -280 {}
+N 420 -280 420 -400 {}
+N 360 -280 360 -340 {}
+N 400 -250 400 -200 {}
+N 320 -200 400 -200 {}
+N 400 -200 480 -200 {}
+C {lab_wire.sym} 360 -200 0 0 {name=l19 lab=d1}
+T {bit 1: 2 units} 430 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -140 0 0 {name=MSA1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -140 0 0 {name=l20 lab=tb1}
+N 320 -170 320 -200 {}
+N 320 -110 320 0 {}
+N 320 -140 400 -140 {}
+N 400 -140 400 -80 {}
+N 400 -80 410 -80 {}
+C {lab_pin.sym} 410 -80 0 1 {name=l21 lab=VDD33}
+T {bit high: into
+o1, raises eo} 315 -95 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -140 0 1 {name=MSB1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -140 0 1 {name=l22 lab=trim_h1}
+N 480 -170 480 -200 {}
+N 480 -110 480 -40 {}
+N 480 -140 400 -140 {}
+T {bit low:
+into o2} 490 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 160 0 0 {name=MPI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 360 130 360 80 {}
+N 360 160 380 160 {}
+N 380 160 380 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 280 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 360 310 360 360 {}
+N 360 280 380 280 {}
+N 380 280 380 360 {}
+N 260 220 300 220 {}
+N 300 160 300 280 {}
+N 300 160 320 160 {}
+N 300 280 320 280 {}
+N 360 190 360 220 {}
+N 360 220 360 250 {}
+N 360 220 420 220 {}
+C {lab_pin.sym} 420 220 0 1 {name=l24 lab=tb1}
+T {local complement} 390 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -280 0 0 {name=MU2 l=8u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 760 -310 760 -400 {}
+N 760 -280 780 -280 {}
+N 780 -280 780 -400 {}
+N 720 -280 720 -340 {}
+N 760 -250 760 -200 {}
+N 680 -200 760 -200 {}
+N 760 -200 840 -200 {}
+C {lab_wire.sym} 720 -200 0 0 {name=l25 lab=d2}
+T {bit 2: 4 units} 790 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -140 0 0 {name=MSA2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -140 0 0 {name=l26 lab=tb2}
+N 680 -170 680 -200 {}
+N 680 -110 680 0 {}
+N 680 -140 760 -140 {}
+N 760 -140 760 -80 {}
+N 760 -80 770 -80 {}
+C {lab_pin.sym} 770 -80 0 1 {name=l27 lab=VDD33}
+T {bit high: into
+o1, raises eo} 675 -95 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -140 0 1 {name=MSB2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -140 0 1 {name=l28 lab=trim_h2}
+N 840 -170 840 -200 {}
+N 840 -110 840 -40 {}
+N 840 -140 760 -140 {}
+T {bit low:
+into o2} 850 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 160 0 0 {name=MPI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 720 130 720 80 {}
+N 720 160 740 160 {}
+N 740 160 740 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 280 0 0 {name=MNI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 720 310 720 360 {}
+N 720 280 740 280 {}
+N 740 280 740 360 {}
+N 620 220 660 220 {}
+N 660 160 660 280 {}
+N 660 160 680 160 {}
+N 660 280 680 280 {}
+N 720 190 720 220 {}
+N 720 220 720 250 {}
+N 720 220 780 220 {}
+C {lab_pin.sym} 780 220 0 1 {name=l30 lab=tb2}
+T {local complement} 750 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -280 0 0 {name=MU3 l=8u w=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1120 -310 1120 -400 {}
+N 1120 -280 1140 -280 {}
+N 1140 -280 1140 -400 {}
+N 1080 -280 1080 -340 {}
+N 1120 -250 1120 -200 {}
+N 1040 -200 1120 -200 {}
+N 1120 -200 1200 -200 {}
+C {lab_wire.sym} 1080 -200 0 0 {name=l31 lab=d3}
+T {bit 3: 8 units} 1150 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -140 0 0 {name=MSA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -140 0 0 {name=l32 lab=tb3}
+N 1040 -170 1040 -200 {}
+N 1040 -110 1040 0 {}
+N 1040 -140 1120 -140 {}
+N 1120 -140 1120 -80 {}
+N 1120 -80 1130 -80 {}
+C {lab_pin.sym} 1130 -80 0 1 {name=l33 lab=VDD33}
+T {bit high: into
+o1, raises eo} 1035 -95 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -140 0 1 {name=MSB3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 -140 0 1 {name=l34 lab=trim_h3}
+N 1200 -170 1200 -200 {}
+N 1200 -110 1200 -40 {}
+N 1200 -140 1120 -140 {}
+T {bit low:
+into o2} 1210 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 160 0 0 {name=MPI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1080 130 1080 80 {}
+N 1080 160 1100 160 {}
+N 1100 160 1100 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 280 0 0 {name=MNI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1080 310 1080 360 {}
+N 1080 280 1100 280 {}
+N 1100 280 1100 360 {}
+N 980 220 1020 220 {}
+N 1020 160 1020 280 {}
+N 1020 160 1040 160 {}
+N 1020 280 1040 280 {}
+N 1080 190 1080 220 {}
+N 1080 220 1080 250 {}
+N 1080 220 1140 220 {}
+C {lab_pin.sym} 1140 220 0 1 {name=l36 lab=tb3}
+T {local complement} 1110 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -280 0 0 {name=MU4 l=8u w=8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1480 -310 1480 -400 {}
+N 1480 -280 1500 -280 {}
+N 1500 -280 1500 -400 {}
+N 1440 -280 1440 -340 {}
+N 1480 -250 1480 -200 {}
+N 1400 -200 1480 -200 {}
+N 1480 -200 1560 -200 {}
+C {lab_wire.sym} 1440 -200 0 0 {name=l37 lab=d4}
+T {bit 4: 16 units} 1510 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -140 0 0 {name=MSA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -140 0 0 {name=l38 lab=tb4}
+N 1400 -170 1400 -200 {}
+N 1400 -110 1400 0 {}
+N 1400 -140 1480 -140 {}
+N 1480 -140 1480 -80 {}
+N 1480 -80 1490 -80 {}
+C {lab_pin.sym} 1490 -80 0 1 {name=l39 lab=VDD33}
+T {bit high: into
+o1, raises eo} 1395 -95 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -140 0 1 {name=MSB4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 -140 0 1 {name=l40 lab=trim_h4}
+N 1560 -170 1560 -200 {}
+N 1560 -110 1560 -40 {}
+N 1560 -140 1480 -140 {}
+T {bit low:
+into o2} 1570 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 160 0 0 {name=MPI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1440 130 1440 80 {}
+N 1440 160 1460 160 {}
+N 1460 160 1460 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 280 0 0 {name=MNI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1440 310 1440 360 {}
+N 1440 280 1460 280 {}
+N 1460 280 1460 360 {}
+N 1340 220 1380 220 {}
+N 1380 160 1380 280 {}
+N 1380 160 1400 160 {}
+N 1380 280 1400 280 {}
+N 1440 190 1440 220 {}
+N 1440 220 1440 250 {}
+N 1440 220 1500 220 {}
+C {lab_pin.sym} 1500 220 0 1 {name=l42 lab=tb4}
+T {local complement} 1470 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 -280 0 0 {name=MU5 l=8u w=16u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1840 -310 1840 -400 {}
+N 1840 -280 1860 -280 {}
+N 1860 -280 1860 -400 {}
+N 1800 -280 1800 -340 {}
+N 1840 -250 1840 -200 {}
+N 1760 -200 1840 -200 {}
+N 1840 -200 1920 -200 {}
+C {lab_wire.sym} 1800 -200 0 0 {name=l43 lab=d5}
+T {bit 5: 32 units} 1870 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -140 0 0 {name=MSA5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -140 0 0 {name=l44 lab=tb5}
+N 1760 -170 1760 -200 {}
+N 1760 -110 1760 0 {}
+N 1760 -140 1840 -140 {}
+N 1840 -140 1840 -80 {}
+N 1840 -80 1850 -80 {}
+C {lab_pin.sym} 1850 -80 0 1 {name=l45 lab=VDD33}
+T {bit high: into
+o1, raises eo} 1755 -95 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -140 0 1 {name=MSB5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -140 0 1 {name=l46 lab=trim_h5}
+N 1920 -170 1920 -200 {}
+N 1920 -110 1920 -40 {}
+N 1920 -140 1840 -140 {}
+T {bit low:
+into o2} 1930 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 160 0 0 {name=MPI5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1800 130 1800 80 {}
+N 1800 160 1820 160 {}
+N 1820 160 1820 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 280 0 0 {name=MNI5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1800 310 1800 360 {}
+N 1800 280 1820 280 {}
+N 1820 280 1820 360 {}
+N 1700 220 1740 220 {}
+N 1740 160 1740 280 {}
+N 1740 160 1760 160 {}
+N 1740 280 1760 280 {}
+N 1800 190 1800 220 {}
+N 1800 220 1800 250 {}
+N 1800 220 1860 220 {}
+C {lab_pin.sym} 1860 220 0 1 {name=l48 lab=tb5}
+T {local complement} 1830 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -280 0 0 {name=MUF l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2200 -310 2200 -400 {}
+N 2200 -280 2220 -280 {}
+N 2220 -280 2220 -400 {}
+N 2160 -280 2160 -340 {}
+N 2200 -250 2200 -40 {}
+T {fixed unit into o2:
+code 32 balanced} 2210 -240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -280 0 0 {name=MZ4 l=8u w=9u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2420 -310 2420 -400 {}
+N 2420 -280 2440 -280 {}
+N 2440 -280 2440 -400 {}
+N 2380 -280 2380 -340 {}
+N 2420 -250 2420 -220 {}
+N 2420 -220 2420 250 {}
+N 2420 -220 2360 -220 {}
+N 2360 -220 2360 -280 {}
+N 2360 -280 2380 -280 {}
+T {unit reference, 18 units:
+Iu = 1u/8/18, 2Iu/gm1 = LSB} 2410 -200 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2440 280 0 1 {name=MZ3 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2420 310 2420 360 {}
+N 2420 280 2400 280 {}
+N 2400 280 2400 360 {}
+N 2460 280 2700 280 {}
+N 2700 280 2740 280 {}
+T {sinks 1/8 uA from the
+unit reference MZ4} 2410 320 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -280 0 1 {name=MZ l=8u w=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2620 -310 2620 -400 {}
+N 2620 -280 2600 -280 {}
+N 2600 -280 2600 -400 {}
+N 2660 -280 2700 -280 {}
+N 2700 -280 2740 -280 {}
+N 2620 -250 2620 -220 {}
+N 2620 -220 2700 -220 {}
+N 2700 -220 2700 -280 {}
+N 2620 -220 2620 -180 {}
+N 2620 -180 2560 -180 {}
+T {zero-TC 1 uA diode,
+8 units} 2550 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -280 0 0 {name=MZ1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2780 -310 2780 -400 {}
+N 2780 -280 2800 -280 {}
+N 2800 -280 2800 -400 {}
+N 2780 -250 2780 220 {}
+C {lab_wire.sym} 2780 0 3 1 {name=l49 lab=nz}
+T {1/8 uA} 2790 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2760 280 0 0 {name=MZ2 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2780 310 2780 360 {}
+N 2780 280 2800 280 {}
+N 2800 280 2800 360 {}
+N 2780 220 2780 250 {}
+N 2780 220 2700 220 {}
+N 2700 220 2700 280 {}
+T {nmos diode} 2790 320 0 0 0.2 0.2 {}
