@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 DRAWN := bg_core ea_input
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic layout rail bench long test signoff clean
+.PHONY: all netlists logic layout rail bench long test signoff flow clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -52,6 +52,10 @@ bench: all
 long: all
 	signoff sim benches/long.toml rail_ramp trim_drift --corner $(CORNER) --out build/signoff/long_$(CORNER)
 	signoff sim benches/long.toml dip --corner $(CORNER) --at vdip=2.5,0 --out build/signoff/long_dip_$(CORNER)
+
+# the calibration logic through the stock OpenROAD flow (ihp-sg13g2), routed, then its figures
+flow:
+	bash flow/run.sh
 
 test: all
 	bash tests/run.sh

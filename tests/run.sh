@@ -20,6 +20,9 @@ run() {
 # loop-gain measurement of the stability bench
 run loopgain python3 -m unittest -v tests.test_loopgain
 
+# reading of the OpenROAD flow's reports
+run flow_reports python3 -m unittest -v tests.test_flow_reports
+
 # calibration sequence around a comparator model, in Icarus
 logic_tb() {
     mkdir -p build/tests
