@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 DRAWN := bg_core ea_input
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic layout rail bench long test signoff flow clean
+.PHONY: all netlists logic layout rail bench long test signoff flow gates clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -54,8 +54,17 @@ long: all
 	signoff sim benches/long.toml dip --corner $(CORNER) --at vdip=2.5,0 --out build/signoff/long_dip_$(CORNER)
 
 # the calibration logic through the stock OpenROAD flow (ihp-sg13g2), routed, then its figures
+ROUTED := build/flow/results/ihp-sg13g2/rebos_cal/base/6_final.v
+
 flow:
 	bash flow/run.sh
+
+$(ROUTED): rtl/rebos_cal.sv flow/config.mk flow/rebos_cal.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl
+	bash flow/run.sh
+
+# the routed netlist under the logic's bench, with the kit's cell models
+gates: $(ROUTED)
+	bash tests/gates.sh $(ROUTED)
 
 test: all
 	bash tests/run.sh

@@ -33,6 +33,14 @@ logic_tb() {
 }
 run rebos_cal_tb logic_tb
 
+# the routed netlist of the flow under the same bench, once make flow has written it
+routed=build/flow/results/ihp-sg13g2/rebos_cal/base/6_final.v
+if [ -f "$routed" ] && [ "$routed" -nt rtl/rebos_cal.sv ]; then
+    run gates bash tests/gates.sh "$routed"
+else
+    echo "-- gates: not run, no routed netlist newer than rtl/rebos_cal.sv (make flow)"
+fi
+
 # the project's own layout rules: unit tests, then every drawn GDS
 run layout_rules_unit "${PYTHON_EXE:-python3}" -m unittest -v tests.test_layout_rules
 layout_rules() {
