@@ -33,6 +33,15 @@ logic_tb() {
 }
 run rebos_cal_tb logic_tb
 
+# calibration sequence around the real-number model: the logic bench of signoff/rebos.toml
+logic_model() {
+    local out
+    out=$(bash tests/logic_bench.sh) || return 1
+    echo "$out"
+    grep -q '^failures = 0$' <<<"$out" && grep -q '^unknown_outputs = 0$' <<<"$out"
+}
+run rebos_cal_model_tb logic_model
+
 # the routed netlist of the flow under the same bench, once make flow has written it
 routed=build/flow/results/ihp-sg13g2/rebos_cal/base/6_final.v
 if [ -f "$routed" ] && [ "$routed" -nt rtl/rebos_cal.sv ]; then
