@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 DRAWN := bg_core ea_input
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic layout rail bench long test signoff clean
+.PHONY: all netlists logic layout rail bench long test signoff clean characterise model
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -39,6 +39,22 @@ build/gds/%.gds: layout/%.py layout/kit.py
 build/rtl/rebos_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s rebos_cal_cosim -o $@ $(RTL)
+
+# the model's parameters from the block benches at each corner (about 15 minutes on 2 cores)
+characterise: all
+	$(PYTHON_EXE) tools/characterise.py --jobs 2
+
+# the model alone at one code and condition: make model CORNER=fast_hot CODE=30 TEMP=100 VDD33=3.4
+# (TEMP and VDD33 default to the corner's; CAL=1 lets rebos_cal search the code around the model)
+CODE ?= 32
+CAL  ?= 0
+model: build/model/rebos_model_$(CORNER).vvp
+	vvp -n $< +code=$(CODE) +cal=$(CAL) $(if $(TEMP),+temp=$(TEMP)) $(if $(VDD33),+vdd33=$(VDD33))
+
+build/model/rebos_model_%.vvp: model/rebos_model.sv model/rebos_model_run.sv model/rebos_params.svh rtl/rebos_cal.sv
+	@mkdir -p build/model
+	iverilog -g2012 -I model -DCORNER_NAME=\"$*\" -s rebos_model_run -o $@ \
+	    model/rebos_model.sv model/rebos_model_run.sv rtl/rebos_cal.sv
 
 # the main job: power up, calibrate and regulate at typical
 rail: all

@@ -32,6 +32,10 @@ while c < 64
   let c = c + 1
 end
 alterparam code = 32
+reset
+op
+* a string, since the next op starts a new plot
+set eo_mid = "$&v(eo)"
 alterparam cal = 1
 reset
 op
@@ -61,5 +65,6 @@ echo "range_hi_mv = $&rhi"
 echo "step_min_lsb = $&dmin"
 echo "step_max_lsb = $&dmax"
 echo "half_lsb = $&halfl"
+echo "eo_mid_v = $eo_mid"
 .endc
 .end

@@ -20,6 +20,10 @@ run() {
 # loop-gain measurement of the stability bench
 run loopgain python3 -m unittest -v tests.test_loopgain
 
+# figures read out of logs (model bench, characterisation)
+run figures python3 -m unittest -v tests.test_figures
+run characterise_fits python3 -m unittest -v tests.test_characterise
+
 # calibration sequence around a comparator model, in Icarus
 logic_tb() {
     mkdir -p build/tests

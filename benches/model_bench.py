@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""model: the real-number model against the transistors at one corner.
+
+Run by signoff as a command bench. The transistors (the whole IP with rebos_cal through d_cosim,
+benches/model_rail.sp) calibrate at the corner; their code and VOUT at 0, 1 and 10 mA are read from the
+log. The model (Icarus) is then run at that code, the corner's temperature and supply, and the same loads.
+Prints err_mv, the largest |model - transistors| in mV. Exits non-zero when a run fails or a figure
+can't be read.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from figures import read_code, read_figures  # noqa: E402
+
+LOADS = ["vout_0m_v", "vout_1m_v", "vout_10m_v"]
+
+
+def fail(msg):
+    print(f"model: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"${name} is not set: run under signoff")
+    return value
+
+
+def transistors(work, header, netlist):
+    """Deck: the corner's header and netlist, then benches/model_rail.sp with $ROOT filled in."""
+    body = (ROOT / "benches" / "model_rail.sp").read_text().replace("$ROOT", str(ROOT))
+    title, rest = body.split("\n", 1)
+    deck = work / "model_rail.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    log = work / "model_rail.log"
+    with open(log, "w") as out:
+        res = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=out,
+                             stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if res.returncode != 0 or "aborted" in text or "timestep too small" in text:
+        fail(f"the transistors' run failed (ngspice exit {res.returncode}), see {log}")
+    return text
+
+
+def model(work, corner, code, temp, vdd):
+    vvp = work / "rebos_model_run.vvp"
+    cmd = ["iverilog", "-g2012", "-I", str(ROOT / "model"), f"-DCORNER_NAME=\"{corner}\"",
+           "-s", "rebos_model_run", "-o", str(vvp),
+           str(ROOT / "model" / "rebos_model.sv"), str(ROOT / "model" / "rebos_model_run.sv"),
+           str(ROOT / "rtl" / "rebos_cal.sv")]
+    res = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
+    if res.returncode != 0:
+        fail(f"the model does not compile:\n{res.stdout}{res.stderr}")
+    res = subprocess.run(["vvp", "-n", str(vvp), f"+code={code}", f"+temp={temp}", f"+vdd33={vdd}"],
+                         cwd=work, capture_output=True, text=True)
+    (work / "model_run.log").write_text(res.stdout + res.stderr)
+    if res.returncode != 0:
+        fail(f"the model's run failed:\n{res.stdout}{res.stderr}")
+    return res.stdout
+
+
+def main():
+    corner = env("SIGNOFF_CORNER")
+    temp = float(env("SIGNOFF_TEMP"))
+    vdd = float(env("SIGNOFF_VDD"))
+    work = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        text = transistors(work, header, netlist)
+        code = read_code(text)
+        done = read_figures(text, ["done"])["done"]
+        trans = read_figures(text, LOADS)
+    except ValueError as err:
+        fail(f"the transistors' log: {err}")
+    if done != 1:
+        fail("the transistors did not raise DONE before the loads were read")
+
+    try:
+        mod = read_figures(model(work, corner, code, temp, vdd), LOADS)
+    except ValueError as err:
+        fail(f"the model's log: {err}")
+
+    print(f"code = {code}")
+    for name in LOADS:
+        print(f"{name.replace('vout', 'tran')} = {trans[name]:.6f}")
+        print(f"{name.replace('vout', 'model')} = {mod[name]:.6f}")
+    err = max(abs(mod[n] - trans[n]) for n in LOADS) * 1e3
+    print(f"err_mv = {err:.4f}")
+
+
+if __name__ == "__main__":
+    main()

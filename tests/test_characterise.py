@@ -1,0 +1,39 @@
+"""Tests of the model's parameter fits (tools/characterise.py)."""
+import math
+import os
+import sys
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import characterise as ch  # noqa: E402
+
+
+def vbe_law(t, t0, vbe0, eg, xti):
+    return eg - (eg - vbe0) * t / t0 - (xti - 1) * ch.K_Q * t * math.log(t / t0)
+
+
+class Fits(unittest.TestCase):
+    def test_vbe_known_answer(self):
+        t0 = 300.15
+        pts = [(t, vbe_law(t, t0, 0.65, 1.12, 3.5)) for t in (233.15, 300.15, 398.15)]
+        eg, xti = ch.fit_vbe(0.65, t0, pts)
+        self.assertAlmostEqual(eg, 1.12, places=6)
+        self.assertAlmostEqual(xti, 3.5, places=4)
+
+    def test_vgs_known_answer(self):
+        def law(i):
+            return 0.84 + 0.09 * math.log((i + 0.4e-3) / (1e-3 + 0.4e-3))
+        v1, slope, ifq = ch.fit_vgs(law(0.0), law(1e-3), law(10e-3))
+        self.assertAlmostEqual(v1, 0.84, places=9)
+        self.assertAlmostEqual(slope, 0.09, places=6)
+        self.assertAlmostEqual(ifq / 0.4e-3, 1.0, places=5)
+
+    def test_vgs_impossible(self):
+        # VGS falling with current fits no follower
+        with self.assertRaises(RuntimeError):
+            ch.fit_vgs(0.9, 0.85, 0.8)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""REBOS model characterisation: block benches at each corner -> model/rebos_params.svh
+
+Runs each block bench with `signoff sim` at each corner of signoff/rebos.limits.toml, reads its figures
+out of the run's log, and writes one parameter set a corner. No row of the whole IP is read.
+
+    python3 tools/characterise.py [--corners tt,slow_cold] [--benches ea_dac,ea_ac] [--reuse] [--jobs 2]
+
+--corners and --benches choose what to simulate; the parameters are then written from the logs in
+build/characterise of every bench at every corner. --reuse simulates nothing.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from figures import read_figures  # noqa: E402
+
+OUT = ROOT / "build" / "characterise"
+PARAMS = ROOT / "model" / "rebos_params.svh"
+K_Q = 8.617333e-5
+T_ABS = 273.15
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot"]
+
+# bench: (configuration, figures read)
+BENCHES = {
+    "bg_core_model": ("signoff/bg_core.toml",
+                      ["vout_v", "vbg_v", "a_v", "g_ab", "psr_dc",
+                       "vbe1_cold_v", "vbe1_room_v", "vbe1_hot_v"]),
+    "ea_dac": ("signoff/rebos.toml", ["lsb_mv", "vos_mid_mv", "half_lsb", "eo_mid_v"]),
+    "ea_ac": ("signoff/rebos.toml", ["a0_db"]),
+    "ea_cmp": ("signoff/rebos.toml", ["t_decide_us"]),
+    "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma"]),
+    "ptat_bias_en": ("signoff/rebos.toml", ["t_ok_us", "vth_rise_v", "vth_fall_v"]),
+}
+TEMPS = {"cold": -40.0, "room": 27.0, "hot": 125.0}
+
+
+def log_of(bench, corner):
+    return OUT / f"{bench}_{corner}" / "spec" / bench / corner / "run.log"
+
+
+def simulate(bench, corner):
+    config, _ = BENCHES[bench]
+    out = OUT / f"{bench}_{corner}"
+    cmd = ["nice", "-n", "19", "signoff", "sim", "-j", "1", config, bench, "--corner", corner,
+           "--out", str(out)]
+    res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    if res.returncode != 0:
+        raise RuntimeError(f"{bench} at {corner} failed:\n{res.stdout}\n{res.stderr}")
+    return bench, corner
+
+
+def figures(bench, corner):
+    _, names = BENCHES[bench]
+    path = log_of(bench, corner)
+    if not path.exists():
+        raise RuntimeError(f"no log {path}")
+    try:
+        return read_figures(path.read_text(errors="replace"), names)
+    except ValueError as err:
+        raise RuntimeError(f"{bench} at {corner}: {err}") from err
+
+
+def fit_vbe(vbe0, t0, points):
+    """EG and XTI of VBE1(T) = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0), least squares."""
+    # VBE1(T) - VBE1_0 T/T0 = EG (1 - T/T0) - (XTI - 1) VT ln(T/T0): linear in EG and XTI - 1
+    rows = []
+    for t, v in points:
+        x1 = 1.0 - t / t0
+        x2 = -K_Q * t * math.log(t / t0)
+        rows.append((x1, x2, v - vbe0 * t / t0))
+    s11 = sum(r[0] * r[0] for r in rows)
+    s12 = sum(r[0] * r[1] for r in rows)
+    s22 = sum(r[1] * r[1] for r in rows)
+    b1 = sum(r[0] * r[2] for r in rows)
+    b2 = sum(r[1] * r[2] for r in rows)
+    det = s11 * s22 - s12 * s12
+    eg = (b1 * s22 - b2 * s12) / det
+    xti_1 = (s11 * b2 - s12 * b1) / det
+    return eg, xti_1 + 1.0
+
+
+def fit_vgs(v0, v1, v10):
+    """VGS(I) = VGS_1M + S ln((I + I_FQ) / (1 mA + I_FQ)) through the 0, 1 and 10 mA points."""
+    # the ratio r = (v10 - v1) / (v1 - v0) fixes I_FQ; bisection on log(I_FQ)
+    if not v0 < v1 < v10:
+        raise RuntimeError(f"follower VGS {v0}, {v1}, {v10} V does not rise with current")
+    r = (v10 - v1) / (v1 - v0)
+
+    def ratio(ifq):
+        return math.log((10e-3 + ifq) / (1e-3 + ifq)) / math.log((1e-3 + ifq) / ifq)
+
+    lo, hi = 1e-9, 1.0
+    if not min(ratio(lo), ratio(hi)) <= r <= max(ratio(lo), ratio(hi)):
+        raise RuntimeError(f"follower VGS points {v0}, {v1}, {v10} fit no I_FQ")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if (ratio(mid) - r) * (ratio(lo) - r) > 0:
+            lo = mid
+        else:
+            hi = mid
+    ifq = math.sqrt(lo * hi)
+    slope = (v10 - v1) / math.log((10e-3 + ifq) / (1e-3 + ifq))
+    return v1, slope, ifq
+
+
+def params_of(corner, cdef, f):
+    t0_c = float(cdef["temp"])
+    t0 = t0_c + T_ABS
+    vt0 = K_Q * t0
+    core = f["bg_core_model"]
+    dac = f["ea_dac"]
+    out = f["out_stage_dc"]
+    bias = f["ptat_bias_en"]
+    vbe0 = core["vbg_v"] - core["a_v"]
+    points = [(TEMPS[k] + T_ABS, core[f"vbe1_{k}_v"]) for k in TEMPS]
+    eg, xti = fit_vbe(vbe0, t0, points)
+    vgs1, vgs_slope, ifq = fit_vgs(out["vgs_0m_v"], out["vgs_1m_v"], out["vgs_10m_v"])
+    return [
+        ("T0_C", t0_c, "C", "corner's temperature", "signoff/rebos.limits.toml"),
+        ("VDD0", float(cdef["vdd"]), "V", "corner's VDD33", "signoff/rebos.limits.toml"),
+        ("VBE1_0", vbe0, "V", "Q1's VBE at T0: vb - a", "bg_core_model"),
+        ("EG", eg, "V", "VBE1 at 0 K, fitted to -40, 27, 125 C", "bg_core_model"),
+        ("XTI", xti, "", "VBE1's curvature exponent, same fit", "bg_core_model"),
+        ("RA_R1", core["a_v"] / (vt0 * math.log(8.0)), "", "RA/R1: a / (VT ln 8)", "bg_core_model"),
+        ("RT_RB", core["vout_v"] / core["vbg_v"] - 1.0, "", "tap: VOUT / VBG - 1", "bg_core_model"),
+        ("G_AB", core["g_ab"], "", "dVOUT / d(a - b)", "bg_core_model"),
+        ("PSR_DC", core["psr_dc"], "V/V", "dVOUT / dVDD33 of the core", "bg_core_model"),
+        ("VOS_SYS", dac["vos_mid_mv"] * 1e-3, "V", "amplifier offset at code 32, inn - inp", "ea_dac"),
+        ("VOS_CAL", dac["vos_mid_mv"] * 1e-3, "V", "the same in calibration", "ea_dac"),
+        ("EO_REF", dac["eo_mid_v"], "V", "eo where VOS_SYS was read", "ea_dac"),
+        ("LSB_0", dac["lsb_mv"] * 1e-3, "V", "trim step (v63 - v0) / 63", "ea_dac"),
+        ("LSB_TC", 0.0, "1/K", "zero-TC unit over a PTAT tail: taken as flat", "none"),
+        ("HALF_LSB", dac["half_lsb"], "LSB", "half-LSB unit during cal", "ea_dac"),
+        ("A0", 10.0 ** (f["ea_ac"]["a0_db"] / 20.0), "V/V", "amplifier's DC gain", "ea_ac"),
+        ("VGS_1M", vgs1, "V", "follower's vg - VOUT at 1 mA", "out_stage_dc"),
+        ("VGS_SLOPE", vgs_slope, "V", "its slope per e-fold of current", "out_stage_dc"),
+        ("I_FQ", ifq, "A", "its current offset (sink's quiescent)", "out_stage_dc"),
+        ("ILIM", out["i_lim_ma"] * 1e-3, "A", "current limit into 10 ohm", "out_stage_dc"),
+        ("T_BIAS_NS", bias["t_ok_us"] * 1e3, "ns", "en_h to bias_ok_h", "ptat_bias_en"),
+        ("VOK_RISE", bias["vth_rise_v"], "V", "bias_ok's VDD33 threshold, rising", "ptat_bias_en"),
+        ("VOK_FALL", bias["vth_fall_v"], "V", "the same, falling", "ptat_bias_en"),
+        ("T_CMP_NS", f["ea_cmp"]["t_decide_us"] * 1e3, "ns", "decision after eq falls", "ea_cmp"),
+    ]
+
+
+def write_svh(sets):
+    names = [p[0] for p in sets[CORNERS[0]]]
+    lines = [
+        "// REBOS model parameters, one set a corner",
+        "// Generated by tools/characterise.py (make characterise) from the block benches named beside",
+        "// each parameter, run with signoff sim at each corner; do not edit.",
+        "",
+    ]
+    for i, name in enumerate(names):
+        _, _, unit, what, src = sets[CORNERS[0]][i]
+        lines.append(f"real {name};  // {what} [{unit or '1'}], from {src}")
+    lines += [
+        "",
+        "// model choices, not characterised: the parked discharge and the rise after release",
+        "localparam real TAU_OFF_NS = 1000.0;",
+        "localparam real TAU_ON_NS = 500.0;",
+        "localparam real SLEW_V_NS = 0.4e-3;",
+        "",
+        "string corner_name;",
+        "initial begin",
+        "  corner_name = CORNER;",
+    ]
+    for k, c in enumerate(CORNERS):
+        lines.append(f'  {"if" if k == 0 else "end else if"} (corner_name == "{c}") begin')
+        for name, value, *_ in sets[c]:
+            lines.append(f"    {name} = {value:.7g};")
+    lines += [
+        "  end else $fatal(1, \"rebos_model: no parameters for corner %s\", corner_name);",
+        "end",
+    ]
+    PARAMS.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--benches", default=",".join(BENCHES))
+    ap.add_argument("--reuse", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    args = ap.parse_args()
+    run_corners = args.corners.split(",")
+    run_benches = args.benches.split(",")
+    unknown = [b for b in run_benches if b not in BENCHES] + [c for c in run_corners if c not in CORNERS]
+    if unknown:
+        ap.error(f"unknown bench or corner: {', '.join(unknown)}")
+    limits = tomllib.loads((ROOT / "signoff" / "rebos.limits.toml").read_text())
+    cdefs = {c["name"]: c for c in limits["corner"]}
+    if not args.reuse:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            jobs = [pool.submit(simulate, b, c) for c in run_corners for b in run_benches]
+            for job in concurrent.futures.as_completed(jobs):
+                bench, corner = job.result()
+                print(f"ran {bench} at {corner}", flush=True)
+    sets = {}
+    for c in CORNERS:
+        f = {b: figures(b, c) for b in BENCHES}
+        sets[c] = params_of(c, cdefs[c], f)
+        print(c, ", ".join(f"{p[0]}={p[1]:.6g}" for p in sets[c]))
+    write_svh(sets)
+    print(f"wrote {PARAMS.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
