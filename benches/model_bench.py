@@ -32,9 +32,24 @@ def env(name):
     return value
 
 
+def filled(path, work):
+    """Text of a project deck with $ROOT filled in; its project includes copied to work, filled too."""
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.replace("$ROOT", str(ROOT))
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT / "benches")):
+            inc = Path(words[1])
+            copy = work / inc.name
+            copy.write_text(filled(inc, work))
+            line = f".include {copy}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def transistors(work, header, netlist):
     """Deck: the corner's header and netlist, then benches/model_rail.sp with $ROOT filled in."""
-    body = (ROOT / "benches" / "model_rail.sp").read_text().replace("$ROOT", str(ROOT))
+    body = filled(ROOT / "benches" / "model_rail.sp", work)
     title, rest = body.split("\n", 1)
     deck = work / "model_rail.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")

@@ -7,6 +7,7 @@
 //   VBE1  = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0)            Q1 at I = VT ln 8 / R1
 //   VBG   = VBE1 + (RA/R1) VT ln 8
 //   VOUT  = (1 + Rt/Rb) VBG + G (a - b)                                  the tap, and the offset gain
+//   LSB   = LSB_0 (1 + TC1 (T - T0) + TC2 (T - T0)^2)                     the trim step
 //   a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0          the amplifier holds a - b
 //   eo    = VOUT + VGS(iload)                                            the follower's gate
 //
@@ -56,7 +57,7 @@ module rebos_model #(parameter string CORNER = "tt") (
     // bandgap: VBE1 plus the ΔVBE term
     vbg  = vbe1 + RA_R1 * vt * $ln(8.0);
     // trim step at this temperature
-    lsb  = LSB_0 * (1.0 + LSB_TC * (temp_c - T0_C));
+    lsb  = LSB_0 * (1.0 + LSB_TC1 * (temp_c - T0_C) + LSB_TC2 * (temp_c - T0_C) ** 2);
     // follower gate above VOUT at this load
     vgs  = VGS_1M + VGS_SLOPE * $ln((iload + I_FQ) / (1.0e-3 + I_FQ));
     eo   = 1.2 + vgs;

@@ -15,7 +15,8 @@ real VOS_SYS;  // amplifier offset at code 32, inn - inp [V], from ea_dac
 real VOS_CAL;  // the same in calibration [V], from ea_dac
 real EO_REF;  // eo where VOS_SYS was read [V], from ea_dac
 real LSB_0;  // trim step (v63 - v0) / 63 [V], from ea_dac
-real LSB_TC;  // zero-TC unit over a PTAT tail: taken as flat [1/K], from none
+real LSB_TC1;  // its first-order TC about T0 [1/K], from ea_lsb_temp
+real LSB_TC2;  // its second-order TC [1/K2], from ea_lsb_temp
 real HALF_LSB;  // half-LSB unit during cal [LSB], from ea_dac
 real A0;  // amplifier's DC gain [V/V], from ea_ac
 real VGS_1M;  // follower's vg - VOUT at 1 mA [V], from out_stage_dc
@@ -49,7 +50,8 @@ initial begin
     VOS_CAL = 1.75512e-05;
     EO_REF = 2.31304;
     LSB_0 = 0.000332787;
-    LSB_TC = 0;
+    LSB_TC1 = -0.0001160409;
+    LSB_TC2 = 1.714115e-06;
     HALF_LSB = -0.499038;
     A0 = 39505.27;
     VGS_1M = 0.840059;
@@ -74,7 +76,8 @@ initial begin
     VOS_CAL = 1.13521e-06;
     EO_REF = 2.31293;
     LSB_0 = 0.000340151;
-    LSB_TC = 0;
+    LSB_TC1 = -0.0002960705;
+    LSB_TC2 = 1.607446e-06;
     HALF_LSB = -0.498822;
     A0 = 42109.39;
     VGS_1M = 0.949589;
@@ -99,7 +102,8 @@ initial begin
     VOS_CAL = 4.34124e-05;
     EO_REF = 2.31322;
     LSB_0 = 0.000332463;
-    LSB_TC = 0;
+    LSB_TC1 = 0.0002097916;
+    LSB_TC2 = 1.816581e-06;
     HALF_LSB = -0.494072;
     A0 = 34505.71;
     VGS_1M = 0.709987;
@@ -124,7 +128,8 @@ initial begin
     VOS_CAL = 2.61522e-05;
     EO_REF = 2.3131;
     LSB_0 = 0.000338419;
-    LSB_TC = 0;
+    LSB_TC1 = 0.0002355854;
+    LSB_TC2 = 1.615668e-06;
     HALF_LSB = -0.499121;
     A0 = 29523.92;
     VGS_1M = 0.873222;

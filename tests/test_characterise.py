@@ -29,6 +29,13 @@ class Fits(unittest.TestCase):
         self.assertAlmostEqual(slope, 0.09, places=6)
         self.assertAlmostEqual(ifq / 0.4e-3, 1.0, places=5)
 
+    def test_quadratic_known_answer(self):
+        law = lambda t: 0.333 + 2e-5 * (t - 27) + 3e-7 * (t - 27) ** 2  # noqa: E731
+        c0, c1, c2 = ch.fit_quadratic(125.0, [(t, law(t)) for t in (-40.0, 27.0, 125.0)])
+        self.assertAlmostEqual(c0, law(125.0), places=12)
+        self.assertAlmostEqual(c1, 2e-5 + 2 * 3e-7 * 98, places=12)
+        self.assertAlmostEqual(c2, 3e-7, places=12)
+
     def test_vgs_impossible(self):
         # VGS falling with current fits no follower
         with self.assertRaises(RuntimeError):

@@ -39,6 +39,7 @@ BENCHES = {
     "ea_cmp": ("signoff/rebos.toml", ["t_decide_us"]),
     "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma"]),
     "ptat_bias_en": ("signoff/rebos.toml", ["t_ok_us", "vth_rise_v", "vth_fall_v"]),
+    "ea_lsb_temp": ("signoff/rebos.toml", ["lsb_cold_mv", "lsb_room_mv", "lsb_hot_mv"]),
 }
 TEMPS = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 
@@ -112,6 +113,17 @@ def fit_vgs(v0, v1, v10):
     return v1, slope, ifq
 
 
+def fit_quadratic(t0, points):
+    """c0, c1, c2 of y = c0 + c1 (T - T0) + c2 (T - T0)^2 through three points (T, y)."""
+    (x1, y1), (x2, y2), (x3, y3) = [(t - t0, y) for t, y in points]
+    d12 = (y2 - y1) / (x2 - x1)
+    d23 = (y3 - y2) / (x3 - x2)
+    c2 = (d23 - d12) / (x3 - x1)
+    c1 = d12 - c2 * (x1 + x2)
+    c0 = y1 - c1 * x1 - c2 * x1 * x1
+    return c0, c1, c2
+
+
 def params_of(corner, cdef, f):
     t0_c = float(cdef["temp"])
     t0 = t0_c + T_ABS
@@ -123,6 +135,8 @@ def params_of(corner, cdef, f):
     vbe0 = core["vbg_v"] - core["a_v"]
     points = [(TEMPS[k] + T_ABS, core[f"vbe1_{k}_v"]) for k in TEMPS]
     eg, xti = fit_vbe(vbe0, t0, points)
+    lsbt = f["ea_lsb_temp"]
+    l0, l1, l2 = fit_quadratic(t0_c, [(TEMPS[k], lsbt[f"lsb_{k}_mv"]) for k in TEMPS])
     vgs1, vgs_slope, ifq = fit_vgs(out["vgs_0m_v"], out["vgs_1m_v"], out["vgs_10m_v"])
     return [
         ("T0_C", t0_c, "C", "corner's temperature", "signoff/rebos.limits.toml"),
@@ -138,7 +152,8 @@ def params_of(corner, cdef, f):
         ("VOS_CAL", dac["vos_mid_mv"] * 1e-3, "V", "the same in calibration", "ea_dac"),
         ("EO_REF", dac["eo_mid_v"], "V", "eo where VOS_SYS was read", "ea_dac"),
         ("LSB_0", dac["lsb_mv"] * 1e-3, "V", "trim step (v63 - v0) / 63", "ea_dac"),
-        ("LSB_TC", 0.0, "1/K", "zero-TC unit over a PTAT tail: taken as flat", "none"),
+        ("LSB_TC1", l1 / l0, "1/K", "its first-order TC about T0", "ea_lsb_temp"),
+        ("LSB_TC2", l2 / l0, "1/K2", "its second-order TC", "ea_lsb_temp"),
         ("HALF_LSB", dac["half_lsb"], "LSB", "half-LSB unit during cal", "ea_dac"),
         ("A0", 10.0 ** (f["ea_ac"]["a0_db"] / 20.0), "V/V", "amplifier's DC gain", "ea_ac"),
         ("VGS_1M", vgs1, "V", "follower's vg - VOUT at 1 mA", "out_stage_dc"),
