@@ -23,6 +23,10 @@ run loopgain python3 -m unittest -v tests.test_loopgain
 # reading of the OpenROAD flow's reports
 run flow_reports python3 -m unittest -v tests.test_flow_reports
 
+# figures read out of logs (model bench, characterisation)
+run figures python3 -m unittest -v tests.test_figures
+run characterise_fits python3 -m unittest -v tests.test_characterise
+
 # calibration sequence around a comparator model, in Icarus
 logic_tb() {
     mkdir -p build/tests
