@@ -205,9 +205,16 @@ by the flow's OpenRCX):
 | area_um2: standard cells, 227 instances, 33 flops | 3329.4 |
 | die of the routed block, power ring included | 18156 um2 |
 
+Logic figures, `signoff sim signoff/rebos.toml logic --corner tt` on commit 266d023 (rebos_cal RTL with
+the model at its tt parameters): failures = 0, unknown_outputs = 0, over 349 enables. The planted fault
+`tests/faults/logic_decision_bit.patch`, applied by hand to a copy of the same commit, gave
+failures = 7919 (its fault run under `signoff run` was not made).
+
 The gate-level run is of the routed netlist (6_final.v, written from the routed database, fillers
 aside), zero-delay: Icarus cannot read the kit's specify blocks (ifnone on an edge), so `-gno-specify`
 drops them and the flow's timer judges the delays.
+`make gates` on the netlist of the flow run above: failures = 0 and unknown_outputs = 0 under both
+benches, the comparator bench and the bench around the model.
 
 ## Model
 
@@ -266,6 +273,5 @@ supply and the same loads, and prints err_mv, the largest difference.
 
 ## Not done yet
 
-The real-number model, the logic's self-checking bench around the model and the OpenROAD flow are not
-written, and two of the four planted faults (one that moves a model figure, one in the logic) come with
-them. These stand in `signoff/pending`, with the rows that they would measure.
+The logic's bench, its flow and its planted fault are built and their rows met when run alone with
+`signoff sim` (see "Calibration logic"); no whole sign-off run has included them yet.
