@@ -183,7 +183,8 @@ The logic bench (tests/rebos_cal_model_tb.sv) joins rebos_cal to the real-number
 clock edge to the sequence of architecture.md ("Operating sequence"): each code 0 to 63 as the answer,
 with the model's offset at that code's null and 0.48 LSB either side of it, offsets beyond either end of
 the range, SKIP, EN falling at every edge from before bias_ok to after DONE and while parked after DONE,
-bias_ok lost at every edge before DONE (a new search follows) and for 3 to 40 cycles after it (code
+bias_ok lost at every edge from bias_ok to three edges before DONE (a new search follows; a later
+loss reaches the logic through its two flops after DONE) and for 3 to 40 cycles after it (code
 held, DONE low, parks closed, DONE again 19 edges after bias_ok returns), and reset. The model's
 bias_ok is moved by its VDD33 (2.5 V and back to 3.3 V). Outputs are checked for x and z every half
 cycle after the first clock edge.
