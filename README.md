@@ -195,7 +195,8 @@ writes the worst setup and hold slack of each corner to reports/.../6_corner_sla
 1 MHz bench clock, 5 % early and late derates on cells and nets, and a 100 ns bound, with no hold check,
 on the asynchronous inputs en, bias_ok and sign, each of which meets two flops.
 
-Flow figures, `signoff sim signoff/rebos.toml flow --corner tt` on commit 1612b24 (routed and extracted
+Flow figures, `signoff sim signoff/rebos.toml flow --corner tt` on commits 1612b24 and 28de01c, the same in
+both (routed and extracted
 by the flow's OpenRCX):
 
 | figure | value |
