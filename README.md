@@ -196,8 +196,7 @@ writes the worst setup and hold slack of each corner to reports/.../6_corner_sla
 on the asynchronous inputs en, bias_ok and sign, each of which meets two flops.
 
 Flow figures, `signoff sim signoff/rebos.toml flow --corner tt` on commits 1612b24 and 28de01c, the same in
-both (routed and extracted
-by the flow's OpenRCX):
+both (routed, and extracted by the flow's OpenRCX):
 
 | figure | value |
 |---|---|
