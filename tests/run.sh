@@ -20,6 +20,13 @@ run() {
 # loop-gain measurement of the stability bench
 run loopgain python3 -m unittest -v tests.test_loopgain
 
+# reading of the OpenROAD flow's reports
+run flow_reports python3 -m unittest -v tests.test_flow_reports
+
+# figures read out of logs (model bench, characterisation)
+run figures python3 -m unittest -v tests.test_figures
+run characterise_fits python3 -m unittest -v tests.test_characterise
+
 # calibration sequence around a comparator model, in Icarus
 logic_tb() {
     mkdir -p build/tests
@@ -29,6 +36,23 @@ logic_tb() {
         grep -q '^unknown_outputs = 0$' build/tests/rebos_cal_tb.log
 }
 run rebos_cal_tb logic_tb
+
+# calibration sequence around the real-number model: the logic bench of signoff/rebos.toml
+logic_model() {
+    local out
+    out=$(bash tests/logic_bench.sh) || return 1
+    echo "$out"
+    grep -q '^failures = 0$' <<<"$out" && grep -q '^unknown_outputs = 0$' <<<"$out"
+}
+run rebos_cal_model_tb logic_model
+
+# the routed netlist of the flow under the same bench, once make flow has written it
+routed=build/flow/results/ihp-sg13g2/rebos_cal/base/6_final.v
+if [ -f "$routed" ] && [ "$routed" -nt rtl/rebos_cal.sv ]; then
+    run gates bash tests/gates.sh "$routed"
+else
+    echo "-- gates: not run, no routed netlist newer than rtl/rebos_cal.sv (make flow)"
+fi
 
 # the project's own layout rules: unit tests, then every drawn GDS
 run layout_rules_unit "${PYTHON_EXE:-python3}" -m unittest -v tests.test_layout_rules
