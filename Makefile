@@ -82,7 +82,7 @@ $(ROUTED): rtl/rebos_cal.sv flow/config.mk flow/rebos_cal.sdc flow/make_tracks.t
 gates: $(ROUTED)
 	bash tests/gates.sh $(ROUTED)
 
-test: all
+test: all $(ROUTED)
 	bash tests/run.sh
 
 signoff: all

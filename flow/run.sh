@@ -8,10 +8,10 @@ work=$root/build/flow
 mkdir -p "$work"
 
 orfs() {
-    nice -n 19 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
 }
 
-# a fresh run every time, on two cores at low priority: nothing of an older RTL is reused
+# a fresh run every time, on two cores: nothing of an older RTL is reused
 orfs clean_all >/dev/null
 if ! orfs >"$work/orfs.log" 2>&1; then
     tail -n 40 "$work/orfs.log" >&2

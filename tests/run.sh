@@ -46,13 +46,14 @@ logic_model() {
 }
 run rebos_cal_model_tb logic_model
 
-# the routed netlist of the flow under the same bench, once make flow has written it
-routed=build/flow/results/ihp-sg13g2/rebos_cal/base/6_final.v
-if [ -f "$routed" ] && [ "$routed" -nt rtl/rebos_cal.sv ]; then
-    run gates bash tests/gates.sh "$routed"
-else
-    echo "-- gates: not run, no routed netlist newer than rtl/rebos_cal.sv (make flow)"
-fi
+# the routed netlist of the flow under the same benches (make test runs the flow first)
+gates() {
+    local routed=build/flow/results/ihp-sg13g2/rebos_cal/base/6_final.v
+    [ -f "$routed" ] && [ "$routed" -nt rtl/rebos_cal.sv ] ||
+        { echo "no routed netlist newer than rtl/rebos_cal.sv: run make flow"; return 1; }
+    bash tests/gates.sh "$routed"
+}
+run gates gates
 
 # the project's own layout rules: unit tests, then every drawn GDS
 run layout_rules_unit "${PYTHON_EXE:-python3}" -m unittest -v tests.test_layout_rules
