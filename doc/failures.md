@@ -206,3 +206,22 @@ The Miller fault that trips is the capacitor drawn 1 um by 1 um in place of 10 u
 signoff/rebos.toml stability --corner tt` on a patched schematic copy) and 18.5 degrees at slow_cold,
 0.1 mA (the fault's run in `signoff run signoff/rebos.toml --only faults`, extracted core). A switch
 S_cc driven by cal_h in place of cal_hb also tripped (7.9 degrees at tt) and was not chosen.
+
+## Calibration logic: bench and flow
+Met while the logic's bench around the model and its OpenROAD flow were built (runs of `signoff sim
+signoff/rebos.toml flow --corner tt` and `logic`, and `make gates`):
+- The flow's slack at the slow corner read -100.3 ns: the 100 ns `set_max_delay` on the asynchronous
+  inputs counted their 200 ns input delay as well. The SDC now gives en, bias_ok and sign an input delay
+  of 0 and keeps the 100 ns bound.
+- The bench counted 75,895 unknown outputs while every output was known: Icarus's `$isunknown` returned 1
+  on a known concatenation. The bench now tests whether the reduction XOR of the outputs is `1'bx`.
+- The gate-level run did not compile: Icarus cannot compile `ifnone` on edge-sensitive paths in the kit's
+  cell models. It runs with `-gno-specify` (zero delay); the flow's timer judges the delays.
+- Icarus has no `@(x iff ...)`: the bench waits with `wait (x === level)`.
+
+## Schematics redrawn
+When the six typed-out leaves were redrawn as circuits, an input pin of ea_gain (eq_h) was placed without
+its wire to ME's gate; the gate became `net1`, xschem exited with 10 and make deleted the netlist. The
+comparison of the sorted netlists against the old ones found it. The two planted Miller faults were made
+again against the redrawn ea_gain; each still changes the netlist as before (`XCC cm eo ... w=1u l=1u`
+and `XCC cm VSS ...`).
