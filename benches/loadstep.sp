@@ -36,5 +36,9 @@ let up = 1000 * up
 echo "dv_down_mv = $&down"
 echo "dv_up_mv = $&up"
 echo "dv_mv = $&dv"
+* the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.dat v(vout)
 .endc
 .end

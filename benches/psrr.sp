@@ -26,5 +26,9 @@ ac dec 20 1 10meg
 let rej = -db(v(vout))
 meas ac psrr_dc_db find rej at=10
 meas ac psrr_100k_db find rej at=100k
+* the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rej
 .endc
 .end

@@ -77,5 +77,10 @@ meas tran b4 find v(x1.trim4) at=174u
 meas tran b5 find v(x1.trim5) at=174u
 let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half)
 echo "code = $&code"
+
+* the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata rail.dat v(vout) v(done) v(en)
 .endc
 .end
