@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 DRAWN := bg_core ea_input
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic layout rail bench long test signoff clean
+.PHONY: all netlists logic layout rail bench long datasheet test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -52,6 +52,14 @@ bench: all
 long: all
 	signoff sim benches/long.toml rail_ramp trim_drift --corner $(CORNER) --out build/signoff/long_$(CORNER)
 	signoff sim benches/long.toml dip --corner $(CORNER) --at vdip=2.5,0 --out build/signoff/long_dip_$(CORNER)
+
+# datasheet curves: the two datasheet benches at typical, then the pictures in doc/ from them and from
+# the sign-off run's psrr, loadstep, rail and offset folders (RUN)
+RUN ?= build/signoff/rebos/spec
+datasheet: all
+	signoff sim $(CONFIG) vout_temp --corner tt --out build/sheet/vout_temp
+	signoff sim $(CONFIG) vout_load --corner tt --out build/sheet/vout_load
+	/usr/bin/python3 tools/plot_datasheet.py $(RUN) --sheet build/sheet --corner tt --doc doc
 
 test: all
 	bash tests/run.sh

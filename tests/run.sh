@@ -20,6 +20,9 @@ run() {
 # loop-gain measurement of the stability bench
 run loopgain python3 -m unittest -v tests.test_loopgain
 
+# reading of the datasheet script (no matplotlib)
+run plot_datasheet python3 -m unittest -v tests.test_plot_datasheet
+
 # calibration sequence around a comparator model, in Icarus
 logic_tb() {
     mkdir -p build/tests
