@@ -78,9 +78,16 @@ meas tran b5 find v(x1.trim5) at=174u
 let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half)
 echo "code = $&code"
 
-* the curve for the datasheet
+* the curve for the datasheet, on a 0.1 us grid (the whole run would be 2 MB)
+set tplot = $curplot
+setplot new
+let time = 1e-7 * vector(1751)
+setscale time
+let vout = interpolate({$tplot}.vout)
+let done = interpolate({$tplot}.done)
+let en = interpolate({$tplot}.en)
 set wr_singlescale
 set wr_vecnames
-wrdata rail.dat v(vout) v(done) v(en)
+wrdata rail.dat vout done en
 .endc
 .end

@@ -16,54 +16,51 @@ Il vout 0 1m
 
 .control
 set num_threads=1
-let temps = vector(12)
-let v16 = vector(12)
-let v32 = vector(12)
-let v48 = vector(12)
-let k = 0
+let vall = vector(36)
 let j = 0
+let i = 0
+let n = 0
 
-* codes 16, 32, 48; -40 to 125 C in 15 C steps
+* codes 16, 32, 48; -40 to 125 C in 15 C steps, swept out from 20 and 35 C. After reset, an operating
+* point from scratch at -40 C failed every stepping method (npn13G2 self-heating); a sweep starts each
+* point from its neighbour.
 foreach c 16 32 48
   alterparam code=$c
   reset
-  let k = 0
-  foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
-    option temp=$t
-    op
-    let vt = v(vout)
-    let temps[k] = $t
-    if j eq 0
-      let v16[k] = vt
-    end
-    if j eq 1
-      let v32[k] = vt
-    end
-    if j eq 2
-      let v48[k] = vt
-    end
-    let k = k + 1
+  dc temp 20 -40 -15
+  let i = 0
+  while i lt 5
+    let n = 12 * j + 4 - i
+    let vall[n] = v(vout)[i]
+    let i = i + 1
+  end
+  dc temp 35 125 15
+  let i = 0
+  while i lt 7
+    let n = 12 * j + 5 + i
+    let vall[n] = v(vout)[i]
+    let i = i + 1
   end
   let j = j + 1
 end
 
-* spread over temperature at each code
-let d16 = 1000 * (vecmax(v16) - vecmin(v16))
-let d32 = 1000 * (vecmax(v32) - vecmin(v32))
-let d48 = 1000 * (vecmax(v48) - vecmin(v48))
-echo "spread16_mv = $&d16"
-echo "spread32_mv = $&d32"
-echo "spread48_mv = $&d48"
-
 * the curve for the datasheet
 setplot new
-let temp_c = const.temps
-let vout_16 = const.v16
-let vout_32 = const.v32
-let vout_48 = const.v48
+let temp_c = -40 + 15 * vector(12)
+let vout_16 = const.vall[0,11]
+let vout_32 = const.vall[12,23]
+let vout_48 = const.vall[24,35]
 setscale temp_c
 set wr_singlescale
 set wr_vecnames
 wrdata vout_temp.dat vout_16 vout_32 vout_48
+
+* spread over temperature at each code
+let d16 = 1000 * (vecmax(vout_16) - vecmin(vout_16))
+let d32 = 1000 * (vecmax(vout_32) - vecmin(vout_32))
+let d48 = 1000 * (vecmax(vout_48) - vecmin(vout_48))
+echo "spread16_mv = $&d16"
+echo "spread32_mv = $&d32"
+echo "spread48_mv = $&d48"
 .endc
 .end

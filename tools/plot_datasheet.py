@@ -129,7 +129,7 @@ def read_corners(limits=LIMITS):
         raise DataError("%s: unreadable (%s)" % (limits, err))
     corners = {}
     for corner in data.get("corner", []):
-        words = ["%s %g V %g C" % (corner["process"], corner["vdd"], corner["temp"])]
+        words = ["%s, %g V, %g C" % (corner["process"], corner["vdd"], corner["temp"])]
         if "res" in corner:
             words.append("passives %s" % corner["res"])
         corners[corner["name"]] = ", ".join(words)
@@ -147,7 +147,7 @@ def read_all(folders, corner, offset_corners):
     data = {}
     data["psrr"] = read_wrdata(bench_file(folders, "psrr", corner, "psrr.dat"), ["rej"])
     data["loadstep"] = read_wrdata(bench_file(folders, "loadstep", corner, "loadstep.dat"), ["v(vout)"])
-    data["rail"] = read_wrdata(bench_file(folders, "rail", corner, "rail.dat"), ["v(vout)", "v(done)", "v(en)"])
+    data["rail"] = read_wrdata(bench_file(folders, "rail", corner, "rail.dat"), ["vout", "done", "en"])
     data["vout_temp"] = read_wrdata(bench_file(folders, "vout_temp", corner, "vout_temp.dat"),
                                     ["vout_16", "vout_32", "vout_48"])
     data["vout_load"] = read_wrdata(bench_file(folders, "vout_load", corner, "vout_load.dat"), ["vout"])
@@ -162,7 +162,7 @@ def draw(data, corner, corners, doc):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    where = "%s (%s)" % (corner, corners[corner])
+    where = "%s corner (%s)" % (corner, corners[corner])
     written = []
 
     def figure():
@@ -206,13 +206,16 @@ def draw(data, corner, corners, doc):
     ax.set_ylabel("rejection of VDD33 (dB)")
     save(fig, "datasheet_psrr.png", "PSRR against frequency, 1 mA, 50 pF, code 32, %s\n%s" % (where, NETLISTS))
 
-    # load step
+    # load step: the two edges
     d = data["loadstep"]
-    fig, ax = figure()
-    ax.plot([t * 1e6 for t in d["scale"]], d["v(vout)"])
-    ax.set_xlabel("time (us); 1 to 10 mA at 10 us, back at 30 us, 100 ns edges")
-    ax.set_ylabel("VOUT (V)")
-    ax.ticklabel_format(axis="y", useOffset=False)
+    fig, axes = plt.subplots(1, 2, sharey=True, figsize=SIZE, dpi=DPI)
+    for ax, start, label in ((axes[0], 10.0, "1 to 10 mA at 10 us"), (axes[1], 30.0, "10 to 1 mA at 30 us")):
+        shown = [(t * 1e6, v) for t, v in zip(d["scale"], d["v(vout)"]) if start - 0.5 <= t * 1e6 <= start + 2.5]
+        ax.plot([t for t, _ in shown], [v for _, v in shown])
+        ax.set_xlabel("time (us); %s" % label, fontsize=8)
+        ax.grid(True, color="0.85", linewidth=0.6)
+    axes[0].set_ylabel("VOUT (V), 100 ns edges")
+    axes[0].ticklabel_format(axis="y", useOffset=False)
     save(fig, "datasheet_loadstep.png", "Load step 1 to 10 mA and back, 50 pF, code 32, %s\n%s" % (where, NETLISTS))
 
     # start-up with DONE
@@ -220,11 +223,11 @@ def draw(data, corner, corners, doc):
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI,
                                       gridspec_kw={"height_ratios": [3, 1]})
     time_us = [t * 1e6 for t in d["scale"]]
-    top.plot(time_us, d["v(vout)"], label="VOUT")
+    top.plot(time_us, d["vout"], label="VOUT")
     top.set_ylabel("VOUT (V)")
     top.grid(True, color="0.85", linewidth=0.6)
-    bottom.plot(time_us, d["v(en)"], label="EN", color="0.5")
-    bottom.plot(time_us, d["v(done)"], label="DONE", color="C3")
+    bottom.plot(time_us, d["en"], label="EN", color="0.5")
+    bottom.plot(time_us, d["done"], label="DONE", color="C3")
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us); VDD33 ramps 0 to 10 us, EN at 1 us; load 1 mA, then 0, 0.1, 10 mA from 115 us")
     bottom.xaxis.label.set_size(8)
@@ -242,15 +245,16 @@ def draw(data, corner, corners, doc):
         left.plot(x, [b for _, b, _ in points], "o", markersize=3, color="C%d" % number)
         right.plot(x, [a for _, _, a in points], "o", markersize=3, color="C%d" % number)
     right.axhline(0.6, color="C3", linewidth=0.8, linestyle="--")
-    right.text(len(names) - 0.5, 0.58, "limit 0.6 mV", ha="right", va="top", fontsize=7, color="C3")
-    for ax, label in ((left, "before: SKIP, code 32 (mV)"), (right, "after calibration, |V(a)-V(b)| (mV)")):
+    right.text(len(names) - 0.6, 0.58, "limit 0.6 mV", ha="right", va="top", fontsize=7, color="C3")
+    for ax, label in ((left, "before: SKIP, code 32, mV"), (right, "after calibration: |V(a) - V(b)|, mV")):
+        ax.set_xlim(-0.5, len(names) - 0.5)
         ax.set_xticks(range(len(names)))
         ax.set_xticklabels(names, fontsize=7)
         ax.set_ylabel(label, fontsize=8)
         ax.grid(True, color="0.85", linewidth=0.6)
     right.set_ylim(0, 0.7)
     save(fig, "datasheet_offset.png",
-         "Amplifier offset, one point a mismatch sample and corner (%d a corner)\n%s" % (len(d[names[0]]), NETLISTS))
+         "Amplifier offset, one point a mismatch sample and corner (%d samples a corner)\n%s" % (len(d[names[0]]), NETLISTS))
     return written
 
 
