@@ -19,6 +19,7 @@ LIMITS = "signoff/rebos.limits.toml"
 NETLISTS = "schematic, bg_core and ea_input extracted"
 SIZE = (6.0, 4.0)
 DPI = 100
+CODES = (32, 48)  # the codes of vout_temp, --at code=32,48 in make datasheet
 
 
 class DataError(Exception):
@@ -142,14 +143,23 @@ def bench_file(folders, bench, corner, name):
     return os.path.join(folders[bench], bench, corner, name)
 
 
+def code_file(spec, corner, code):
+    """vout_temp.dat of the run at one code: signoff names the folder CORNER_code_32.0 (or _32)."""
+    for name in ("%s_code_%d.0" % (corner, code), "%s_code_%d" % (corner, code)):
+        path = os.path.join(spec, "vout_temp", name, "vout_temp.dat")
+        if os.path.isfile(path):
+            return path
+    return path
+
+
 def read_all(folders, corner, offset_corners):
     """Every curve's data; raises DataError at the first file that is missing or unreadable."""
     data = {}
     data["psrr"] = read_wrdata(bench_file(folders, "psrr", corner, "psrr.dat"), ["rej"])
     data["loadstep"] = read_wrdata(bench_file(folders, "loadstep", corner, "loadstep.dat"), ["v(vout)"])
     data["rail"] = read_wrdata(bench_file(folders, "rail", corner, "rail.dat"), ["vout", "done", "en"])
-    data["vout_temp"] = read_wrdata(bench_file(folders, "vout_temp", corner, "vout_temp.dat"),
-                                    ["vout_16", "vout_32", "vout_48"])
+    data["vout_temp"] = {code: read_wrdata(code_file(folders["vout_temp"], corner, code), ["vout"])
+                         for code in CODES}
     data["vout_load"] = read_wrdata(bench_file(folders, "vout_load", corner, "vout_load.dat"), ["vout"])
     data["offset"] = read_offsets(folders["offset"], offset_corners)
     return data
@@ -179,15 +189,15 @@ def draw(data, corner, corners, doc):
         written.append(path)
 
     # VOUT against temperature at three codes
-    d = data["vout_temp"]
     fig, ax = figure()
-    for code in (16, 32, 48):
-        ax.plot(d["scale"], d["vout_%d" % code], marker="o", markersize=3, label="code %d" % code)
+    for code in CODES:
+        d = data["vout_temp"][code]
+        ax.plot(d["scale"], d["vout"], marker="o", markersize=3, label="code %d" % code)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VOUT (V)")
     ax.legend(fontsize=8)
     save(fig, "datasheet_vout_temp.png",
-         "VOUT against temperature at fixed trim codes, 1 mA, %s swept in temperature\n%s" % (where, NETLISTS))
+         "VOUT against temperature at fixed trim codes, 1 mA, %s process and supply\n%s" % (corner, NETLISTS))
 
     # VOUT against load
     d = data["vout_load"]

@@ -1,0 +1,233 @@
+# REBOS datasheet
+
+Capacitor-less 1.20 V supply for IHP SG13G2, 0 to 10 mA, self-calibrating.
+
+REBOS makes a 1.20 V rail for a quiet analog island from the 3.3 V pad rail, with no external capacitor: it
+regulates into the 50 pF that the island itself puts on its supply. Its bandgap core is the regulator's
+feedback network: two groups of npn13G2 emitter followers (16 and 128 units) with their bases on a tap of
+VOUT set VOUT = VBG (1 + Rt/Rb). An error amplifier holds the core's two emitter nodes equal and drives an
+nmos follower that sources the load. The amplifier's input offset, which the core multiplies about 6.5 times
+into VOUT, is measured and nulled at every enable: with its inputs shorted the amplifier serves as its own
+comparator, and a 6-bit successive-approximation search sets a current trim. The search runs in a small
+logic block (rebos_cal) on the chip's 1.2 V core supply, clocked at 1 MHz. DONE tells the chip when the
+rail is ready.
+
+What the designer must know before use:
+- The rail is ready about 77 us after EN rises (DONE high). Before DONE the output is parked low, and a load
+  on VOUT must draw no current from a rail near 0 V (a resistor, or a current source that needs some 0.1 V).
+- VOUT is set by the core; the trim removes the amplifier's offset only. The core's own npn mismatch, which
+  the trim cannot see, spreads VOUT by a few mV about its nominal (row vout_mismatch below).
+- The trim code is kept until EN falls. A VDD33 dip below 2.7 V after DONE parks the output for the dip and
+  about 19 us after it, with DONE low, and brings it back with the same code and no new search.
+- With VDD12 absent, or with EN low, the output stays below 0.1 V while VDD33 rises (row supply_order).
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD33 | supply | 3.0 to 3.6 V | pad rail; feeds every analog block and the load current |
+| VSS | supply | 0 V | ground and substrate |
+| VOUT | output | 1.20 V | regulated output, 0 to 10 mA, 50 pF on chip, no external capacitor |
+| VDD12 | supply | 1.08 to 1.32 V | chip core supply: the calibration logic and the level shifters |
+| EN | input | VDD12 | high enables; low resets the logic, turns the bias off and parks the output |
+| CLK | input | VDD12 | 1 MHz clock of the calibration |
+| SKIP | input | VDD12 | high: no search, the trim stays at mid-scale code 32 (test and fast start) |
+| DONE | output | VDD12 | high once VOUT is calibrated and settled; low while bias_ok is low |
+
+Inside, the analog top `rebos` (SPICE, design/rebos.spice) has the ports `VDD33 VSS VOUT VDD12 en cal eq park
+trim0 .. trim5 sign bias_ok`, and the logic `rebos_cal` (rtl/rebos_cal.sv) joins them to the pins.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| VDD33 | 3.0 to 3.6 V |
+| VDD12 | 1.08 to 1.32 V (1.2 V nominal) |
+| load current | 0 to 10 mA |
+| load capacitance | 50 pF on chip |
+| temperature | -40 to 125 C |
+| CLK | 1 MHz |
+
+These are the specification's conditions. The four corners of the sign-off (signoff/rebos.limits.toml):
+tt (tt, 3.3 V, 27 C, VDD12 1.2 V); slow_cold (ss, 3.0 V, -40 C, passives wcs, VDD12 1.08 V); fast_hot (ff,
+3.6 V, 125 C, passives bcs, VDD12 1.32 V); slow_hot (ss, 3.0 V, 125 C, passives wcs, VDD12 1.08 V).
+
+## Operating sequence and timing
+
+rebos_cal runs the sequence of architecture.md, "Operating sequence (rebos_cal, CLK = 1 MHz)":
+
+1. EN low: logic in reset, bias off, amplifier output and follower gate parked at VSS, trim at code 32,
+   DONE low.
+2. EN high: the bias starts. The logic waits for bias_ok (bias present and VDD33 above 2.7 V), then 20
+   cycles. If bias_ok falls before DONE, the sequence starts again here.
+3. Search: the amplifier's inputs both go to vcm, its Miller capacitor is switched out and a half-LSB unit
+   is on. For bit 5 down to 0: set the bit, equalise stage 1 for one cycle, wait three cycles, sample the
+   sign through two flops, keep or clear the bit. Five cycles a bit, 30 in all. SKIP leaves this step out.
+4. Release in two steps: one cycle with the inputs back on the core and the parks still closed, then the
+   parks open. A 0.2 uA start current into the core lets the amplifier lift the follower gate; a detector on
+   VOUT cuts it once VOUT passes about 0.7 V.
+5. DONE rises 16 cycles after release. The code then holds until EN falls, whatever bias_ok does. DONE is the
+   held flag and the synchronised bias_ok; after bias_ok returns, the two-step release runs again with the
+   held code and DONE rises again 19 cycles later.
+
+| step | cycles of CLK | time at 1 MHz |
+|---|---|---|
+| VDD33 ramp and bias_ok | | about 12 us (10 us ramp) |
+| wait after bias_ok | 20 | 20 us |
+| search, 6 bits | 30 | 30 us |
+| release | 2 | 2 us |
+| settle to DONE | 16 | 16 us |
+| EN to DONE, VOUT within 1 % | | 75.5 to 77.5 us (row startup, limit 100 us) |
+
+## Characteristics
+
+Every row of the sign-off at each corner, with its limit and its margin (in brackets: the distance from the
+worst value to the limit, positive where the row is met). All figures are from the CI run of commit d4b09db
+(`.ci/run` in a clean clone: `signoff run` on signoff/rebos.toml; its outputs are
+build/signoff/rebos/spec/values.csv and table.md), the run whose figures README.md "Results" lists. In that
+run bg_core and ea_input are simulated from their extracted layouts (capacitance only) and every other
+block from its schematic netlist; the logic runs in Icarus through ngspice's d_cosim. Rows marked stretch
+are printed and gate nothing.
+
+| row | limit | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|
+| function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.094 (+1.91) | | | |
+| function: the same at every corner | at most 2 % | 0.094 (+1.91) | 0.519 (+1.48) | 0.709 (+1.29) | 0.638 (+1.36) |
+| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2011 (+22.9 mV) | 1.2062 (+17.8 mV) | 1.1916 (+15.6 mV) | 1.2076 (+16.4 mV) |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.223 (+0.377) | 0.209 (+0.391) | 0.196 (+0.404) | 0.270 (+0.330) |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.37 | 1.35 | 1.34 | 1.35 |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1802 to 1.2151 (+4.2 mV) | 1.1909 to 1.2165 (+7.5 mV) | 1.1645 to 1.2097 (-11.5 mV, missed) | 1.1792 to 1.2261 (-2.1 mV, missed) |
+| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 78.4 (+28.4) | 80.4 (+30.4) | 74.7 (+24.7) | 75.7 (+25.7) |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 35.2 (+5.2) | 34.3 (+4.3) | 36.0 (+6.0) | 34.9 (+4.9) |
+| load_step: 1 to 10 mA and back, 100 ns edges, 50 pF | at most 100 mV | 59.2 (+40.8) | 61.3 (+38.7) | 64.9 (+35.1) | 74.6 (+25.4) |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.5 (+45.5) / 94.6 (+49.6) | 91.3 (+46.3) / 94.9 (+49.9) | 89.4 (+44.4) / 93.9 (+48.9) | 91.6 (+46.6) / 95.3 (+50.3) |
+| startup: within 1 % and DONE high, after EN | at most 100 us | 76.5 (+23.5) | 77.5 (+22.5) | 75.5 (+24.5) | 77.5 (+22.5) |
+| iq: VDD33 current, no load, after calibration | at most 180 uA | 168.7 (+11.3) | | | |
+| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.27 (+19.7) | 1.20 (+18.8) | 0.00 (+20.0) | 0.00 (+20.0) |
+| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 (+13.6) | | | |
+| model: real-number model against the transistors | at most 2 mV | not in this run | not in this run | not in this run | not in this run |
+| logic_bench: failed checks of the logic's bench around the model | 0 | not in this run | | | |
+| logic_reset: outputs unknown after reset | 0 | not in this run | | | |
+| flow_violations: routing and DRC violations of the routed logic | 0 | not in this run | | | |
+| slack_slow: worst slack at the slow corner, 5 % derate | at least 0 ns | not in this run | | | |
+| slack_fast: worst slack at the fast corner, 5 % derate | at least 0 ns | not in this run | | | |
+| supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0054 (+94.6 mV) | 0.0010 (+99.0 mV) |
+| overload_limit: current into a 10 ohm short (project's row) | 15 to 40 mA | 26.3 (+11.3) | 20.2 (+5.2) | 32.7 (+7.3) | 30.9 (+9.1) |
+| overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2243 (+35.7 mV) | 1.2282 (+31.8 mV) | 1.2171 (+42.9 mV) | 1.2310 (+29.0 mV) |
+
+Rows with one corner (function_typ, iq, drift, and the logic and flow rows) are held at that corner alone by
+the specification. The rows model, logic_bench, logic_reset, flow_violations, slack_slow and slack_fast were
+not part of that run; they will be filled from a later run. The stretch row vout_mismatch misses at
+fast_hot (low edge 1.1645 V) and at slow_hot (high edge 1.2261 V): the spread of the core's npn units,
+which the trim cannot see.
+
+Other figures of the same run: the nominal circuit calibrates to code 32 at every corner; the output peaks
+at 1.2233, 1.2271, 1.2163 and 1.2302 V (tt, slow_cold, fast_hot, slow_hot) when the parks open; the loop
+crosses over at 2.12, 1.84, 2.38 and 1.6 MHz at 0.1 mA.
+
+The drawn blocks' own configurations, in the same CI run (extracted layout, DRC clean, LVS match):
+bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row vout_alone, 1.185 to
+1.215 V); ea_input's trim step at the input is 0.332, 0.339, 0.331, 0.337 mV (row lsb, 0.28 to 0.38 mV).
+
+## Curves
+
+Each curve comes from a simulation of the whole IP (transistors) with bg_core and ea_input from their
+extracted layouts (capacitance only) and every other block from its schematic netlist. The pictures are
+written by `tools/plot_datasheet.py` (`make datasheet`). Those committed here come from development runs at
+tt, `signoff sim signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`, of the benches as committed
+with this page, on the circuit of commit 5545f07, except the offset picture, which comes from the CI run of
+d4b09db. They are not the CI run of the table above; where both give the same figure it is named below.
+
+![VOUT against temperature at codes 32 and 48](datasheet_vout_temp.png)
+
+VOUT against temperature at 1 mA, at fixed trim codes 32 and 48 (bench vout_temp, tt: tt process,
+3.3 V, VDD12 1.2 V), from DC operating points every 15 C. At code 32 VOUT goes from 1.2007 V at -40 C through 1.2012 V at 5 C to 1.1980 V at
+125 C, 3.25 mV in all (CI's drift row, on 8 temperatures: 16.4 ppm/C); code 48 sits 56 mV higher and
+moves 2.53 mV. A curve below mid-scale (code 16)
+is missing: at codes 16, 20 and 24 the operating point at -40 C did not converge (see benches/vout_temp.sp).
+
+![VOUT against load](datasheet_vout_load.png)
+
+VOUT against load current, 0 to 10 mA in 0.25 mA steps, at code 32 (bench vout_load, tt): 1.20113 V at no
+load and 1.20103 V at 10 mA, 0.09 mV apart, from DC operating points.
+
+![PSRR against frequency](datasheet_psrr.png)
+
+Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 78.4 dB at DC and 35.2 dB at 100 kHz,
+the same figures as the CI run of d4b09db.
+
+![Load step](datasheet_loadstep.png)
+
+VOUT for a load step from 1 to 10 mA at 10 us and back at 30 us, 100 ns edges, 50 pF, code 32 (bench
+loadstep, tt): 59.0 mV down and 59.2 mV up, the same dv_mv as the CI run of d4b09db.
+
+![Start-up with DONE](datasheet_startup.png)
+
+Power-up, calibration and regulation with the logic (bench rail, tt): VDD33 ramps in 10 us, EN rises at
+1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.50 us after EN (the CI run of d4b09db:
+76.51 us); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
+
+![Offset before and after calibration](datasheet_offset.png)
+
+The amplifier's input offset over the 10 fixed-seed mismatch samples at each corner (bench offset, the CI
+run of d4b09db): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
+sample's log), and after calibration the magnitude |V(a) - V(b)| in regulation (row vos_residual, from
+values.csv), against its limit of 0.6 mV.
+
+## Area
+
+| block | area | basis |
+|---|---|---|
+| bg_core | 23513 um2 | drawn cell (CI of d4b09db, signoff/bg_core.toml, bg_core.area_um2) |
+| ea_input | 7529.1 um2 | drawn cell (CI of d4b09db, signoff/ea_input.toml, ea_input.area_um2) |
+| other analog blocks | about 83000 um2 | estimate from device sizes, not drawn |
+| rebos_cal | about 3000 um2 | estimate, not synthesised |
+| whole IP | about 0.12 mm2 | sum; the estimated parts dominate |
+
+Basis of the estimate: each undrawn block's devices from its schematic netlist (build/spice/*.spice), each
+MOS as w (l + 1.2 um) of diffusion, each rppd and cap_cmim as its drawn w l, each npn13G2 at its 7.01 um
+pitch. The MOS sum is multiplied by 10.1, the ratio of drawn area to that sum in the drawn ea_input; the
+resistors by 3 (strip spacing and heads), the capacitors by 1.2, the npn units by 1.5. lvl_up counts ten
+times and lvl_down twice, as instanced in design/rebos.spice. This gives out_stage about 44000 um2
+(its 1500 um follower, 500 um sink and 4.7 pF detector capacitor), ptat_bias about 28700 um2 (mostly
+its 7200 um2 of 0.5 um rppd strips, times 3), lvl_up 4800 um2 in all, ea_gain 4200 um2, and the rest under 1000 um2 each. The factor of
+ea_input is likely high for out_stage's wide multi-finger devices, which pack more densely; take the whole
+as 0.1 to 0.12 mm2 until the blocks are drawn. rebos_cal: about 30 flip-flops and their next-state logic
+in sg13g2 standard cells, at a guessed 100 um2 a flip-flop with its logic.
+
+## Using the model in a chip simulation
+
+`model/rebos_model.sv` is a real-number SystemVerilog model of the analog side (Icarus, `timescale 1ns /
+1ps`), for a chip simulation in which the calibration logic runs as RTL or as its netlist. It has the ports
+of `rebos` that the logic drives and reads (inputs en, cal, eq, park, trim[5:0]; outputs sign, bias_ok) and
+one parameter, CORNER ("tt", "slow_cold", "fast_hot", "slow_hot"), whose parameter set is in
+`model/rebos_params.svh`, written by `make characterise` from block benches of the transistors. The
+conditions are real variables that the chip's bench sets by hierarchical assignment at any time (vdd33 in V,
+temp_c in C, iload in A, vos: the amplifier's random offset of one draw, in V); VOUT is the real variable
+vout, and lsb the trim's step at that corner and temperature. Join it to rebos_cal as the pins are joined:
+
+```systemverilog
+rebos_cal u_cal (.clk(CLK), .en(EN), .skip(SKIP), .bias_ok(bias_ok), .sign(sign),
+                 .en_o(en_h), .cal_o(cal_h), .eq_o(eq_h), .park_o(park_h), .trim_o(trim_h), .done(DONE));
+rebos_model #(.CORNER("tt")) u_rebos (.en(en_h), .cal(cal_h), .eq(eq_h), .park(park_h), .trim(trim_h),
+                                      .sign(sign), .bias_ok(bias_ok));
+initial begin
+  u_rebos.vdd33 = 3.3;  u_rebos.temp_c = 27.0;  u_rebos.iload = 1.0e-3;  u_rebos.vos = 0.0;
+end
+// the island reads u_rebos.vout (real, V)
+```
+
+Give CORNER as a literal: Icarus passes a string parameter to an instance only as a literal. The model
+holds the core's equations (architecture.md, "The core": VBG, the tap, the offset gain G), the trimmed
+amplifier in regulation with its supply rejection and the load's effect, the comparator that the search
+reads while cal is high, bias_ok after enable with its VDD33 thresholds, the parked output, the rise after
+release and the current limit. The rise after release and its settling are fixed model choices, not
+characterised: use the model for the sequence, the code and the DC output, not for the shape of transients.
+
+How close it is: the row model runs the whole IP with rebos_cal, reads the code that the transistors chose
+and VOUT at 0, 1 and 10 mA, runs the model at that code and the same conditions, and prints err_mv, the
+largest difference (limit 2 mV). That row is not in the CI run of this datasheet's table. The model's own
+runs of it, one corner at a time (bg_core and ea_input extracted, the rest schematic), gave 0.55 (tt), 0.32
+(slow_cold), 1.02 (fast_hot) and 0.84 mV (slow_hot), the model high at every load, with code 32 at each
+corner (README.md, "Model"). `make model CORNER=... CODE=... TEMP_C=... VDD33=...` runs the model alone;
+`make model CORNER=tt CAL=1` lets rebos_cal search the code around it.
