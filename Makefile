@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 DRAWN := bg_core ea_input
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic layout rail bench long test signoff flow gates clean characterise model
+.PHONY: all netlists logic layout rail bench long datasheet test signoff flow gates clean characterise model
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -81,6 +81,14 @@ $(ROUTED): rtl/rebos_cal.sv flow/config.mk flow/rebos_cal.sdc flow/make_tracks.t
 # the routed netlist under the logic's bench, with the kit's cell models
 gates: $(ROUTED)
 	bash tests/gates.sh $(ROUTED)
+
+# datasheet curves: the two datasheet benches at typical, then the pictures in doc/ from them and from
+# the sign-off run's psrr, loadstep, rail and offset folders (RUN)
+RUN ?= build/signoff/rebos/spec
+datasheet: all
+	signoff sim -j 2 $(CONFIG) vout_temp --corner tt --at code=32,48 --out build/sheet/vout_temp
+	signoff sim $(CONFIG) vout_load --corner tt --out build/sheet/vout_load
+	/usr/bin/python3 tools/plot_datasheet.py $(RUN) --sheet build/sheet --corner tt --doc doc
 
 test: all $(ROUTED)
 	bash tests/run.sh

@@ -222,7 +222,7 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - offset (stretch row vout_mismatch)
      - mean and 3 sigma 1.1802 to 1.2151, 1.1909 to 1.2165, 1.1645 to 1.2097, 1.1792 to 1.2261 V
      - CI
-     - printed; under 1.176 V at fast_hot
+     - printed; under 1.176 V at fast_hot, over 1.224 V at slow_hot
    * - R8
      - trim_drift: an offset of +6.6 and -6.6 mV trimmed at -40 C, the code held to 125 C
      - residual change 0.035 mV at tt (ea_input extracted, the final circuit); 0.037, 0.029, 0.038 and

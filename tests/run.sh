@@ -27,6 +27,9 @@ run flow_reports python3 -m unittest -v tests.test_flow_reports
 run figures python3 -m unittest -v tests.test_figures
 run characterise_fits python3 -m unittest -v tests.test_characterise
 
+# reading of the datasheet script (no matplotlib)
+run plot_datasheet python3 -m unittest -v tests.test_plot_datasheet
+
 # calibration sequence around a comparator model, in Icarus
 logic_tb() {
     mkdir -p build/tests
