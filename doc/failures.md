@@ -225,3 +225,13 @@ its wire to ME's gate; the gate became `net1`, xschem exited with 10 and make de
 comparison of the sorted netlists against the old ones found it. The two planted Miller faults were made
 again against the redrawn ea_gain; each still changes the netlist as before (`XCC cm eo ... w=1u l=1u`
 and `XCC cm VSS ...`).
+
+## VOUT against temperature below code 32 (datasheet bench, not solved)
+benches/vout_temp.sp (`signoff sim signoff/rebos.toml vout_temp --corner tt --at code=...`, bg_core and
+ea_input extracted) finds VOUT from -40 to 125 C at codes 32 and 48. At codes 16, 20 and 24 the operating
+point at -40 C failed dynamic gmin stepping, true gmin stepping and source stepping, with a singular
+matrix at a shorted dummy npn13G2 of the extracted core, and the transient operating point that ngspice
+then falls back on had not ended after about 10 minutes. rshunt 1e11 and 1e10, `alterparam` with `reset`,
+and a nested sweep that walks the code down from 32 did not help (after `alterparam` and `reset` even the
+-40 C point of code 32 failed, which drift, run without `reset`, never meets). Whether this is only
+convergence or another solution of the circuit is not known; the datasheet shows two codes.
