@@ -44,12 +44,12 @@ build/rtl/rebos_cal.vvp: $(RTL)
 characterise: all
 	$(PYTHON_EXE) tools/characterise.py --jobs 2
 
-# the model alone at one code and condition: make model CORNER=fast_hot CODE=30 TEMP=100 VDD33=3.4
-# (TEMP and VDD33 default to the corner's; CAL=1 lets rebos_cal search the code around the model)
+# the model alone at one code and condition: make model CORNER=fast_hot CODE=30 TEMP_C=100 VDD33=3.4
+# (TEMP_C and VDD33 default to the corner's; CAL=1 lets rebos_cal search the code around the model)
 CODE ?= 32
 CAL  ?= 0
 model: build/model/rebos_model_$(CORNER).vvp
-	vvp -n $< +code=$(CODE) +cal=$(CAL) $(if $(TEMP),+temp=$(TEMP)) $(if $(VDD33),+vdd33=$(VDD33))
+	vvp -n $< +code=$(CODE) +cal=$(CAL) $(if $(TEMP_C),+temp=$(TEMP_C)) $(if $(VDD33),+vdd33=$(VDD33))
 
 build/model/rebos_model_%.vvp: model/rebos_model.sv model/rebos_model_run.sv model/rebos_params.svh rtl/rebos_cal.sv
 	@mkdir -p build/model

@@ -52,24 +52,36 @@ let psr_dc = (v_sup - $v0s) / 0.1
 echo "psr_dc = $&psr_dc"
 alterparam dvdd = 0
 reset
-* VBE1 = vb - a at -40, 27 and 125 C; option temp then tran, since reset restores the deck's temperature
+* VBE1 = vb - a, a and the tap at -40, 27 and 125 C; option temp then tran, since reset restores the deck's temperature
 option temp=-40
 tran 10n 40u
 meas tran vb_cold find v(x1.vb) at=40u
 meas tran a_cold find v(a) at=40u
+meas tran vout_cold find v(vout) at=40u
 let vbe = vb_cold - a_cold
 echo "vbe1_cold_v = $&vbe"
+echo "a_cold_v = $&a_cold"
+echo "vbg_cold_v = $&vb_cold"
+echo "vout_cold_v = $&vout_cold"
 option temp=27
 tran 10n 40u
 meas tran vb_room find v(x1.vb) at=40u
 meas tran a_room find v(a) at=40u
+meas tran vout_room find v(vout) at=40u
 let vbe = vb_room - a_room
 echo "vbe1_room_v = $&vbe"
+echo "a_room_v = $&a_room"
+echo "vbg_room_v = $&vb_room"
+echo "vout_room_v = $&vout_room"
 option temp=125
 tran 10n 40u
 meas tran vb_hot find v(x1.vb) at=40u
 meas tran a_hot find v(a) at=40u
+meas tran vout_hot find v(vout) at=40u
 let vbe = vb_hot - a_hot
 echo "vbe1_hot_v = $&vbe"
+echo "a_hot_v = $&a_hot"
+echo "vbg_hot_v = $&vb_hot"
+echo "vout_hot_v = $&vout_hot"
 .endc
 .end

@@ -7,6 +7,7 @@
 //   VBE1  = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0)            Q1 at I = VT ln 8 / R1
 //   VBG   = VBE1 + (RA/R1) VT ln 8
 //   VOUT  = (1 + Rt/Rb) VBG + G (a - b)                                  the tap, and the offset gain
+//   RA/R1 and Rt/Rb are effective ratios, quadratic in T about T0 (R1's heads, base currents)
 //   LSB   = LSB_0 (1 + TC1 (T - T0) + TC2 (T - T0)^2)                     the trim step
 //   a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0          the amplifier holds a - b
 //   eo    = VOUT + VGS(iload)                                            the follower's gate
@@ -42,7 +43,7 @@ module rebos_model #(parameter string CORNER = "tt") (
   localparam real DT_NS = 20.0;         // update step of the dynamics
 
   // ---- Static equations ----
-  real t_k, t0_k, vt, vbe1, vbg, voff, vab, vgs, eo, vout_dc;
+  real t_k, t0_k, vt, dt, vbe1, ra_r1, rt_rb, vbg, voff, vab, vgs, eo, vout_dc;
 
   function automatic real code_term(input logic [5:0] c);
     return (real'(c) - 32.0);
@@ -54,10 +55,14 @@ module rebos_model #(parameter string CORNER = "tt") (
     vt   = K_Q * t_k;
     // Q1's VBE at its PTAT current
     vbe1 = EG - (EG - VBE1_0) * t_k / t0_k - (XTI - 1.0) * vt * $ln(t_k / t0_k);
+    // effective ratios at this temperature
+    dt    = temp_c - T0_C;
+    ra_r1 = RA_R1 * (1.0 + KRA1 * dt + KRA2 * dt * dt);
+    rt_rb = RT_RB * (1.0 + KRT1 * dt + KRT2 * dt * dt);
     // bandgap: VBE1 plus the ΔVBE term
-    vbg  = vbe1 + RA_R1 * vt * $ln(8.0);
+    vbg  = vbe1 + ra_r1 * vt * $ln(8.0);
     // trim step at this temperature
-    lsb  = LSB_0 * (1.0 + LSB_TC1 * (temp_c - T0_C) + LSB_TC2 * (temp_c - T0_C) ** 2);
+    lsb  = LSB_0 * (1.0 + LSB_TC1 * dt + LSB_TC2 * dt * dt);
     // follower gate above VOUT at this load
     vgs  = VGS_1M + VGS_SLOPE * $ln((iload + I_FQ) / (1.0e-3 + I_FQ));
     eo   = 1.2 + vgs;
@@ -65,8 +70,15 @@ module rebos_model #(parameter string CORNER = "tt") (
     voff = VOS_SYS + vos + code_term(trim) * lsb;
     vab  = voff - (eo - EO_REF) / A0;
     // output: tap gain, offset gain, supply rejection
-    vout_dc = (1.0 + RT_RB) * vbg + G_AB * vab + PSR_DC * (vdd33 - VDD0);
+    vout_dc = (1.0 + rt_rb) * vbg + G_AB * vab + PSR_DC * (vdd33 - VDD0);
   end
+
+  // ---- Logic levels: an unknown input counts as off, parked, equalised ----
+  logic en_on, cal_on, eq_on, park_on;
+  assign en_on   = (en === 1'b1);
+  assign cal_on  = (cal === 1'b1);
+  assign eq_on   = (eq !== 1'b0);
+  assign park_on = (park !== 1'b0);
 
   // ---- Bias and bias_ok ----
   realtime t_en;
@@ -74,10 +86,11 @@ module rebos_model #(parameter string CORNER = "tt") (
   initial begin
     bias_up = 1'b0;
     bias_ok = 1'b0;
+    t_en    = 0;
   end
-  always @(posedge en) t_en = $realtime;
+  always @(posedge en_on) t_en = $realtime;
   always #(DT_NS) begin
-    bias_up = en && ($realtime - t_en >= T_BIAS_NS);
+    bias_up = en_on && ($realtime - t_en >= T_BIAS_NS);
     if (!bias_up || vdd33 < VOK_FALL) bias_ok = 1'b0;
     else if (vdd33 > VOK_RISE) bias_ok = 1'b1;
   end
@@ -90,14 +103,14 @@ module rebos_model #(parameter string CORNER = "tt") (
     sign = 1'b0;
     t_eq = 0;
   end
-  always @(negedge eq) t_eq = $realtime;
+  always @(negedge eq_on) t_eq = $realtime;
   always #(DT_NS) begin
     voff_cal = VOS_CAL + vos + (code_term(trim) + HALF_LSB) * lsb;
-    if (!en || !bias_up) sign = 1'b0;                     // eo parked low
-    else if (cal) begin
-      if (eq) sign = 1'b0;                                 // equalised: eo mid, read low
+    if (!bias_up) sign = 1'b0;                             // eo parked low
+    else if (cal_on) begin
+      if (eq_on) sign = 1'b0;                              // equalised: eo mid, read low
       else if ($realtime - t_eq >= T_CMP_NS) sign = (voff_cal > 0.0);
-    end else if (park) sign = 1'b0;                        // eo parked
+    end else if (park_on) sign = 1'b0;                     // eo parked
     else sign = 1'b1;                                      // regulating: eo high
   end
 
@@ -105,7 +118,7 @@ module rebos_model #(parameter string CORNER = "tt") (
   real vlim;
   initial vout = 0.0;
   always #(DT_NS) begin
-    if (!en || !bias_up || park || cal) begin
+    if (!bias_up || park_on || cal_on) begin
       vout = vout * $exp(-DT_NS / TAU_OFF_NS);             // parked: the load discharges VOUT
     end else if (iload > ILIM) begin
       vout = vout * $exp(-DT_NS / TAU_OFF_NS);             // current limit: the load pulls VOUT down

@@ -8,7 +8,11 @@ real VBE1_0;  // Q1's VBE at T0: vb - a [V], from bg_core_model
 real EG;  // VBE1 at 0 K, fitted to -40, 27, 125 C [V], from bg_core_model
 real XTI;  // VBE1's curvature exponent, same fit [1], from bg_core_model
 real RA_R1;  // RA/R1: a / (VT ln 8) [1], from bg_core_model
+real KRA1;  // its first-order TC about T0 (R1's heads, the npn) [1/K], from bg_core_model
+real KRA2;  // its second-order TC [1/K2], from bg_core_model
 real RT_RB;  // tap: VOUT / VBG - 1 [1], from bg_core_model
+real KRT1;  // its first-order TC (base current in Rt) [1/K], from bg_core_model
+real KRT2;  // its second-order TC [1/K2], from bg_core_model
 real G_AB;  // dVOUT / d(a - b) [1], from bg_core_model
 real PSR_DC;  // dVOUT / dVDD33 of the core [V/V], from bg_core_model
 real VOS_SYS;  // amplifier offset at code 32, inn - inp [V], from ea_dac
@@ -43,7 +47,11 @@ initial begin
     EG = 0.9822141;
     XTI = 4.109958;
     RA_R1 = 7.247279;
+    KRA1 = 0.0001841713;
+    KRA2 = 9.720322e-09;
     RT_RB = 0.1581256;
+    KRT1 = 1.370695e-05;
+    KRT2 = 1.162081e-08;
     G_AB = 10.5965;
     PSR_DC = 3e-05;
     VOS_SYS = 1.75512e-05;
@@ -69,7 +77,11 @@ initial begin
     EG = 0.9823128;
     XTI = 4.098265;
     RA_R1 = 7.169274;
+    KRA1 = 0.000184117;
+    KRA2 = 5.675511e-09;
     RT_RB = 0.1580756;
+    KRT1 = 1.800582e-05;
+    KRT2 = 3.582285e-08;
     G_AB = 10.5995;
     PSR_DC = -5e-05;
     VOS_SYS = 1.13521e-06;
@@ -95,7 +107,11 @@ initial begin
     EG = 0.9819498;
     XTI = 4.124575;
     RA_R1 = 7.367463;
+    KRA1 = 0.0001851138;
+    KRA2 = 1.221721e-08;
     RT_RB = 0.1581474;
+    KRT1 = 9.831719e-06;
+    KRT2 = 1.616574e-08;
     G_AB = 10.599;
     PSR_DC = 3e-05;
     VOS_SYS = 4.34124e-05;
@@ -121,7 +137,11 @@ initial begin
     EG = 0.9823338;
     XTI = 4.097148;
     RA_R1 = 7.388179;
+    KRA1 = 0.0001804792;
+    KRA2 = 5.507351e-09;
     RT_RB = 0.1586994;
+    KRT1 = 2.971012e-05;
+    KRT2 = 3.568204e-08;
     G_AB = 10.625;
     PSR_DC = -2e-05;
     VOS_SYS = 2.61522e-05;

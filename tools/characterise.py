@@ -33,7 +33,8 @@ CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot"]
 BENCHES = {
     "bg_core_model": ("signoff/bg_core.toml",
                       ["vout_v", "vbg_v", "a_v", "g_ab", "psr_dc",
-                       "vbe1_cold_v", "vbe1_room_v", "vbe1_hot_v"]),
+                       "vbe1_cold_v", "vbe1_room_v", "vbe1_hot_v", "a_cold_v", "a_room_v", "a_hot_v",
+                       "vbg_cold_v", "vbg_room_v", "vbg_hot_v", "vout_cold_v", "vout_room_v", "vout_hot_v"]),
     "ea_dac": ("signoff/rebos.toml", ["lsb_mv", "vos_mid_mv", "half_lsb", "eo_mid_v"]),
     "ea_ac": ("signoff/rebos.toml", ["a0_db"]),
     "ea_cmp": ("signoff/rebos.toml", ["t_decide_us"]),
@@ -135,6 +136,11 @@ def params_of(corner, cdef, f):
     vbe0 = core["vbg_v"] - core["a_v"]
     points = [(TEMPS[k] + T_ABS, core[f"vbe1_{k}_v"]) for k in TEMPS]
     eg, xti = fit_vbe(vbe0, t0, points)
+    # the effective RA/R1 and tap over temperature, relative to T0
+    ra = [(TEMPS[k], core[f"a_{k}_v"] / (K_Q * (TEMPS[k] + T_ABS) * math.log(8.0))) for k in TEMPS]
+    tap = [(TEMPS[k], core[f"vout_{k}_v"] / core[f"vbg_{k}_v"] - 1.0) for k in TEMPS]
+    ra0, ra1, ra2 = fit_quadratic(t0_c, ra)
+    tp0, tp1, tp2 = fit_quadratic(t0_c, tap)
     lsbt = f["ea_lsb_temp"]
     l0, l1, l2 = fit_quadratic(t0_c, [(TEMPS[k], lsbt[f"lsb_{k}_mv"]) for k in TEMPS])
     vgs1, vgs_slope, ifq = fit_vgs(out["vgs_0m_v"], out["vgs_1m_v"], out["vgs_10m_v"])
@@ -145,7 +151,11 @@ def params_of(corner, cdef, f):
         ("EG", eg, "V", "VBE1 at 0 K, fitted to -40, 27, 125 C", "bg_core_model"),
         ("XTI", xti, "", "VBE1's curvature exponent, same fit", "bg_core_model"),
         ("RA_R1", core["a_v"] / (vt0 * math.log(8.0)), "", "RA/R1: a / (VT ln 8)", "bg_core_model"),
+        ("KRA1", ra1 / ra0, "1/K", "its first-order TC about T0 (R1's heads, the npn)", "bg_core_model"),
+        ("KRA2", ra2 / ra0, "1/K2", "its second-order TC", "bg_core_model"),
         ("RT_RB", core["vout_v"] / core["vbg_v"] - 1.0, "", "tap: VOUT / VBG - 1", "bg_core_model"),
+        ("KRT1", tp1 / tp0, "1/K", "its first-order TC (base current in Rt)", "bg_core_model"),
+        ("KRT2", tp2 / tp0, "1/K2", "its second-order TC", "bg_core_model"),
         ("G_AB", core["g_ab"], "", "dVOUT / d(a - b)", "bg_core_model"),
         ("PSR_DC", core["psr_dc"], "V/V", "dVOUT / dVDD33 of the core", "bg_core_model"),
         ("VOS_SYS", dac["vos_mid_mv"] * 1e-3, "V", "amplifier offset at code 32, inn - inp", "ea_dac"),

@@ -193,7 +193,7 @@ other blocks from their schematics. No row of the whole IP is read. The parked d
 release and its settling are fixed model choices, not characterised.
 
     make characterise                                   # about 15 minutes on 2 cores
-    make model CORNER=slow_cold CODE=30 TEMP=0 VDD33=3.1   # the model alone: code, lsb, VOUT at 1, 0, 10 mA
+    make model CORNER=slow_cold CODE=30 TEMP_C=0 VDD33=3.1  # the model alone: code, lsb, VOUT at 1, 0, 10 mA
     make model CORNER=tt CAL=1                          # rebos_cal searches the code around the model
     signoff sim signoff/rebos.toml model --corner tt    # the row model: err_mv against the transistors
 
