@@ -34,6 +34,20 @@ logic_tb() {
 }
 run rebos_cal_tb logic_tb
 
+# the real-number model around the calibration logic, at each corner
+model_tb() {
+    local corner status=0
+    mkdir -p build/tests
+    for corner in tt slow_cold fast_hot slow_hot; do
+        iverilog -g2012 -I model -DCORNER_NAME=\"$corner\" -o build/tests/rebos_model_tb_$corner.vvp \
+            rtl/rebos_cal.sv model/rebos_model.sv tests/rebos_model_tb.sv || return 1
+        vvp -n build/tests/rebos_model_tb_$corner.vvp | tee build/tests/rebos_model_tb_$corner.log
+        grep -q '^failures = 0$' build/tests/rebos_model_tb_$corner.log || status=1
+    done
+    return $status
+}
+run rebos_model_tb model_tb
+
 # the project's own layout rules: unit tests, then every drawn GDS
 run layout_rules_unit "${PYTHON_EXE:-python3}" -m unittest -v tests.test_layout_rules
 layout_rules() {
