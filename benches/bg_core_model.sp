@@ -29,18 +29,21 @@ meas tran a0 find v(a) at=40u
 echo "vout_v = $&v0"
 echo "vbg_v = $&vb0"
 echo "a_v = $&a0"
-set v0s = "$&v0"
+* values kept between runs as strings of 6 digits: in uV above 1.2 V, not to lose resolution
+let v0u = (v0 - 1.2) * 1e6
+set v0s = "$&v0u"
 * offset gain: a - b = +-1 mV
 alterparam dab = 1m
 reset
 run
 meas tran v_pos find v(vout) at=40u
-set vps = "$&v_pos"
+let vpu = (v_pos - 1.2) * 1e6
+set vps = "$&vpu"
 alterparam dab = -1m
 reset
 run
 meas tran v_neg find v(vout) at=40u
-let g_ab = ($vps - v_neg) / 2m
+let g_ab = ($vps - (v_neg - 1.2) * 1e6) * 1e-6 / 2m
 echo "g_ab = $&g_ab"
 * supply: 100 mV higher
 alterparam dab = 0
@@ -48,7 +51,7 @@ alterparam dvdd = 0.1
 reset
 run
 meas tran v_sup find v(vout) at=40u
-let psr_dc = (v_sup - $v0s) / 0.1
+let psr_dc = ((v_sup - 1.2) * 1e6 - $v0s) * 1e-6 / 0.1
 echo "psr_dc = $&psr_dc"
 alterparam dvdd = 0
 reset

@@ -10,10 +10,11 @@
 //   RA/R1 and Rt/Rb are effective ratios, quadratic in T about T0 (R1's heads, base currents)
 //   LSB   = LSB_0 (1 + TC1 (T - T0) + TC2 (T - T0)^2)                     the trim step
 //   a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0          the amplifier holds a - b
+//           + PSR_EA (VDD33 - VDD0)                                      its offset against the supply
 //   eo    = VOUT + VGS(iload)                                            the follower's gate
 //
-// plus the supply's DC rejection, the current limit, bias_ok after enable, the rise of VOUT after
-// the parks open, and the comparator that the calibration reads while cal is high.
+// plus the core's own DC supply rejection PSR_CORE, the current limit, bias_ok after enable, the rise
+// of VOUT after the parks open, and the comparator that the calibration reads while cal is high.
 
 `timescale 1ns / 1ps
 
@@ -67,10 +68,10 @@ module rebos_model #(parameter string CORNER = "tt") (
     vgs  = VGS_1M + VGS_SLOPE * $ln((iload + I_FQ) / (1.0e-3 + I_FQ));
     eo   = 1.2 + vgs;
     // amplifier offset in regulation, a - b
-    voff = VOS_SYS + vos + code_term(trim) * lsb;
+    voff = VOS_SYS + vos + code_term(trim) * lsb + PSR_EA * (vdd33 - VDD0);
     vab  = voff - (eo - EO_REF) / A0;
-    // output: tap gain, offset gain, supply rejection
-    vout_dc = (1.0 + rt_rb) * vbg + G_AB * vab + PSR_DC * (vdd33 - VDD0);
+    // output: tap gain, offset gain, the core's supply rejection
+    vout_dc = (1.0 + rt_rb) * vbg + G_AB * vab + PSR_CORE * (vdd33 - VDD0);
   end
 
   // ---- Logic levels: an unknown input counts as off, parked, equalised ----
@@ -105,7 +106,7 @@ module rebos_model #(parameter string CORNER = "tt") (
   end
   always @(negedge eq_on) t_eq = $realtime;
   always #(DT_NS) begin
-    voff_cal = VOS_CAL + vos + (code_term(trim) + HALF_LSB) * lsb;
+    voff_cal = VOS_CAL + vos + (code_term(trim) + HALF_LSB) * lsb + PSR_EA * (vdd33 - VDD0);
     if (!bias_up) sign = 1'b0;                             // eo parked low
     else if (cal_on) begin
       if (eq_on) sign = 1'b0;                              // equalised: eo mid, read low

@@ -14,7 +14,8 @@ real RT_RB;  // tap: VOUT / VBG - 1 [1], from bg_core_model
 real KRT1;  // its first-order TC (base current in Rt) [1/K], from bg_core_model
 real KRT2;  // its second-order TC [1/K2], from bg_core_model
 real G_AB;  // dVOUT / d(a - b) [1], from bg_core_model
-real PSR_DC;  // dVOUT / dVDD33 of the core [V/V], from bg_core_model
+real PSR_CORE;  // dVOUT / dVDD33 of the core [V/V], from bg_core_model
+real PSR_EA;  // amplifier offset / dVDD33 [V/V], from ea_psr
 real VOS_SYS;  // amplifier offset at code 32, inn - inp [V], from ea_dac
 real VOS_CAL;  // the same in calibration [V], from ea_dac
 real EO_REF;  // eo where VOS_SYS was read [V], from ea_dac
@@ -52,8 +53,9 @@ initial begin
     RT_RB = 0.1581256;
     KRT1 = 1.370695e-05;
     KRT2 = 1.162081e-08;
-    G_AB = 10.5965;
-    PSR_DC = 3e-05;
+    G_AB = 10.596;
+    PSR_CORE = 6.86668e-16;
+    PSR_EA = 1.26262e-05;
     VOS_SYS = 1.75512e-05;
     VOS_CAL = 1.75512e-05;
     EO_REF = 2.31304;
@@ -82,8 +84,9 @@ initial begin
     RT_RB = 0.1580756;
     KRT1 = 1.800582e-05;
     KRT2 = 3.582285e-08;
-    G_AB = 10.5995;
-    PSR_DC = -5e-05;
+    G_AB = 10.599;
+    PSR_CORE = 9.91349e-16;
+    PSR_EA = 1.1177e-05;
     VOS_SYS = 1.13521e-06;
     VOS_CAL = 1.13521e-06;
     EO_REF = 2.31293;
@@ -112,8 +115,9 @@ initial begin
     RT_RB = 0.1581474;
     KRT1 = 9.831719e-06;
     KRT2 = 1.616574e-08;
-    G_AB = 10.599;
-    PSR_DC = 3e-05;
+    G_AB = 10.597;
+    PSR_CORE = -3.18323e-16;
+    PSR_EA = 1.88176e-05;
     VOS_SYS = 4.34124e-05;
     VOS_CAL = 4.34124e-05;
     EO_REF = 2.31322;
@@ -142,8 +146,9 @@ initial begin
     RT_RB = 0.1586994;
     KRT1 = 2.971012e-05;
     KRT2 = 3.568204e-08;
-    G_AB = 10.625;
-    PSR_DC = -2e-05;
+    G_AB = 10.623;
+    PSR_CORE = 1.20963e-15;
+    PSR_EA = 1.82499e-05;
     VOS_SYS = 2.61522e-05;
     VOS_CAL = 2.61522e-05;
     EO_REF = 2.3131;

@@ -41,6 +41,7 @@ BENCHES = {
     "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma"]),
     "ptat_bias_en": ("signoff/rebos.toml", ["t_ok_us", "vth_rise_v", "vth_fall_v"]),
     "ea_lsb_temp": ("signoff/rebos.toml", ["lsb_cold_mv", "lsb_room_mv", "lsb_hot_mv"]),
+    "ea_psr": ("signoff/rebos.toml", ["dvos_dvdd_mv_v"]),
 }
 TEMPS = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 
@@ -157,7 +158,8 @@ def params_of(corner, cdef, f):
         ("KRT1", tp1 / tp0, "1/K", "its first-order TC (base current in Rt)", "bg_core_model"),
         ("KRT2", tp2 / tp0, "1/K2", "its second-order TC", "bg_core_model"),
         ("G_AB", core["g_ab"], "", "dVOUT / d(a - b)", "bg_core_model"),
-        ("PSR_DC", core["psr_dc"], "V/V", "dVOUT / dVDD33 of the core", "bg_core_model"),
+        ("PSR_CORE", core["psr_dc"], "V/V", "dVOUT / dVDD33 of the core", "bg_core_model"),
+        ("PSR_EA", f["ea_psr"]["dvos_dvdd_mv_v"] * 1e-3, "V/V", "amplifier offset / dVDD33", "ea_psr"),
         ("VOS_SYS", dac["vos_mid_mv"] * 1e-3, "V", "amplifier offset at code 32, inn - inp", "ea_dac"),
         ("VOS_CAL", dac["vos_mid_mv"] * 1e-3, "V", "the same in calibration", "ea_dac"),
         ("EO_REF", dac["eo_mid_v"], "V", "eo where VOS_SYS was read", "ea_dac"),
