@@ -42,6 +42,7 @@ module rebos_model #(parameter string CORNER = "tt") (
   localparam real K_Q   = 8.617333e-5;  // k/q, V/K
   localparam real T_ABS = 273.15;
   localparam real DT_NS = 20.0;         // update step of the dynamics
+  localparam real VOUT_NOM = 1.2;       // eo taken at the nominal output, a small term
 
   // ---- Static equations ----
   real t_k, t0_k, vt, dt, vbe1, ra_r1, rt_rb, vbg, voff, vab, vgs, eo, vout_dc;
@@ -66,7 +67,7 @@ module rebos_model #(parameter string CORNER = "tt") (
     lsb  = LSB_0 * (1.0 + LSB_TC1 * dt + LSB_TC2 * dt * dt);
     // follower gate above VOUT at this load
     vgs  = VGS_1M + VGS_SLOPE * $ln((iload + I_FQ) / (1.0e-3 + I_FQ));
-    eo   = 1.2 + vgs;
+    eo   = VOUT_NOM + vgs;
     // amplifier offset in regulation, a - b
     voff = VOS_SYS + vos + code_term(trim) * lsb + PSR_EA * (vdd33 - VDD0);
     vab  = voff - (eo - EO_REF) / A0;
@@ -112,7 +113,7 @@ module rebos_model #(parameter string CORNER = "tt") (
       if (eq_on) sign = 1'b0;                              // equalised: eo mid, read low
       else if ($realtime - t_eq >= T_CMP_NS) sign = (voff_cal > 0.0);
     end else if (park_on) sign = 1'b0;                     // eo parked
-    else sign = 1'b1;                                      // regulating: eo high
+    else sign = (eo > SD_THR + vdd33 - VDD0);              // regulating: sign_det's pmos threshold from VDD33
   end
 
   // ---- Output: parked, rising at the amplifier's slew, then settled ----

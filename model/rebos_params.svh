@@ -32,6 +32,7 @@ real T_BIAS_NS;  // en_h to bias_ok_h [ns], from ptat_bias_en
 real VOK_RISE;  // bias_ok's VDD33 threshold, rising [V], from ptat_bias_en
 real VOK_FALL;  // the same, falling [V], from ptat_bias_en
 real T_CMP_NS;  // decision after eq falls [ns], from ea_cmp
+real SD_THR;  // sign_det's threshold on eo [V], from ea_cmp
 
 // model choices, not characterised: the parked discharge and the rise after release
 localparam real TAU_OFF_NS = 1000.0;
@@ -72,6 +73,7 @@ initial begin
     VOK_RISE = 2.72679;
     VOK_FALL = 2.65975;
     T_CMP_NS = 582.826;
+    SD_THR = 2.295;
   end else if (corner_name == "slow_cold") begin
     T0_C = -40;
     VDD0 = 3;
@@ -103,6 +105,7 @@ initial begin
     VOK_RISE = 2.72529;
     VOK_FALL = 2.65522;
     T_CMP_NS = 472.997;
+    SD_THR = 1.953;
   end else if (corner_name == "fast_hot") begin
     T0_C = 125;
     VDD0 = 3.6;
@@ -134,6 +137,7 @@ initial begin
     VOK_RISE = 2.71996;
     VOK_FALL = 2.65735;
     T_CMP_NS = 587.359;
+    SD_THR = 2.637;
   end else if (corner_name == "slow_hot") begin
     T0_C = 125;
     VDD0 = 3;
@@ -165,5 +169,6 @@ initial begin
     VOK_RISE = 2.74088;
     VOK_FALL = 2.67214;
     T_CMP_NS = 932.467;
+    SD_THR = 1.915;
   end else $fatal(1, "rebos_model: no parameters for corner %s", corner_name);
 end

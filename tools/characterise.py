@@ -37,7 +37,7 @@ BENCHES = {
                        "vbg_cold_v", "vbg_room_v", "vbg_hot_v", "vout_cold_v", "vout_room_v", "vout_hot_v"]),
     "ea_dac": ("signoff/rebos.toml", ["lsb_mv", "vos_mid_mv", "half_lsb", "eo_mid_v"]),
     "ea_ac": ("signoff/rebos.toml", ["a0_db"]),
-    "ea_cmp": ("signoff/rebos.toml", ["t_decide_us"]),
+    "ea_cmp": ("signoff/rebos.toml", ["t_decide_us", "sd_thr_v"]),
     "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma"]),
     "ptat_bias_en": ("signoff/rebos.toml", ["t_ok_us", "vth_rise_v", "vth_fall_v"]),
     "ea_lsb_temp": ("signoff/rebos.toml", ["lsb_cold_mv", "lsb_room_mv", "lsb_hot_mv"]),
@@ -176,6 +176,7 @@ def params_of(corner, cdef, f):
         ("VOK_RISE", bias["vth_rise_v"], "V", "bias_ok's VDD33 threshold, rising", "ptat_bias_en"),
         ("VOK_FALL", bias["vth_fall_v"], "V", "the same, falling", "ptat_bias_en"),
         ("T_CMP_NS", f["ea_cmp"]["t_decide_us"] * 1e3, "ns", "decision after eq falls", "ea_cmp"),
+        ("SD_THR", f["ea_cmp"]["sd_thr_v"], "V", "sign_det's threshold on eo", "ea_cmp"),
     ]
 
 

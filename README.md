@@ -174,33 +174,44 @@ VB = VBE1 + (RA/R1) VT ln 8, the zero-TC bandgap of about 1.037 V; the tap lifts
 as real variables that a bench sets (vdd33, temp_c, iload, vos) and reads (vout, lsb). It models:
 
 - the core: VBE1(T) = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0), VBG = VBE1 + (RA/R1) VT ln 8,
-  VOUT = (1 + Rt/Rb) VBG + G (a - b), with the core's DC supply rejection;
-- the amplifier in regulation: a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0, where eo is
-  VOUT plus the follower's VGS at the load; LSB(T) is quadratic about the corner's temperature;
+  VOUT = (1 + Rt/Rb) VBG + G (a - b); RA/R1 and Rt/Rb are effective ratios, quadratic in T about the
+  corner's T0 (the effective RA/R1 rises 3 % from -40 to 125 C);
+- the amplifier in regulation: a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0
+  + PSR_EA (VDD33 - VDD0), where eo is VOUT plus the follower's VGS at the load; LSB(T) is quadratic;
 - the comparator during cal: sign high (code too high) when the offset with the half-LSB unit is above
-  zero, valid T_CMP after eq falls, low while eq is high, parked or disabled, high in regulation;
+  zero, valid T_CMP after eq falls, low while eq is high or eo is parked; in regulation, eo against
+  sign_det's threshold;
 - bias_ok T_BIAS after en when VDD33 is above its rising threshold, low below the falling one;
 - VOUT parked (en low, park, cal), rising at a slew after release, and pulled down above the current limit.
+An unknown logic input counts as off, parked and equalised, so sign and bias_ok are never unknown.
 
 Its parameters, one set a corner, are in `model/rebos_params.svh`, written by `make characterise`
 (`tools/characterise.py`), which runs block benches with `signoff sim` at each corner and reads their logs:
-`bg_core_model` (signoff/bg_core.toml: the drawn core closed by an ideal amplifier: VBG, a, the tap, G, the
-supply, VBE1 at -40, 27 and 125 C), `ea_dac` (LSB, offset at code 32, the half-LSB unit), `ea_lsb_temp`
-(LSB at three temperatures), `ea_ac` (A0), `ea_cmp` (decision time), `out_stage_dc` (the follower's VGS at
-0, 1 and 10 mA, the current limit into 10 ohm), `ptat_bias_en` (bias_ok after enable, its thresholds).
-bg_core is simulated from its extracted layout, ea_input from its extracted layout where it appears, the
-other blocks from their schematics. No row of the whole IP is read. The parked discharge, the rise after
-release and its settling are fixed model choices, not characterised.
+`bg_core_model` (signoff/bg_core.toml: the drawn core closed by an ideal amplifier: VBG, a and the tap at
+-40, 27 and 125 C; G and its supply rejection at the corner's temperature), `ea_dac` (LSB, offset at code 32, the half-LSB unit),
+`ea_lsb_temp` (LSB at three temperatures), `ea_psr` (offset against VDD33), `ea_ac` (A0), `ea_cmp`
+(decision time, sign_det's threshold), `out_stage_dc` (the follower's VGS at 0, 1 and 10 mA, the current
+limit into 10 ohm), `ptat_bias_en` (bias_ok after enable, its thresholds). bg_core and ea_input are
+simulated from their extracted layouts, the other blocks from their schematics, the amplifier from ideal
+1 uA bias sources. No row of the whole IP is read. The parked discharge, the rise after release and its
+settling are fixed model choices, not characterised.
 
-    make characterise                                   # about 15 minutes on 2 cores
+    make characterise                                    # about 15 minutes on 2 cores
     make model CORNER=slow_cold CODE=30 TEMP_C=0 VDD33=3.1  # the model alone: code, lsb, VOUT at 1, 0, 10 mA
-    make model CORNER=tt CAL=1                          # rebos_cal searches the code around the model
-    signoff sim signoff/rebos.toml model --corner tt    # the row model: err_mv against the transistors
+    make model CORNER=tt CAL=1                           # rebos_cal searches the code around the model
+    signoff sim signoff/rebos.toml model --corner tt     # the row model: err_mv against the transistors
 
 The row `model` (command bench `benches/model_bench.py`) runs the whole IP with rebos_cal through d_cosim
 (`benches/model_rail.sp`: 10 us VDD33 ramp, EN at 1 us, 1 mA through calibration, then 0 and 10 mA), reads
 the code it chose and VOUT at 0, 1 and 10 mA, runs the model at that code, the corner's temperature and
-supply and the same loads, and prints err_mv, the largest difference.
+supply and the same loads, and prints err_mv, the largest difference. Runs of `signoff sim signoff/rebos.toml
+model --corner C`, one corner at a time (bg_core and ea_input extracted, the rest schematic), at commits
+585e679 (tt) and ed86ec7 (the others): the transistors chose code 32 at each corner, and err_mv is 0.55 (tt),
+0.32 (slow_cold), 1.02 (fast_hot) and 0.84 mV (slow_hot); the model is high by that much at every load
+(the model's later changes, sign in regulation, leave its VOUT at these codes the same to 0.1 uV). The
+whole of CI has not been run with the model. The planted fault `bg_core_r1_long` (R1 drawn 3 % long) takes
+the transistors' VOUT to 1.1872 V at tt and err_mv to 14.5 mV (one `signoff sim` run of the patched copy at
+tt).
 
 ## Known limits
 
@@ -224,6 +235,5 @@ supply and the same loads, and prints err_mv, the largest difference.
 
 ## Not done yet
 
-The real-number model, the logic's self-checking bench around the model and the OpenROAD flow are not
-written, and two of the four planted faults (one that moves a model figure, one in the logic) come with
-them. These stand in `signoff/pending`, with the rows that they would measure.
+The logic's self-checking bench around the model and the OpenROAD flow are not written, and the planted
+logic fault comes with them. These stand in `signoff/pending`, with the rows that they would measure.
