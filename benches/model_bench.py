@@ -80,6 +80,19 @@ def model(work, corner, code, temp, vdd):
     return res.stdout
 
 
+def transistor_figures(text):
+    """Code, and VOUT at each load, from the transistors' log; ValueError if DONE was low or a figure is bad."""
+    code = read_code(text)
+    if read_figures(text, ["done"])["done"] != 1:
+        raise ValueError("DONE was low when the loads were read")
+    return code, read_figures(text, LOADS)
+
+
+def err_mv(trans, mod):
+    """Largest |model - transistors| over the loads, in mV."""
+    return max(abs(mod[n] - trans[n]) for n in LOADS) * 1e3
+
+
 def main():
     corner = env("SIGNOFF_CORNER")
     temp = float(env("SIGNOFF_TEMP"))
@@ -89,15 +102,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     try:
-        text = transistors(work, header, netlist)
-        code = read_code(text)
-        done = read_figures(text, ["done"])["done"]
-        trans = read_figures(text, LOADS)
+        code, trans = transistor_figures(transistors(work, header, netlist))
     except ValueError as err:
         fail(f"the transistors' log: {err}")
-    if done != 1:
-        fail("the transistors did not raise DONE before the loads were read")
-
     try:
         mod = read_figures(model(work, corner, code, temp, vdd), LOADS)
     except ValueError as err:
@@ -107,8 +114,7 @@ def main():
     for name in LOADS:
         print(f"{name.replace('vout', 'tran')} = {trans[name]:.6f}")
         print(f"{name.replace('vout', 'model')} = {mod[name]:.6f}")
-    err = max(abs(mod[n] - trans[n]) for n in LOADS) * 1e3
-    print(f"err_mv = {err:.4f}")
+    print(f"err_mv = {err_mv(trans, mod):.4f}")
 
 
 if __name__ == "__main__":

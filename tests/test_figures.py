@@ -6,6 +6,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import figures  # noqa: E402
+import model_bench  # noqa: E402
 
 NGSPICE_LOG = """
 No. of Data Rows : 3516
@@ -53,6 +54,41 @@ class ReadFigure(unittest.TestCase):
         self.assertEqual(got, {"vout_0m_v": 1.2021, "vout_10m_v": 1.19955})
         with self.assertRaises(ValueError):
             figures.read_figures(NGSPICE_LOG, ["vout_0m_v", "vout_5m_v"])
+
+
+TRANSISTORS_LOG = """
+vout_1m_v = 1.20109
+vout_0m_v = 1.20112
+vout_10m_v = 1.20103
+done = 1
+code = 32
+"""
+MODEL_LOG = """code = 32
+lsb_mv = 0.33279
+vout_1m_v = 1.2016292
+vout_0m_v = 1.2016566
+vout_10m_v = 1.2015819
+"""
+
+
+class ModelBench(unittest.TestCase):
+    def test_known_answer(self):
+        code, trans = model_bench.transistor_figures(TRANSISTORS_LOG)
+        mod = figures.read_figures(MODEL_LOG, model_bench.LOADS)
+        self.assertEqual(code, 32)
+        self.assertAlmostEqual(model_bench.err_mv(trans, mod), 0.5519, places=4)
+
+    def test_done_low(self):
+        with self.assertRaises(ValueError):
+            model_bench.transistor_figures(TRANSISTORS_LOG.replace("done = 1", "done = 0"))
+
+    def test_missing_load(self):
+        with self.assertRaises(ValueError):
+            model_bench.transistor_figures(TRANSISTORS_LOG.replace("vout_10m_v = 1.20103\n", ""))
+
+    def test_garbled_code(self):
+        with self.assertRaises(ValueError):
+            model_bench.transistor_figures(TRANSISTORS_LOG.replace("code = 32", "code = 3 2"))
 
 
 if __name__ == "__main__":
