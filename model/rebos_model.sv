@@ -10,7 +10,8 @@
 //   RA/R1 and Rt/Rb are effective ratios, quadratic in T about T0 (R1's heads, base currents)
 //   LSB   = LSB_0 (1 + TC1 (T - T0) + TC2 (T - T0)^2)                     the trim step
 //   a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0          the amplifier holds a - b
-//           + PSR_EA (VDD33 - VDD0)                                      its offset against the supply
+//           + R_EO I_VG + PSR_EA (VDD33 - VDD0)                          out_stage's draw on eo, the supply
+//   I_VG  = IVG_1M + IVG_SLOPE (iload - 1 mA)                            class-AB bias, rise detector
 //   eo    = VOUT + VGS(iload)                                            the follower's gate
 //
 // plus the core's own DC supply rejection PSR_CORE, the current limit, bias_ok after enable, the rise
@@ -45,7 +46,7 @@ module rebos_model #(parameter string CORNER = "tt") (
   localparam real VOUT_NOM = 1.2;       // eo taken at the nominal output, a small term
 
   // ---- Static equations ----
-  real t_k, t0_k, vt, dt, vbe1, ra_r1, rt_rb, vbg, voff, vab, vgs, eo, vout_dc;
+  real t_k, t0_k, vt, dt, vbe1, ra_r1, rt_rb, vbg, voff, vab, vgs, eo, i_vg, vout_dc;
 
   function automatic real code_term(input logic [5:0] c);
     return (real'(c) - 32.0);
@@ -70,7 +71,8 @@ module rebos_model #(parameter string CORNER = "tt") (
     eo   = VOUT_NOM + vgs;
     // amplifier offset in regulation, a - b
     voff = VOS_SYS + vos + code_term(trim) * lsb + PSR_EA * (vdd33 - VDD0);
-    vab  = voff - (eo - EO_REF) / A0;
+    i_vg = IVG_1M + IVG_SLOPE * (iload - 1.0e-3);
+    vab  = voff - (eo - EO_REF) / A0 + R_EO * i_vg;
     // output: tap gain, offset gain, the core's supply rejection
     vout_dc = (1.0 + rt_rb) * vbg + G_AB * vab + PSR_CORE * (vdd33 - VDD0);
   end

@@ -24,10 +24,13 @@ real LSB_TC1;  // its first-order TC about T0 [1/K], from ea_lsb_temp
 real LSB_TC2;  // its second-order TC [1/K2], from ea_lsb_temp
 real HALF_LSB;  // half-LSB unit during cal [LSB], from ea_dac
 real A0;  // amplifier's DC gain [V/V], from ea_ac
+real R_EO;  // amplifier offset / current drawn from eo [V/A], from ea_psr
 real VGS_1M;  // follower's vg - VOUT at 1 mA [V], from out_stage_dc
 real VGS_SLOPE;  // its slope per e-fold of current [V], from out_stage_dc
 real I_FQ;  // its current offset (sink's quiescent) [A], from out_stage_dc
 real ILIM;  // current limit into 10 ohm [A], from out_stage_dc
+real IVG_1M;  // current the stage draws from vg at 1 mA [A], from out_stage_dc
+real IVG_SLOPE;  // its change with the load [A/A], from out_stage_dc
 real T_BIAS_NS;  // en_h to bias_ok_h [ns], from ptat_bias_en
 real VOK_RISE;  // bias_ok's VDD33 threshold, rising [V], from ptat_bias_en
 real VOK_FALL;  // the same, falling [V], from ptat_bias_en
@@ -56,7 +59,7 @@ initial begin
     KRT2 = 1.162081e-08;
     G_AB = 10.596;
     PSR_CORE = 6.86668e-16;
-    PSR_EA = 1.26262e-05;
+    PSR_EA = 1.26264e-05;
     VOS_SYS = 1.75512e-05;
     VOS_CAL = 1.75512e-05;
     EO_REF = 2.31304;
@@ -65,10 +68,13 @@ initial begin
     LSB_TC2 = 1.714115e-06;
     HALF_LSB = -0.499038;
     A0 = 39505.27;
+    R_EO = -10.0434;
     VGS_1M = 0.840059;
     VGS_SLOPE = 0.08996209;
     I_FQ = 0.0004741359;
     ILIM = 0.0273113;
+    IVG_1M = 4.5204e-06;
+    IVG_SLOPE = 1.211333e-05;
     T_BIAS_NS = 162.01;
     VOK_RISE = 2.72679;
     VOK_FALL = 2.65975;
@@ -88,7 +94,7 @@ initial begin
     KRT2 = 3.582285e-08;
     G_AB = 10.599;
     PSR_CORE = 9.91349e-16;
-    PSR_EA = 1.1177e-05;
+    PSR_EA = 1.11773e-05;
     VOS_SYS = 1.13521e-06;
     VOS_CAL = 1.13521e-06;
     EO_REF = 2.31293;
@@ -97,10 +103,13 @@ initial begin
     LSB_TC2 = 1.607446e-06;
     HALF_LSB = -0.498822;
     A0 = 42109.39;
+    R_EO = -9.59635;
     VGS_1M = 0.949589;
     VGS_SLOPE = 0.08243222;
     I_FQ = 0.0004638779;
     ILIM = 0.0218962;
+    IVG_1M = 3.15826e-06;
+    IVG_SLOPE = 1.013111e-05;
     T_BIAS_NS = 180.21;
     VOK_RISE = 2.72529;
     VOK_FALL = 2.65522;
@@ -120,7 +129,7 @@ initial begin
     KRT2 = 1.616574e-08;
     G_AB = 10.597;
     PSR_CORE = -3.18323e-16;
-    PSR_EA = 1.88176e-05;
+    PSR_EA = 1.88178e-05;
     VOS_SYS = 4.34124e-05;
     VOS_CAL = 4.34124e-05;
     EO_REF = 2.31322;
@@ -129,10 +138,13 @@ initial begin
     LSB_TC2 = 1.816581e-06;
     HALF_LSB = -0.494072;
     A0 = 34505.71;
+    R_EO = -11.6193;
     VGS_1M = 0.709987;
     VGS_SLOPE = 0.1061018;
     I_FQ = 0.0005072712;
     ILIM = 0.0319201;
+    IVG_1M = 6.50963e-06;
+    IVG_SLOPE = 1.484e-05;
     T_BIAS_NS = 154.48;
     VOK_RISE = 2.71996;
     VOK_FALL = 2.65735;
@@ -152,7 +164,7 @@ initial begin
     KRT2 = 3.568204e-08;
     G_AB = 10.623;
     PSR_CORE = 1.20963e-15;
-    PSR_EA = 1.82499e-05;
+    PSR_EA = 1.82523e-05;
     VOS_SYS = 2.61522e-05;
     VOS_CAL = 2.61522e-05;
     EO_REF = 2.3131;
@@ -161,10 +173,13 @@ initial begin
     LSB_TC2 = 1.615668e-06;
     HALF_LSB = -0.499121;
     A0 = 29523.92;
+    R_EO = -11.5487;
     VGS_1M = 0.873222;
     VGS_SLOPE = 0.1095622;
     I_FQ = 0.0004665746;
     ILIM = 0.0331107;
+    IVG_1M = 6.68761e-06;
+    IVG_SLOPE = 1.594111e-05;
     T_BIAS_NS = 249.71;
     VOK_RISE = 2.74088;
     VOK_FALL = 2.67214;

@@ -38,10 +38,11 @@ BENCHES = {
     "ea_dac": ("signoff/rebos.toml", ["lsb_mv", "vos_mid_mv", "half_lsb", "eo_mid_v"]),
     "ea_ac": ("signoff/rebos.toml", ["a0_db"]),
     "ea_cmp": ("signoff/rebos.toml", ["t_decide_us", "sd_thr_v"]),
-    "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma"]),
+    "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma",
+                                            "ivg_1m_ua", "ivg_10m_ua"]),
     "ptat_bias_en": ("signoff/rebos.toml", ["t_ok_us", "vth_rise_v", "vth_fall_v"]),
     "ea_lsb_temp": ("signoff/rebos.toml", ["lsb_cold_mv", "lsb_room_mv", "lsb_hot_mv"]),
-    "ea_psr": ("signoff/rebos.toml", ["dvos_dvdd_mv_v"]),
+    "ea_psr": ("signoff/rebos.toml", ["dvos_dvdd_mv_v", "dvos_dieo_mv_a"]),
 }
 TEMPS = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 
@@ -168,10 +169,14 @@ def params_of(corner, cdef, f):
         ("LSB_TC2", l2 / l0, "1/K2", "its second-order TC", "ea_lsb_temp"),
         ("HALF_LSB", dac["half_lsb"], "LSB", "half-LSB unit during cal", "ea_dac"),
         ("A0", 10.0 ** (f["ea_ac"]["a0_db"] / 20.0), "V/V", "amplifier's DC gain", "ea_ac"),
+        ("R_EO", f["ea_psr"]["dvos_dieo_mv_a"] * 1e-3, "V/A", "amplifier offset / current drawn from eo", "ea_psr"),
         ("VGS_1M", vgs1, "V", "follower's vg - VOUT at 1 mA", "out_stage_dc"),
         ("VGS_SLOPE", vgs_slope, "V", "its slope per e-fold of current", "out_stage_dc"),
         ("I_FQ", ifq, "A", "its current offset (sink's quiescent)", "out_stage_dc"),
         ("ILIM", out["i_lim_ma"] * 1e-3, "A", "current limit into 10 ohm", "out_stage_dc"),
+        ("IVG_1M", out["ivg_1m_ua"] * 1e-6, "A", "current the stage draws from vg at 1 mA", "out_stage_dc"),
+        ("IVG_SLOPE", (out["ivg_10m_ua"] - out["ivg_1m_ua"]) * 1e-6 / 9e-3, "A/A", "its change with the load",
+         "out_stage_dc"),
         ("T_BIAS_NS", bias["t_ok_us"] * 1e3, "ns", "en_h to bias_ok_h", "ptat_bias_en"),
         ("VOK_RISE", bias["vth_rise_v"], "V", "bias_ok's VDD33 threshold, rising", "ptat_bias_en"),
         ("VOK_FALL", bias["vth_fall_v"], "V", "the same, falling", "ptat_bias_en"),
