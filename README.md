@@ -177,7 +177,10 @@ as real variables that a bench sets (vdd33, temp_c, iload, vos) and reads (vout,
   VOUT = (1 + Rt/Rb) VBG + G (a - b); RA/R1 and Rt/Rb are effective ratios, quadratic in T about the
   corner's T0 (the effective RA/R1 rises 3 % from -40 to 125 C);
 - the amplifier in regulation: a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0
-  + PSR_EA (VDD33 - VDD0), where eo is VOUT plus the follower's VGS at the load; LSB(T) is quadratic;
+  + R_EO I_VG + PSR_EA (VDD33 - VDD0), where eo is VOUT plus the follower's VGS at the load and I_VG the
+  current that out_stage draws from vg (its class-AB bias and the rise detector's sink, 4.5 uA at tt);
+  LSB(T) is quadratic. I_VG lowers a - b by about 45 uV (0.5 mV at VOUT) in regulation, where the search,
+  with vg parked, does not see it;
 - the comparator during cal: sign high (code too high) when the offset with the half-LSB unit is above
   zero, valid T_CMP after eq falls, low while eq is high or eo is parked; in regulation, eo against
   sign_det's threshold;
@@ -189,11 +192,12 @@ Its parameters, one set a corner, are in `model/rebos_params.svh`, written by `m
 (`tools/characterise.py`), which runs block benches with `signoff sim` at each corner and reads their logs:
 `bg_core_model` (signoff/bg_core.toml: the drawn core closed by an ideal amplifier: VBG, a and the tap at
 -40, 27 and 125 C; G and its supply rejection at the corner's temperature), `ea_dac` (LSB, offset at code 32, the half-LSB unit),
-`ea_lsb_temp` (LSB at three temperatures), `ea_psr` (offset against VDD33), `ea_ac` (A0), `ea_cmp`
-(decision time, sign_det's threshold), `out_stage_dc` (the follower's VGS at 0, 1 and 10 mA, the current
-limit into 10 ohm), `ptat_bias_en` (bias_ok after enable, its thresholds). bg_core and ea_input are
-simulated from their extracted layouts, the other blocks from their schematics, the amplifier from ideal
-1 uA bias sources. No row of the whole IP is read. The parked discharge, the rise after release and its
+`ea_lsb_temp` (LSB at three temperatures), `ea_psr` (offset against VDD33 and against a current drawn from
+eo), `ea_ac` (A0), `ea_cmp` (decision time, sign_det's threshold), `out_stage_dc` (the follower's VGS and
+the current drawn from vg at 0, 1 and 10 mA, the current limit into 10 ohm), `ptat_bias_en` (bias_ok after
+enable, its thresholds). bg_core and ea_input are simulated from their extracted layouts, the other blocks
+from their schematics, the amplifier from ideal 1 uA bias sources (`ea_vos_bias`, the amplifier fed by
+ptat_bias, gives the same offset at code 32 within 0.1 uV at tt). No row of the whole IP is read. The parked discharge, the rise after release and its
 settling are fixed model choices, not characterised.
 
     make characterise                                    # about 15 minutes on 2 cores
