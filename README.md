@@ -54,7 +54,7 @@ estimated wire loads. The calibration logic runs in Icarus through ngspice's d_c
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0010 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
 | overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2243 | 1.2282 | 1.2171 | 1.2310 | met |
-| model: real-number model against the transistors | at most 2 mV | | | | | not built yet |
+| model: real-number model against the transistors | at most 2 mV | | | | | built since; not in a CI run yet (see Model) |
 | logic_bench, logic_reset: the logic's bench around the model (Icarus) | 0 | | | | | not built yet |
 | flow_violations, slack_slow, slack_fast: the routed logic | 0, at least 0 ns | | | | | not built yet |
 
@@ -197,8 +197,8 @@ eo), `ea_ac` (A0), `ea_cmp` (decision time, sign_det's threshold), `out_stage_dc
 the current drawn from vg at 0, 1 and 10 mA, the current limit into 10 ohm), `ptat_bias_en` (bias_ok after
 enable, its thresholds). bg_core and ea_input are simulated from their extracted layouts, the other blocks
 from their schematics, the amplifier from ideal 1 uA bias sources (`ea_vos_bias`, the amplifier fed by
-ptat_bias, gives the same offset at code 32 within 0.1 uV at tt). No row of the whole IP is read. The parked discharge, the rise after release and its
-settling are fixed model choices, not characterised.
+ptat_bias, gives the same offset at code 32 within 0.1 uV at tt). No row of the whole IP is read. The
+parked discharge, the rise after release and its settling are fixed model choices, not characterised.
 
     make characterise                                    # about 15 minutes on 2 cores
     make model CORNER=slow_cold CODE=30 TEMP_C=0 VDD33=3.1  # the model alone: code, lsb, VOUT at 1, 0, 10 mA
@@ -208,14 +208,18 @@ settling are fixed model choices, not characterised.
 The row `model` (command bench `benches/model_bench.py`) runs the whole IP with rebos_cal through d_cosim
 (`benches/model_rail.sp`: 10 us VDD33 ramp, EN at 1 us, 1 mA through calibration, then 0 and 10 mA), reads
 the code it chose and VOUT at 0, 1 and 10 mA, runs the model at that code, the corner's temperature and
-supply and the same loads, and prints err_mv, the largest difference. Runs of `signoff sim signoff/rebos.toml
-model --corner C`, one corner at a time (bg_core and ea_input extracted, the rest schematic), at commits
-585e679 (tt) and ed86ec7 (the others): the transistors chose code 32 at each corner, and err_mv is 0.55 (tt),
-0.32 (slow_cold), 1.02 (fast_hot) and 0.84 mV (slow_hot); the model is high by that much at every load
-(the model's later changes, sign in regulation, leave its VOUT at these codes the same to 0.1 uV). The
-whole of CI has not been run with the model. The planted fault `bg_core_r1_long` (R1 drawn 3 % long) takes
-the transistors' VOUT to 1.1872 V at tt and err_mv to 14.5 mV (one `signoff sim` run of the patched copy at
-tt).
+supply and the same loads, and prints err_mv, the largest difference.
+
+Runs of `signoff sim signoff/rebos.toml model --corner C`, one corner at a time, bg_core and ea_input
+extracted and the rest schematic (the model of commit d8562a7; tt, fast_hot, slow_hot at 59acc40,
+slow_cold at d8562a7): the transistors chose code 32 at each corner, and err_mv is 0.059 (tt), 0.013
+(slow_cold), 0.203 (fast_hot) and 0.004 mV (slow_hot). Before the out_stage draw on eo was modelled the
+earlier runs of the same bench gave 0.55, 0.32, 1.02 and 0.84 mV. The whole of CI has not been run with the model.
+Against `signoff sim signoff/rebos.toml drift --corner tt` (the whole IP at code 32, -40 to 125 C, the
+same netlists), the model at tt is within 0.22 mV at every temperature of that bench (0.09 mV or less
+from -40 to 100 C), with no parameter taken from that bench. The planted fault
+`tests/faults/bg_core_r1_long.patch` (R1 drawn 3 % long) takes the transistors' VOUT at tt to 1.1872 V
+and err_mv to 14.0 mV (one `signoff sim` run of a patched copy at tt; `--only faults` not run).
 
 ## Known limits
 
@@ -231,10 +235,14 @@ tt).
 - The second flop on sign samples on the falling clock edge, to leave the comparator three whole cycles
   after eq; this is a half-cycle (500 ns) path for the logic's timing.
 - The block benches (bg_core, ptat_bias_dc, ptat_bias_ok, ea_ac, ea_dac, ea_cmp, lvl_up, lvl_down,
-  lvl_down_ramp, cal_stub) are listed in the configuration but judged by no row, so `signoff run` does not
-  run them; run them with `make bench`. The amplifier's benches feed it from ideal 1 uA bias sources.
+  lvl_down_ramp, cal_stub, and for the model out_stage_dc, ptat_bias_en, ea_lsb_temp, ea_psr, ea_vos_bias,
+  and bg_core_model in signoff/bg_core.toml) are listed in the configuration but judged by no row, so
+  `signoff run` does not run them; run them with `make bench` or `make characterise`. The amplifier's benches feed it from ideal 1 uA bias sources.
 - The runs of `make long` (1 ms ramp, supply dips, trim drift) are recorded in doc/design_review.rst, at
   the corners and on the circuit named there; they are not part of CI.
+- The model holds VOUT at its DC value whatever the headroom (no drop-out at low VDD33), its start-up
+  rise and parked discharge are fixed choices, and its comparator decides exactly after T_CMP (no noise,
+  no metastability); its parameters hold at the four corners, with temperature laws about each.
 - Not run yet: each block's shortest bench at the crossings of the corners.
 
 ## Not done yet
