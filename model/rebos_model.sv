@@ -7,7 +7,7 @@
 //   VBE1  = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0)            Q1 at I = VT ln 8 / R1
 //   VBG   = VBE1 + (RA/R1) VT ln 8
 //   VOUT  = (1 + Rt/Rb) VBG + G (a - b)                                  the tap, and the offset gain
-//   RA/R1 and Rt/Rb are effective ratios, quadratic in T about T0 (R1's heads, base currents)
+//   RA/R1 and Rt/Rb are effective ratios, quadratic in T about T0 (the core read at three temperatures)
 //   LSB   = LSB_0 (1 + TC1 (T - T0) + TC2 (T - T0)^2)                     the trim step
 //   a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0          the amplifier holds a - b
 //           + R_EO I_VG + PSR_EA (VDD33 - VDD0)                          out_stage's draw on eo, the supply

@@ -8,10 +8,10 @@ real VBE1_0;  // Q1's VBE at T0: vb - a [V], from bg_core_model
 real EG;  // VBE1 at 0 K, fitted to -40, 27, 125 C [V], from bg_core_model
 real XTI;  // VBE1's curvature exponent, same fit [1], from bg_core_model
 real RA_R1;  // RA/R1: a / (VT ln 8) [1], from bg_core_model
-real KRA1;  // its first-order TC about T0 (R1's heads, the npn) [1/K], from bg_core_model
+real KRA1;  // its first-order TC about T0 [1/K], from bg_core_model
 real KRA2;  // its second-order TC [1/K2], from bg_core_model
 real RT_RB;  // tap: VOUT / VBG - 1 [1], from bg_core_model
-real KRT1;  // its first-order TC (base current in Rt) [1/K], from bg_core_model
+real KRT1;  // its first-order TC about T0 [1/K], from bg_core_model
 real KRT2;  // its second-order TC [1/K2], from bg_core_model
 real G_AB;  // dVOUT / d(a - b) [1], from bg_core_model
 real PSR_CORE;  // dVOUT / dVDD33 of the core [V/V], from bg_core_model

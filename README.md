@@ -200,7 +200,7 @@ from their schematics, the amplifier from ideal 1 uA bias sources (`ea_vos_bias`
 ptat_bias, gives the same offset at code 32 within 0.1 uV at tt). No row of the whole IP is read. The
 parked discharge, the rise after release and its settling are fixed model choices, not characterised.
 
-    make characterise                                    # about 15 minutes on 2 cores
+    make characterise                                    # about 6 minutes on 2 cores
     make model CORNER=slow_cold CODE=30 TEMP_C=0 VDD33=3.1  # the model alone: code, lsb, VOUT at 1, 0, 10 mA
     make model CORNER=tt CAL=1                           # rebos_cal searches the code around the model
     signoff sim signoff/rebos.toml model --corner tt     # the row model: err_mv against the transistors
