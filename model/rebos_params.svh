@@ -8,9 +8,14 @@ real VBE1_0;  // Q1's VBE at T0: vb - a [V], from bg_core_model
 real EG;  // VBE1 at 0 K, fitted to -40, 27, 125 C [V], from bg_core_model
 real XTI;  // VBE1's curvature exponent, same fit [1], from bg_core_model
 real RA_R1;  // RA/R1: a / (VT ln 8) [1], from bg_core_model
+real KRA1;  // its first-order TC about T0 [1/K], from bg_core_model
+real KRA2;  // its second-order TC [1/K2], from bg_core_model
 real RT_RB;  // tap: VOUT / VBG - 1 [1], from bg_core_model
+real KRT1;  // its first-order TC about T0 [1/K], from bg_core_model
+real KRT2;  // its second-order TC [1/K2], from bg_core_model
 real G_AB;  // dVOUT / d(a - b) [1], from bg_core_model
-real PSR_DC;  // dVOUT / dVDD33 of the core [V/V], from bg_core_model
+real PSR_CORE;  // dVOUT / dVDD33 of the core [V/V], from bg_core_model
+real PSR_EA;  // amplifier offset / dVDD33 [V/V], from ea_psr
 real VOS_SYS;  // amplifier offset at code 32, inn - inp [V], from ea_dac
 real VOS_CAL;  // the same in calibration [V], from ea_dac
 real EO_REF;  // eo where VOS_SYS was read [V], from ea_dac
@@ -19,14 +24,18 @@ real LSB_TC1;  // its first-order TC about T0 [1/K], from ea_lsb_temp
 real LSB_TC2;  // its second-order TC [1/K2], from ea_lsb_temp
 real HALF_LSB;  // half-LSB unit during cal [LSB], from ea_dac
 real A0;  // amplifier's DC gain [V/V], from ea_ac
+real R_EO;  // amplifier offset / current drawn from eo [V/A], from ea_psr
 real VGS_1M;  // follower's vg - VOUT at 1 mA [V], from out_stage_dc
 real VGS_SLOPE;  // its slope per e-fold of current [V], from out_stage_dc
 real I_FQ;  // its current offset (sink's quiescent) [A], from out_stage_dc
 real ILIM;  // current limit into 10 ohm [A], from out_stage_dc
+real IVG_1M;  // current the stage draws from vg at 1 mA [A], from out_stage_dc
+real IVG_SLOPE;  // its change with the load [A/A], from out_stage_dc
 real T_BIAS_NS;  // en_h to bias_ok_h [ns], from ptat_bias_en
 real VOK_RISE;  // bias_ok's VDD33 threshold, rising [V], from ptat_bias_en
 real VOK_FALL;  // the same, falling [V], from ptat_bias_en
 real T_CMP_NS;  // decision after eq falls [ns], from ea_cmp
+real SD_THR;  // sign_det's threshold on eo [V], from ea_cmp
 
 // model choices, not characterised: the parked discharge and the rise after release
 localparam real TAU_OFF_NS = 1000.0;
@@ -43,9 +52,14 @@ initial begin
     EG = 0.9822141;
     XTI = 4.109958;
     RA_R1 = 7.247279;
+    KRA1 = 0.0001841713;
+    KRA2 = 9.720322e-09;
     RT_RB = 0.1581256;
-    G_AB = 10.5965;
-    PSR_DC = 3e-05;
+    KRT1 = 1.370695e-05;
+    KRT2 = 1.162081e-08;
+    G_AB = 10.596;
+    PSR_CORE = 6.86668e-16;
+    PSR_EA = 1.26264e-05;
     VOS_SYS = 1.75512e-05;
     VOS_CAL = 1.75512e-05;
     EO_REF = 2.31304;
@@ -54,14 +68,18 @@ initial begin
     LSB_TC2 = 1.714115e-06;
     HALF_LSB = -0.499038;
     A0 = 39505.27;
+    R_EO = -10.0434;
     VGS_1M = 0.840059;
     VGS_SLOPE = 0.08996209;
     I_FQ = 0.0004741359;
     ILIM = 0.0273113;
+    IVG_1M = 4.5204e-06;
+    IVG_SLOPE = 1.211333e-05;
     T_BIAS_NS = 162.01;
     VOK_RISE = 2.72679;
     VOK_FALL = 2.65975;
     T_CMP_NS = 582.826;
+    SD_THR = 2.295;
   end else if (corner_name == "slow_cold") begin
     T0_C = -40;
     VDD0 = 3;
@@ -69,9 +87,14 @@ initial begin
     EG = 0.9823128;
     XTI = 4.098265;
     RA_R1 = 7.169274;
+    KRA1 = 0.000184117;
+    KRA2 = 5.675511e-09;
     RT_RB = 0.1580756;
-    G_AB = 10.5995;
-    PSR_DC = -5e-05;
+    KRT1 = 1.800582e-05;
+    KRT2 = 3.582285e-08;
+    G_AB = 10.599;
+    PSR_CORE = 9.91349e-16;
+    PSR_EA = 1.11773e-05;
     VOS_SYS = 1.13521e-06;
     VOS_CAL = 1.13521e-06;
     EO_REF = 2.31293;
@@ -80,14 +103,18 @@ initial begin
     LSB_TC2 = 1.607446e-06;
     HALF_LSB = -0.498822;
     A0 = 42109.39;
+    R_EO = -9.59635;
     VGS_1M = 0.949589;
     VGS_SLOPE = 0.08243222;
     I_FQ = 0.0004638779;
     ILIM = 0.0218962;
+    IVG_1M = 3.15826e-06;
+    IVG_SLOPE = 1.013111e-05;
     T_BIAS_NS = 180.21;
     VOK_RISE = 2.72529;
     VOK_FALL = 2.65522;
     T_CMP_NS = 472.997;
+    SD_THR = 1.953;
   end else if (corner_name == "fast_hot") begin
     T0_C = 125;
     VDD0 = 3.6;
@@ -95,9 +122,14 @@ initial begin
     EG = 0.9819498;
     XTI = 4.124575;
     RA_R1 = 7.367463;
+    KRA1 = 0.0001851138;
+    KRA2 = 1.221721e-08;
     RT_RB = 0.1581474;
-    G_AB = 10.599;
-    PSR_DC = 3e-05;
+    KRT1 = 9.831719e-06;
+    KRT2 = 1.616574e-08;
+    G_AB = 10.597;
+    PSR_CORE = -3.18323e-16;
+    PSR_EA = 1.88178e-05;
     VOS_SYS = 4.34124e-05;
     VOS_CAL = 4.34124e-05;
     EO_REF = 2.31322;
@@ -106,14 +138,18 @@ initial begin
     LSB_TC2 = 1.816581e-06;
     HALF_LSB = -0.494072;
     A0 = 34505.71;
+    R_EO = -11.6193;
     VGS_1M = 0.709987;
     VGS_SLOPE = 0.1061018;
     I_FQ = 0.0005072712;
     ILIM = 0.0319201;
+    IVG_1M = 6.50963e-06;
+    IVG_SLOPE = 1.484e-05;
     T_BIAS_NS = 154.48;
     VOK_RISE = 2.71996;
     VOK_FALL = 2.65735;
     T_CMP_NS = 587.359;
+    SD_THR = 2.637;
   end else if (corner_name == "slow_hot") begin
     T0_C = 125;
     VDD0 = 3;
@@ -121,9 +157,14 @@ initial begin
     EG = 0.9823338;
     XTI = 4.097148;
     RA_R1 = 7.388179;
+    KRA1 = 0.0001804792;
+    KRA2 = 5.507351e-09;
     RT_RB = 0.1586994;
-    G_AB = 10.625;
-    PSR_DC = -2e-05;
+    KRT1 = 2.971012e-05;
+    KRT2 = 3.568204e-08;
+    G_AB = 10.623;
+    PSR_CORE = 1.20963e-15;
+    PSR_EA = 1.82523e-05;
     VOS_SYS = 2.61522e-05;
     VOS_CAL = 2.61522e-05;
     EO_REF = 2.3131;
@@ -132,13 +173,17 @@ initial begin
     LSB_TC2 = 1.615668e-06;
     HALF_LSB = -0.499121;
     A0 = 29523.92;
+    R_EO = -11.5487;
     VGS_1M = 0.873222;
     VGS_SLOPE = 0.1095622;
     I_FQ = 0.0004665746;
     ILIM = 0.0331107;
+    IVG_1M = 6.68761e-06;
+    IVG_SLOPE = 1.594111e-05;
     T_BIAS_NS = 249.71;
     VOK_RISE = 2.74088;
     VOK_FALL = 2.67214;
     T_CMP_NS = 932.467;
+    SD_THR = 1.915;
   end else $fatal(1, "rebos_model: no parameters for corner %s", corner_name);
 end

@@ -33,13 +33,16 @@ CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot"]
 BENCHES = {
     "bg_core_model": ("signoff/bg_core.toml",
                       ["vout_v", "vbg_v", "a_v", "g_ab", "psr_dc",
-                       "vbe1_cold_v", "vbe1_room_v", "vbe1_hot_v"]),
+                       "vbe1_cold_v", "vbe1_room_v", "vbe1_hot_v", "a_cold_v", "a_room_v", "a_hot_v",
+                       "vbg_cold_v", "vbg_room_v", "vbg_hot_v", "vout_cold_v", "vout_room_v", "vout_hot_v"]),
     "ea_dac": ("signoff/rebos.toml", ["lsb_mv", "vos_mid_mv", "half_lsb", "eo_mid_v"]),
     "ea_ac": ("signoff/rebos.toml", ["a0_db"]),
-    "ea_cmp": ("signoff/rebos.toml", ["t_decide_us"]),
-    "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma"]),
+    "ea_cmp": ("signoff/rebos.toml", ["t_decide_us", "sd_thr_v"]),
+    "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma",
+                                            "ivg_1m_ua", "ivg_10m_ua"]),
     "ptat_bias_en": ("signoff/rebos.toml", ["t_ok_us", "vth_rise_v", "vth_fall_v"]),
     "ea_lsb_temp": ("signoff/rebos.toml", ["lsb_cold_mv", "lsb_room_mv", "lsb_hot_mv"]),
+    "ea_psr": ("signoff/rebos.toml", ["dvos_dvdd_mv_v", "dvos_dieo_mv_a"]),
 }
 TEMPS = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 
@@ -51,7 +54,7 @@ def log_of(bench, corner):
 def simulate(bench, corner):
     config, _ = BENCHES[bench]
     out = OUT / f"{bench}_{corner}"
-    cmd = ["nice", "-n", "19", "signoff", "sim", "-j", "1", config, bench, "--corner", corner,
+    cmd = ["signoff", "sim", "-j", "1", config, bench, "--corner", corner,
            "--out", str(out)]
     res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     if res.returncode != 0:
@@ -135,6 +138,11 @@ def params_of(corner, cdef, f):
     vbe0 = core["vbg_v"] - core["a_v"]
     points = [(TEMPS[k] + T_ABS, core[f"vbe1_{k}_v"]) for k in TEMPS]
     eg, xti = fit_vbe(vbe0, t0, points)
+    # the effective RA/R1 and tap over temperature, relative to T0
+    ra = [(TEMPS[k], core[f"a_{k}_v"] / (K_Q * (TEMPS[k] + T_ABS) * math.log(8.0))) for k in TEMPS]
+    tap = [(TEMPS[k], core[f"vout_{k}_v"] / core[f"vbg_{k}_v"] - 1.0) for k in TEMPS]
+    ra0, ra1, ra2 = fit_quadratic(t0_c, ra)
+    tp0, tp1, tp2 = fit_quadratic(t0_c, tap)
     lsbt = f["ea_lsb_temp"]
     l0, l1, l2 = fit_quadratic(t0_c, [(TEMPS[k], lsbt[f"lsb_{k}_mv"]) for k in TEMPS])
     vgs1, vgs_slope, ifq = fit_vgs(out["vgs_0m_v"], out["vgs_1m_v"], out["vgs_10m_v"])
@@ -145,9 +153,14 @@ def params_of(corner, cdef, f):
         ("EG", eg, "V", "VBE1 at 0 K, fitted to -40, 27, 125 C", "bg_core_model"),
         ("XTI", xti, "", "VBE1's curvature exponent, same fit", "bg_core_model"),
         ("RA_R1", core["a_v"] / (vt0 * math.log(8.0)), "", "RA/R1: a / (VT ln 8)", "bg_core_model"),
+        ("KRA1", ra1 / ra0, "1/K", "its first-order TC about T0", "bg_core_model"),
+        ("KRA2", ra2 / ra0, "1/K2", "its second-order TC", "bg_core_model"),
         ("RT_RB", core["vout_v"] / core["vbg_v"] - 1.0, "", "tap: VOUT / VBG - 1", "bg_core_model"),
+        ("KRT1", tp1 / tp0, "1/K", "its first-order TC about T0", "bg_core_model"),
+        ("KRT2", tp2 / tp0, "1/K2", "its second-order TC", "bg_core_model"),
         ("G_AB", core["g_ab"], "", "dVOUT / d(a - b)", "bg_core_model"),
-        ("PSR_DC", core["psr_dc"], "V/V", "dVOUT / dVDD33 of the core", "bg_core_model"),
+        ("PSR_CORE", core["psr_dc"], "V/V", "dVOUT / dVDD33 of the core", "bg_core_model"),
+        ("PSR_EA", f["ea_psr"]["dvos_dvdd_mv_v"] * 1e-3, "V/V", "amplifier offset / dVDD33", "ea_psr"),
         ("VOS_SYS", dac["vos_mid_mv"] * 1e-3, "V", "amplifier offset at code 32, inn - inp", "ea_dac"),
         ("VOS_CAL", dac["vos_mid_mv"] * 1e-3, "V", "the same in calibration", "ea_dac"),
         ("EO_REF", dac["eo_mid_v"], "V", "eo where VOS_SYS was read", "ea_dac"),
@@ -156,14 +169,19 @@ def params_of(corner, cdef, f):
         ("LSB_TC2", l2 / l0, "1/K2", "its second-order TC", "ea_lsb_temp"),
         ("HALF_LSB", dac["half_lsb"], "LSB", "half-LSB unit during cal", "ea_dac"),
         ("A0", 10.0 ** (f["ea_ac"]["a0_db"] / 20.0), "V/V", "amplifier's DC gain", "ea_ac"),
+        ("R_EO", f["ea_psr"]["dvos_dieo_mv_a"] * 1e-3, "V/A", "amplifier offset / current drawn from eo", "ea_psr"),
         ("VGS_1M", vgs1, "V", "follower's vg - VOUT at 1 mA", "out_stage_dc"),
         ("VGS_SLOPE", vgs_slope, "V", "its slope per e-fold of current", "out_stage_dc"),
         ("I_FQ", ifq, "A", "its current offset (sink's quiescent)", "out_stage_dc"),
         ("ILIM", out["i_lim_ma"] * 1e-3, "A", "current limit into 10 ohm", "out_stage_dc"),
+        ("IVG_1M", out["ivg_1m_ua"] * 1e-6, "A", "current the stage draws from vg at 1 mA", "out_stage_dc"),
+        ("IVG_SLOPE", (out["ivg_10m_ua"] - out["ivg_1m_ua"]) * 1e-6 / 9e-3, "A/A", "its change with the load",
+         "out_stage_dc"),
         ("T_BIAS_NS", bias["t_ok_us"] * 1e3, "ns", "en_h to bias_ok_h", "ptat_bias_en"),
         ("VOK_RISE", bias["vth_rise_v"], "V", "bias_ok's VDD33 threshold, rising", "ptat_bias_en"),
         ("VOK_FALL", bias["vth_fall_v"], "V", "the same, falling", "ptat_bias_en"),
         ("T_CMP_NS", f["ea_cmp"]["t_decide_us"] * 1e3, "ns", "decision after eq falls", "ea_cmp"),
+        ("SD_THR", f["ea_cmp"]["sd_thr_v"], "V", "sign_det's threshold on eo", "ea_cmp"),
     ]
 
 

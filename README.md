@@ -54,7 +54,7 @@ estimated wire loads. The calibration logic runs in Icarus through ngspice's d_c
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0010 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
 | overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2243 | 1.2282 | 1.2171 | 1.2310 | met |
-| model: real-number model against the transistors | at most 2 mV | | | | | not built yet |
+| model: real-number model against the transistors | at most 2 mV | | | | | built since that run: see "Model" |
 | logic_bench, logic_reset: the logic's bench around the model (Icarus) | 0 | | | | | built since that run: see "Calibration logic" |
 | flow_violations, slack_slow, slack_fast: the routed logic | 0, at least 0 ns | | | | | built since that run: see "Calibration logic" |
 
@@ -229,33 +229,51 @@ benches, the comparator bench and the bench around the model.
 as real variables that a bench sets (vdd33, temp_c, iload, vos) and reads (vout, lsb). It models:
 
 - the core: VBE1(T) = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0), VBG = VBE1 + (RA/R1) VT ln 8,
-  VOUT = (1 + Rt/Rb) VBG + G (a - b), with the core's DC supply rejection;
-- the amplifier in regulation: a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0, where eo is
-  VOUT plus the follower's VGS at the load; LSB(T) is quadratic about the corner's temperature;
+  VOUT = (1 + Rt/Rb) VBG + G (a - b); RA/R1 and Rt/Rb are effective ratios, quadratic in T about the
+  corner's T0 (the effective RA/R1 rises 3 % from -40 to 125 C);
+- the amplifier in regulation: a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0
+  + R_EO I_VG + PSR_EA (VDD33 - VDD0), where eo is VOUT plus the follower's VGS at the load and I_VG the
+  current that out_stage draws from vg (its class-AB bias and the rise detector's sink, 4.5 uA at tt);
+  LSB(T) is quadratic. I_VG lowers a - b by about 45 uV (0.5 mV at VOUT) in regulation, where the search,
+  with vg parked, does not see it;
 - the comparator during cal: sign high (code too high) when the offset with the half-LSB unit is above
-  zero, valid T_CMP after eq falls, low while eq is high, parked or disabled, high in regulation;
+  zero, valid T_CMP after eq falls, low while eq is high or eo is parked; in regulation, eo against
+  sign_det's threshold;
 - bias_ok T_BIAS after en when VDD33 is above its rising threshold, low below the falling one;
 - VOUT parked (en low, park, cal), rising at a slew after release, and pulled down above the current limit.
+An unknown logic input counts as off, parked and equalised, so sign and bias_ok are never unknown.
 
 Its parameters, one set a corner, are in `model/rebos_params.svh`, written by `make characterise`
 (`tools/characterise.py`), which runs block benches with `signoff sim` at each corner and reads their logs:
-`bg_core_model` (signoff/bg_core.toml: the drawn core closed by an ideal amplifier: VBG, a, the tap, G, the
-supply, VBE1 at -40, 27 and 125 C), `ea_dac` (LSB, offset at code 32, the half-LSB unit), `ea_lsb_temp`
-(LSB at three temperatures), `ea_ac` (A0), `ea_cmp` (decision time), `out_stage_dc` (the follower's VGS at
-0, 1 and 10 mA, the current limit into 10 ohm), `ptat_bias_en` (bias_ok after enable, its thresholds).
-bg_core is simulated from its extracted layout, ea_input from its extracted layout where it appears, the
-other blocks from their schematics. No row of the whole IP is read. The parked discharge, the rise after
-release and its settling are fixed model choices, not characterised.
+`bg_core_model` (signoff/bg_core.toml: the drawn core closed by an ideal amplifier: VBG, a and the tap at
+-40, 27 and 125 C; G and its supply rejection at the corner's temperature), `ea_dac` (LSB, offset at code 32, the half-LSB unit),
+`ea_lsb_temp` (LSB at three temperatures), `ea_psr` (offset against VDD33 and against a current drawn from
+eo), `ea_ac` (A0), `ea_cmp` (decision time, sign_det's threshold), `out_stage_dc` (the follower's VGS and
+the current drawn from vg at 0, 1 and 10 mA, the current limit into 10 ohm), `ptat_bias_en` (bias_ok after
+enable, its thresholds). bg_core and ea_input are simulated from their extracted layouts, the other blocks
+from their schematics, the amplifier from ideal 1 uA bias sources (`ea_vos_bias`, the amplifier fed by
+ptat_bias, gives the same offset at code 32 within 0.1 uV at tt). No row of the whole IP is read. The
+parked discharge, the rise after release and its settling are fixed model choices, not characterised.
 
-    make characterise                                   # about 15 minutes on 2 cores
-    make model CORNER=slow_cold CODE=30 TEMP=0 VDD33=3.1   # the model alone: code, lsb, VOUT at 1, 0, 10 mA
-    make model CORNER=tt CAL=1                          # rebos_cal searches the code around the model
-    signoff sim signoff/rebos.toml model --corner tt    # the row model: err_mv against the transistors
+    make characterise                                    # about 6 minutes on 2 cores
+    make model CORNER=slow_cold CODE=30 TEMP_C=0 VDD33=3.1  # the model alone: code, lsb, VOUT at 1, 0, 10 mA
+    make model CORNER=tt CAL=1                           # rebos_cal searches the code around the model
+    signoff sim signoff/rebos.toml model --corner tt     # the row model: err_mv against the transistors
 
 The row `model` (command bench `benches/model_bench.py`) runs the whole IP with rebos_cal through d_cosim
 (`benches/model_rail.sp`: 10 us VDD33 ramp, EN at 1 us, 1 mA through calibration, then 0 and 10 mA), reads
 the code it chose and VOUT at 0, 1 and 10 mA, runs the model at that code, the corner's temperature and
 supply and the same loads, and prints err_mv, the largest difference.
+
+Runs of `signoff sim signoff/rebos.toml model --corner C`, one corner at a time, bg_core and ea_input
+extracted and the rest schematic, at commit 59acc40 (the model of d8562a7): the transistors chose code 32 at each corner, and err_mv is 0.059 (tt), 0.013
+(slow_cold), 0.203 (fast_hot) and 0.004 mV (slow_hot). Before the out_stage draw on eo was modelled the
+earlier runs of the same bench gave 0.55, 0.32, 1.02 and 0.84 mV. The whole of CI has not been run with the model.
+Against `signoff sim signoff/rebos.toml drift --corner tt` (the whole IP at code 32, -40 to 125 C, the
+same netlists), the model at tt is within 0.22 mV at every temperature of that bench (0.09 mV or less
+from -40 to 100 C), with no parameter taken from that bench. The planted fault
+`tests/faults/bg_core_r1_long.patch` (R1 drawn 3 % long) takes the transistors' VOUT at tt to 1.1872 V
+and err_mv to 14.0 mV (one `signoff sim` run of a patched copy at tt; `--only faults` not run).
 
 ## Known limits
 
@@ -271,13 +289,18 @@ supply and the same loads, and prints err_mv, the largest difference.
 - The second flop on sign samples on the falling clock edge, to leave the comparator three whole cycles
   after eq; this is a half-cycle (500 ns) path for the logic's timing.
 - The block benches (bg_core, ptat_bias_dc, ptat_bias_ok, ea_ac, ea_dac, ea_cmp, lvl_up, lvl_down,
-  lvl_down_ramp, cal_stub, and the datasheet's vout_temp and vout_load) are listed in the configuration but
-  judged by no row, so `signoff run` does not run them; run them with `make bench`. The amplifier's benches feed it from ideal 1 uA bias sources.
+  lvl_down_ramp, cal_stub, the datasheet's vout_temp and vout_load, and for the model out_stage_dc,
+  ptat_bias_en, ea_lsb_temp, ea_psr, ea_vos_bias, and bg_core_model in signoff/bg_core.toml) are listed in
+  the configuration but judged by no row, so `signoff run` does not run them; run them with `make bench`,
+  `make datasheet` or `make characterise`. The amplifier's benches feed it from ideal 1 uA bias sources.
 - The runs of `make long` (1 ms ramp, supply dips, trim drift) are recorded in doc/design_review.rst, at
   the corners and on the circuit named there; they are not part of CI.
+- The model holds VOUT at its DC value whatever the headroom (no drop-out at low VDD33), its start-up
+  rise and parked discharge are fixed choices, and its comparator decides exactly after T_CMP (no noise,
+  no metastability); its parameters hold at the four corners, with temperature laws about each.
 - Not run yet: each block's shortest bench at the crossings of the corners.
 
 ## Not done yet
 
-The logic's bench, its flow and its planted fault are built and their rows met when run alone with
-`signoff sim` (see "Calibration logic"); no whole sign-off run has included them yet.
+The model, the logic's bench, its flow and their planted faults are built and their rows met when run
+alone with `signoff sim` (see "Model" and "Calibration logic"); no whole sign-off run has included them yet.
