@@ -235,3 +235,29 @@ then falls back on had not ended after about 10 minutes. rshunt 1e11 and 1e10, `
 and a nested sweep that walks the code down from 32 did not help (after `alterparam` and `reset` even the
 -40 C point of code 32 failed, which drift, run without `reset`, never meets). Whether this is only
 convergence or another solution of the circuit is not known; the datasheet shows two codes.
+
+## The real-number model
+Met while the model, its characterisation and its command bench were built (runs of `signoff sim` on the
+block benches and on `model` at each corner, bg_core and ea_input extracted):
+- bg_core_model read a loop gain G of 606: an offset applied from t = 0 held the ideal-amplifier loop at
+  VOUT = 0. The offset now steps in at 20 us.
+- VBE1 came out the same at 27 and 125 C: ngspice's `reset` restores the deck's temperature, so
+  `option temp` followed by `reset` ran at the corner's. The bench sets the temperature, then runs `tran`.
+- A `meas` read 0: the result names vp, vm and vs collide with ngspice functions (`vm()` is a
+  magnitude). Renamed.
+- eo_mid_v printed empty: a `let` vector is lost when the next `op` opens a new plot; kept as a string.
+- The core's supply rejection read 3e-5 V/V: `$&` keeps six digits, so that was rounding. Values are
+  carried in uV above 1.2 V; the figure is about 1e-15 V/V.
+- Icarus 13 does not bind a string parameter passed from a parent's parameter, fails a string `case` at
+  run time, and asserts on string parameters of different lengths. The model picks its corner's
+  parameters at time 0 by a run-time compare, and its harness takes the corner as a define.
+- `make model TEMP=...` broke iverilog, which takes TEMP as its temporary folder: the variable is TEMP_C.
+- The command bench found neither the kit's buffer nor the logic: the buffer is listed in its `cell`, and
+  the script fills `$ROOT` in its copies of the included benches.
+- With RA/R1 constant over temperature the model at slow_hot taken to -40 C came out 11.5 mV above
+  slow_cold: the effective ratio rises 3 % from -40 to 125 C. The ratios are quadratic in temperature.
+- The model read 0.3 to 1.0 mV high (err_mv 0.55, 0.32, 1.02, 0.84 mV): out_stage draws 4.5 uA from vg,
+  which shifts the amplifier's offset in regulation by about -45 uV, and the search runs with vg parked,
+  so calibration cannot see it. With that term (R_EO I_VG) err_mv fell to 0.06, 0.01, 0.20, 0.004 mV.
+- A model run failed after its 5-minute transistor run because the model was edited meanwhile and no
+  longer matched the parameter file: the model is not to be edited during a model run.
