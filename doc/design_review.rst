@@ -196,9 +196,9 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R3
      - bias_start; rail_ramp (1 ms VDD33 ramp, EN high)
-     - t_start_us 0.27, 1.20, 0, 0 (CI); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32, VOUT
-       1.2013 V, no peak above it (all schematic, before lvl_down's weak sink and the anti-windup clamp).
-       Before lvl_down was mended DONE rose at 185.5 us with VDD33 at 0.61 V.
+     - t_start_us 0.27, 1.20, 0, 0 (CI); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32,
+       VOUT 1.2011 V, peak 1.2233 V (long on d4b09db, bg_core and ea_input extracted). Before lvl_down was
+       mended DONE rose at 185.5 us with VDD33 at 0.61 V.
      - CI, long
      - bias_start met at every corner; rail_ramp met at tt, the other corners not run
    * - R4
@@ -225,10 +225,11 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - printed; under 1.176 V at fast_hot, over 1.224 V at slow_hot
    * - R8
      - trim_drift: an offset of +6.6 and -6.6 mV trimmed at -40 C, the code held to 125 C
-     - residual change 0.035 mV at tt (ea_input extracted, the final circuit); 0.037, 0.029, 0.038 and
-       0.029 mV at tt, slow_cold, fast_hot and slow_hot before the anti-windup clamp; against 0.2 mV
+     - residual change 0.035 mV at tt (codes 52 and 12; long on d4b09db, bg_core and ea_input extracted);
+       0.037, 0.029, 0.038 and 0.029 mV at tt, slow_cold, fast_hot and slow_hot before the anti-windup
+       clamp; against 0.2 mV
      - long
-     - met at every corner
+     - met at tt on the final circuit; at every corner on the earlier one
    * - R9
      - loadstep
      - 59.2, 61.3, 64.9, 74.6 mV; margins 40.8, 38.7, 35.1, 25.4 mV
@@ -248,14 +249,13 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R12
      - rebos_cal_tb (bias_ok lost before and after DONE); dip at 10 mA
-     - testbench: 0 failures, 0 unknown outputs. dip at tt, VDD33 to 0 V with 1 us edges: peak on
-       return 1.2013 V with the parked release and lvl_down's weak sink (1.5444 V with the parks left
-       open), DONE back 19 cycles after bias_ok, code held at 32 (a copy of the dip bench saving more
-       nodes, stopped after the first dip); to 2.5 V with both edges: peaks 1.2104 and 1.2256 V, DONE
-       back, code 32 (before the weak sink). Both runs: ea_input extracted, the rest schematic, before
-       the anti-windup clamp
+     - testbench: 0 failures, 0 unknown outputs. dip at tt (long on d4b09db, bg_core and ea_input
+       extracted), VDD33 3.3 to 2.5 V and back, then 3.3 to 0 V and back, each dip with 1 us and then 10 us
+       edges: VOUT parked through each dip (lowest -0.06 mV in the dips to 2.5 V, -2.9 mV to 0 V), peaks on
+       return 1.2189 and 1.2258 V (2.5 V) and 1.2023 and 1.2087 V (0 V), DONE back after each dip, code
+       held at 32. With the parks left open (an earlier circuit) the return from 0 V peaked at 1.5444 V.
      - make test, long
-     - met at tt; the other corners and the final circuit not run
+     - met at tt; the other corners not run
    * - R13
      - LVS of bg_core and ea_input
      - match, with every dummy shorted on one net
