@@ -81,12 +81,14 @@ OPEN, and every item that is not met stands in `signoff/pending` with its reason
 ## Getting started
 
 On a machine of the project's kind (chip: the IHP SG13G2 kit in $PDK_ROOT, xschem, ngspice 45, Icarus
-Verilog and the `signoff` command), two commands set it up and run it:
+Verilog, OpenROAD-flow-scripts in $FLOW_HOME and the `signoff` command), two commands set it up and run it:
 
     make rail      # netlists every leaf, draws bg_core and ea_input, compiles the logic, then powers up,
                    # calibrates and regulates at typical
-    make test      # the project's tests (loop-gain measurement, calibration logic, layout rules,
-                   # the datasheet script's reading)
+    make test      # routes the calibration logic with the stock OpenROAD flow, then the project's
+                   # tests (loop-gain measurement, calibration logic around a comparator and around
+                   # the model, the routed netlist, the model's search at each corner, figure
+                   # readers, layout rules, the datasheet script's reading)
 
 `make rail` prints the trim code that the search chose, VOUT, the time to ready and the output error.
 `make bench BENCH=psrr CORNER=slow_cold` runs any bench at one corner, `make long CORNER=tt` runs the
