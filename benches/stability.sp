@@ -13,8 +13,9 @@ CL vout 0 50p
 Il vout 0 {iload}
 Itian 0 vg dc 0 ac 0
 .nodeset v(vout)=1.2
-* 10 pS a node: at slow_cold the extracted core's shorted dummy npn13G2 leave the operating point singular
-.option rshunt=1e11
+* 100 pS a node: at slow_cold the extracted core's shorted dummy npn13G2 leave the operating point singular
+* (10 pS sufficed until the leaves were redrawn and the netlist order changed; at slow_cold pm moved under 0.1 deg against 10 pS)
+.option rshunt=1e10
 
 .control
 set num_threads=1

@@ -510,15 +510,16 @@ N -1180 1800 -1080 1800 {}
 N -1080 1800 -980 1800 {}
 C {lab_wire.sym} -1130 1800 0 0 {name=l63 lab=tc}
 T {tail 0.1 uA} -1050 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1200 1860 0 0 {name=MPBc l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1200 1860 0 0 {name=MPBc l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1220 1860 0 0 {name=l64 lab=va}
 N -1180 1830 -1180 1800 {}
 N -1180 1860 -1160 1860 {}
 N -1160 1860 -1160 1800 {}
 N -1180 1890 -1180 2060 {}
 N -1180 2060 -1180 2090 {}
-T {pair, own well} -1230 1900 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -960 1860 0 1 {name=MPAc l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pair, own well; 32 um2 a side: the
+mismatch of 4 um2 ate the 10 mV margin} -1230 1900 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -960 1860 0 1 {name=MPAc l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -940 1860 0 1 {name=l65 lab=vb}
 N -980 1830 -980 1800 {}
 N -980 1860 -1000 1860 {}
@@ -527,7 +528,7 @@ N -980 1890 -980 2000 {}
 N -980 2000 -980 2090 {}
 T {pair, own well;
 output side} -970 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1160 2120 0 1 {name=MNMc l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1160 2120 0 1 {name=MNMc l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -1180 2150 -1180 2400 {}
 N -1180 2120 -1200 2120 {}
 N -1200 2120 -1200 2400 {}
@@ -537,7 +538,7 @@ N -1180 2060 -1080 2060 {}
 N -1080 2060 -1080 2120 {}
 C {lab_wire.sym} -1130 2060 0 0 {name=l66 lab=mc}
 T {mirror load diode} -1210 2180 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1000 2120 0 0 {name=MNOc l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 2120 0 0 {name=MNOc l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -980 2150 -980 2400 {}
 N -980 2120 -960 2120 {}
 N -960 2120 -960 2400 {}
@@ -581,7 +582,7 @@ N -480 1800 -380 1800 {}
 N -380 1800 -280 1800 {}
 C {lab_wire.sym} -430 1800 0 0 {name=l73 lab=tv}
 T {tail 0.1 uA} -350 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -500 1860 0 0 {name=MPBv l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 1860 0 0 {name=MPBv l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 1860 0 0 {name=l74 lab=vr}
 N -480 1830 -480 1800 {}
 N -480 1860 -460 1860 {}
@@ -589,7 +590,7 @@ N -460 1860 -460 1800 {}
 N -480 1890 -480 2060 {}
 N -480 2060 -480 2090 {}
 T {pair, own well} -530 1900 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -260 1860 0 1 {name=MPAv l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 1860 0 1 {name=MPAv l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 1860 0 1 {name=l75 lab=tap}
 N -280 1830 -280 1800 {}
 N -280 1860 -300 1860 {}
@@ -598,7 +599,7 @@ N -280 1890 -280 2000 {}
 N -280 2000 -280 2090 {}
 T {pair, own well;
 output side} -270 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -460 2120 0 1 {name=MNMv l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -460 2120 0 1 {name=MNMv l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -480 2150 -480 2400 {}
 N -480 2120 -500 2120 {}
 N -500 2120 -500 2400 {}
@@ -608,7 +609,7 @@ N -480 2060 -380 2060 {}
 N -380 2060 -380 2120 {}
 C {lab_wire.sym} -430 2060 0 0 {name=l76 lab=mv}
 T {mirror load diode} -510 2240 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 2120 0 0 {name=MNOv l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 2120 0 0 {name=MNOv l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -280 2150 -280 2400 {}
 N -280 2120 -260 2120 {}
 N -260 2120 -260 2400 {}
