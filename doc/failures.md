@@ -261,3 +261,25 @@ block benches and on `model` at each corner, bg_core and ea_input extracted):
   so calibration cannot see it. With that term (R_EO I_VG) err_mv fell to 0.06, 0.01, 0.20, 0.004 mV.
 - A model run failed after its 5-minute transistor run because the model was edited meanwhile and no
   longer matched the parameter file: the model is not to be edited during a model run.
+
+## bias_ok held low in one mismatch sample of ten
+In the CI run of 3d016a5 mismatch sample 4 of the offset bench never regulated, at every corner: DONE never
+rose, VOUT stayed at 0 V and the sample gave no value, so vos_residual failed. The six redrawn leaves list
+their devices in another order, which gives each device another draw of the fixed seed, so this run drew
+a new set of samples; the previous set (CI of d4b09db) had no such sample. The rerun of that sample at tt
+with more nodes saved showed the bias running (vcm 0.314 V) but bias_ok low: the current comparator of
+ptat_bias read "bias not reached" with vb - va = 9.6 mV, inside the offset of its 2 um by 2 um hv pmos
+pair and 1 um by 4 um nmos mirror at 0.1 uA of tail. Fix: both comparators (current and VDD33) now have
+8 um by 4 um pairs and 4 um by 8 um mirrors, eight times the area. The same sample then calibrated and
+regulated at tt (VOUT 1.2007 V, residual 0.165 mV, the deck of that run with ptat_bias's sizes changed);
+bias_start at slow_cold went from 1.20 to 1.38 us and the VDD33 thresholds of the ptat_bias_ok bench at
+slow_cold from 2.714/2.665 V to 2.718/2.661 V (`signoff sim`). The ptat_bias_ok bench stops at tt
+('timestep too small' at an npn13G2) with the old sizes as well as the new; it is judged by no row.
+
+## Stability at slow_cold after the redraw
+The same run (3d016a5) lost both stability runs at slow_cold: the operating point failed gmin and source
+stepping at the extracted core's shorted dummy npn13G2, with rshunt 1e11 in the deck, where d4b09db,
+whose netlists hold the same devices in another order, had converged. With rshunt 1e10 in the stability
+deck both converge: phase margin 91.3 and 95.0 degrees at 0.1 and 10 mA (`signoff sim
+signoff/rebos.toml stability --corner slow_cold --at iload=100u,10m`), against 91.3 and 94.9 in the CI
+of d4b09db; the same command with 1e11 again gave no value.
