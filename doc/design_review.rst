@@ -169,7 +169,7 @@ Status
 
 Each finding's covering bench or run, its figure and its status. Runs named here:
 
-- CI: `.ci/run` in a clean clone of commit d4b09db, which runs `signoff run` on the whole IP and on both
+- CI: `.ci/run` in a clean clone of commit 1fc3962, which runs `signoff run` on the whole IP and on both
   drawn blocks, at the four corners and with the mismatch samples of the offset row. bg_core and ea_input
   are extracted there (capacitance only); every other block is a schematic.
 - sim: `signoff sim CONFIG BENCH --corner C` outside CI, on the netlists named in the row.
@@ -196,14 +196,14 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R3
      - bias_start; rail_ramp (1 ms VDD33 ramp, EN high)
-     - t_start_us 0.27, 1.20, 0, 0 (CI); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32,
+     - t_start_us 0.43, 1.38, 0, 0 (CI); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32,
        VOUT 1.2011 V, peak 1.2233 V (long on d4b09db, bg_core and ea_input extracted). Before lvl_down was
        mended DONE rose at 185.5 us with VDD33 at 0.61 V.
      - CI, long
      - bias_start met at every corner; rail_ramp met at tt, the other corners not run
    * - R4
      - offset (vos_residual); ea_input's own row (lsb)
-     - residual at most 0.223, 0.209, 0.196, 0.270 mV over 10 samples (CI); LSB 0.3315, 0.3389, 0.3311, 0.3372 mV on the
+     - residual at most 0.190, 0.194, 0.254, 0.218 mV over 10 samples (CI); LSB 0.3315, 0.3389, 0.3311, 0.3372 mV on the
        extracted ea_input (CI of ea_input.toml, the same run)
      - CI
      - met at every corner
@@ -220,7 +220,7 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - in place
    * - R7
      - offset (stretch row vout_mismatch)
-     - mean and 3 sigma 1.1802 to 1.2151, 1.1909 to 1.2165, 1.1645 to 1.2097, 1.1792 to 1.2261 V
+     - mean and 3 sigma 1.1835 to 1.2124, 1.1915 to 1.2153, 1.1644 to 1.2096, 1.1810 to 1.2250 V
      - CI
      - printed; under 1.176 V at fast_hot, over 1.224 V at slow_hot
    * - R8
@@ -237,10 +237,10 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R10
      - CI wall time
-     - 58.2 minutes for the whole of .ci/run on 8 cores, with other work at the lowest priority (nice 19)
-       beside it for most of the run; 47.6 minutes alone in the CI of 642bbcf; against an aim of 45 minutes
+     - over 70 minutes for the whole of .ci/run on 8 cores (still running at its last step when written), alone, with the model, logic and flow benches and
+       four planted faults; 47.6 minutes in the CI of 642bbcf before them; against an aim of 45 minutes
      - CI
-     - over the 45 minute aim (by 2.6 minutes when alone)
+     - over the 45 minute aim
    * - R11
      - bg_core's own row (vout_alone) and the bg_core block bench
      - VOUT of the core closed by an ideal amplifier 1.2014, 1.2065, 1.1920, 1.2081 V on the extracted

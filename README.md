@@ -29,7 +29,7 @@ core supply (VDD12).
 
 ## Results
 
-Each figure comes from the CI run of commit d4b09db (`.ci/run` in a clean clone, which runs `signoff run`
+Each figure comes from the CI run of commit 1fc3962 (`.ci/run` in a clean clone, which runs `signoff run`
 on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
 to build/signoff/rebos/spec/table.md. bg_core and ea_input are simulated from their extracted layouts
 (capacitance only); every other block from its schematic netlist, with the kit's junction areas and
@@ -40,40 +40,44 @@ estimated wire loads. The calibration logic runs in Icarus through ngspice's d_c
 | function_typ: largest output error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.094 |  |  |  | met |
 | function: the same at every corner | at most 2 % | 0.094 | 0.519 | 0.709 | 0.638 | met |
 | vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2011 | 1.2062 | 1.1916 | 1.2076 | met |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.223 | 0.209 | 0.196 | 0.270 | met |
-| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.37 | 1.35 | 1.34 | 1.35 | printed |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1802 to 1.2151 | 1.1909 to 1.2165 | 1.1645 to 1.2097 | 1.1792 to 1.2261 | met at tt and slow_cold; under 1.176 V at fast_hot, over 1.224 V at slow_hot |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.190 | 0.194 | 0.254 | 0.218 | met |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.22 | 1.20 | 1.20 | 1.20 | printed |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1835 to 1.2124 | 1.1915 to 1.2153 | 1.1644 to 1.2096 | 1.1810 to 1.2250 | met at tt and slow_cold; under 1.176 V at fast_hot, over 1.224 V at slow_hot |
 | psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 78.4 | 80.4 | 74.7 | 75.7 | met |
 | psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 35.2 | 34.3 | 36.0 | 34.9 | met |
 | load_step: 1 to 10 mA and back, 100 ns edges | at most 100 mV | 59.2 | 61.3 | 64.9 | 74.6 | met |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.5 / 94.6 | 91.3 / 94.9 | 89.4 / 93.9 | 91.6 / 95.3 | met |
-| startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 75.5 | 77.5 | met |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.6 / 94.6 | 91.3 / 94.7 | 89.4 / 94.0 | 91.6 / 95.3 | met |
+| startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 76.5 | 77.5 | met |
 | iq: VDD33 current, no load, after calibration | at most 180 uA | 168.7 |  |  |  | met |
-| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.27 | 1.20 | 0.00 | 0.00 | met |
+| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 | 1.38 | 0.00 | 0.00 | met |
 | drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 |  |  |  | met |
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0010 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
 | overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2243 | 1.2282 | 1.2171 | 1.2310 | met |
-| model: real-number model against the transistors | at most 2 mV | | | | | built since that run: see "Model" |
-| logic_bench, logic_reset: the logic's bench around the model (Icarus) | 0 | | | | | built since that run: see "Calibration logic" |
-| flow_violations, slack_slow, slack_fast: the routed logic | 0, at least 0 ns | | | | | built since that run: see "Calibration logic" |
+| model: real-number model against the transistors, at the code they chose, 0 to 10 mA | at most 2 mV | 0.059 | 0.013 | 0.203 | 0.004 | met |
+| logic_bench: failed checks of the logic's bench around the model (Icarus) | 0 | 0 |  |  |  | met |
+| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | met |
+| flow_violations: routing and DRC violations of the routed logic | 0 | 0 |  |  |  | met |
+| slack_slow: worst setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.376 |  |  |  | met |
+| slack_fast: worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.126 |  |  |  | met |
 
 Other figures of the same run: the output peaks at 1.2233, 1.2271, 1.2163, 1.2302 V when the parks open (tt,
 slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.2, -0.6 mV;
 the nominal circuit calibrates to code 32 at every corner; the loop crosses over at
-2.12, 1.84, 2.38, 1.6 MHz at 0.1 mA; after a 20 us short VOUT is back
-within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took 58.2 minutes on 8 cores, with other work running
-beside it at the lowest priority (nice 19) for most of the run; the run of 642bbcf, alone, took 47.6.
+2.15, 1.86, 2.4, 1.62 MHz at 0.1 mA; after a 20 us short VOUT is back
+within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took over 70 minutes on 8 cores (its last step, the planted faults, was still running when this page was written).
 
 | drawn block | DRC | LVS | own row | area |
 |---|---|---|---|---|
 | bg_core | clean | match | vout_alone, the core closed by an ideal amplifier: 1.185 to 1.215 V, met at every corner | 23513 um2 |
 | ea_input | clean | match | lsb, the trim's step at the input: 0.28 to 0.38 mV, met at every corner | 7529.1 um2 |
 
-Both configurations end SIGNOFF PASS. The whole IP's run ends SIGNOFF OPEN: the rows of the model, the
-logic's bench and its flow are open, and of the planted faults the Miller capacitor drawn 1 um by 1 um
-turns phase_margin from pass to fail (18.5 degrees at slow_cold, 0.1 mA), while the Miller capacitor drawn
-to VSS does not and stays as a listed miss; all of these stand in `signoff/pending`.
+Both configurations end SIGNOFF PASS. The whole IP's run ends SIGNOFF OPEN: every row is met, and of the
+planted faults the Miller capacitor drawn 1 um by 1 um (phase margin 17.4 degrees at slow_cold), the cut
+emitter strap of bg_core (its own configuration) and the decision stored in the wrong bit (7919 failures)
+each turn their row from pass to fail in that run; the R1 of bg_core drawn 3 % long (model row) was still
+running when this page was written (err_mv 14.0 mV at tt in a run of its own); and the Miller capacitor drawn to VSS does not and stays in
+`signoff/pending` as a listed miss.
 
 Only a run whose last line is SIGNOFF PASS is signed off. The whole IP is not: its run ends with SIGNOFF
 OPEN, and every item that is not met stands in `signoff/pending` with its reason.
@@ -304,5 +308,10 @@ and err_mv to 14.0 mV (one `signoff sim` run of a patched copy at tt; `--only fa
 
 ## Not done yet
 
-The model, the logic's bench, its flow and their planted faults are built and their rows met when run
-alone with `signoff sim` (see "Model" and "Calibration logic"); no whole sign-off run has included them yet.
+- The datasheet's VOUT against temperature has codes 32 and 48 only: below code 32 the operating point at
+  -40 C did not converge (doc/failures.md).
+- The planted Miller capacitor drawn to VSS is not caught (a listed miss in `signoff/pending`).
+- The stretch row vout_mismatch misses at fast_hot and slow_hot (the core's npn spread, which the trim
+  cannot see).
+- The runs of `make long` were rerun at tt only on the circuit before the bias_ok comparators were
+  enlarged; the other corners are not run.

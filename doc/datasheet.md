@@ -77,12 +77,12 @@ rebos_cal runs the sequence of architecture.md, "Operating sequence (rebos_cal, 
 | search, 6 bits | 30 | 30 us |
 | release | 2 | 2 us |
 | settle to DONE | 16 | 16 us |
-| EN to DONE, VOUT within 1 % | | 75.5 to 77.5 us (row startup, limit 100 us) |
+| EN to DONE, VOUT within 1 % | | 76.5 to 77.5 us (row startup, limit 100 us) |
 
 ## Characteristics
 
 Every row of the sign-off at each corner, with its limit and its margin (in brackets: the distance from the
-worst value to the limit, positive where the row is met). All figures are from the CI run of commit d4b09db
+worst value to the limit, positive where the row is met). All figures are from the CI run of commit 1fc3962
 (`.ci/run` in a clean clone: `signoff run` on signoff/rebos.toml; its outputs are
 build/signoff/rebos/spec/values.csv and table.md), the run whose figures README.md "Results" lists. In that
 run bg_core and ea_input are simulated from their extracted layouts (capacitance only) and every other
@@ -91,39 +91,38 @@ are printed and gate nothing.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.094 (+1.91) | | | |
+| function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.094 (+1.91) |  |  |  |
 | function: the same at every corner | at most 2 % | 0.094 (+1.91) | 0.519 (+1.48) | 0.709 (+1.29) | 0.638 (+1.36) |
 | vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2011 (+22.9 mV) | 1.2062 (+17.8 mV) | 1.1916 (+15.6 mV) | 1.2076 (+16.4 mV) |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.223 (+0.377) | 0.209 (+0.391) | 0.196 (+0.404) | 0.270 (+0.330) |
-| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.37 | 1.35 | 1.34 | 1.35 |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1802 to 1.2151 (+4.2 mV) | 1.1909 to 1.2165 (+7.5 mV) | 1.1645 to 1.2097 (-11.5 mV, missed) | 1.1792 to 1.2261 (-2.1 mV, missed) |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.190 (+0.410) | 0.194 (+0.406) | 0.254 (+0.346) | 0.218 (+0.382) |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.22 | 1.20 | 1.20 | 1.20 |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1835 to 1.2124 (+7.5 mV) | 1.1915 to 1.2153 (+8.7 mV) | 1.1644 to 1.2096 (-11.6 mV, missed) | 1.1810 to 1.2250 (-1.0 mV, missed) |
 | psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 78.4 (+28.4) | 80.4 (+30.4) | 74.7 (+24.7) | 75.7 (+25.7) |
 | psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 35.2 (+5.2) | 34.3 (+4.3) | 36.0 (+6.0) | 34.9 (+4.9) |
 | load_step: 1 to 10 mA and back, 100 ns edges, 50 pF | at most 100 mV | 59.2 (+40.8) | 61.3 (+38.7) | 64.9 (+35.1) | 74.6 (+25.4) |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.5 (+45.5) / 94.6 (+49.6) | 91.3 (+46.3) / 94.9 (+49.9) | 89.4 (+44.4) / 93.9 (+48.9) | 91.6 (+46.6) / 95.3 (+50.3) |
-| startup: within 1 % and DONE high, after EN | at most 100 us | 76.5 (+23.5) | 77.5 (+22.5) | 75.5 (+24.5) | 77.5 (+22.5) |
-| iq: VDD33 current, no load, after calibration | at most 180 uA | 168.7 (+11.3) | | | |
-| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.27 (+19.7) | 1.20 (+18.8) | 0.00 (+20.0) | 0.00 (+20.0) |
-| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 (+13.6) | | | |
-| model: real-number model against the transistors | at most 2 mV | not in this run | not in this run | not in this run | not in this run |
-| logic_bench: failed checks of the logic's bench around the model | 0 | not in this run | | | |
-| logic_reset: outputs unknown after reset | 0 | not in this run | | | |
-| flow_violations: routing and DRC violations of the routed logic | 0 | not in this run | | | |
-| slack_slow: worst slack at the slow corner, 5 % derate | at least 0 ns | not in this run | | | |
-| slack_fast: worst slack at the fast corner, 5 % derate | at least 0 ns | not in this run | | | |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.6 (+45.6) / 94.6 (+49.6) | 91.3 (+46.3) / 94.7 (+49.7) | 89.4 (+44.4) / 94.0 (+49.0) | 91.6 (+46.6) / 95.3 (+50.3) |
+| startup: within 1 % and DONE high, after EN | at most 100 us | 76.5 (+23.5) | 77.5 (+22.5) | 76.5 (+23.5) | 77.5 (+22.5) |
+| iq: VDD33 current, no load, after calibration | at most 180 uA | 168.7 (+11.3) |  |  |  |
+| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 (+19.6) | 1.38 (+18.6) | 0.00 (+20.0) | 0.00 (+20.0) |
+| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 (+13.6) |  |  |  |
+| model: real-number model against the transistors | at most 2 mV | 0.059 (+1.941) | 0.013 (+1.987) | 0.203 (+1.797) | 0.004 (+1.996) |
+| logic_bench: failed checks of the logic's bench around the model | 0 | 0 (+0) |  |  |  |
+| logic_reset: outputs unknown after reset | 0 | 0 (+0) |  |  |  |
+| flow_violations: routing and DRC violations of the routed logic | 0 | 0 (+0) |  |  |  |
+| slack_slow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.376 (+0.376) |  |  |  |
+| slack_fast: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.126 (+0.126) |  |  |  |
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0054 (+94.6 mV) | 0.0010 (+99.0 mV) |
 | overload_limit: current into a 10 ohm short (project's row) | 15 to 40 mA | 26.3 (+11.3) | 20.2 (+5.2) | 32.7 (+7.3) | 30.9 (+9.1) |
 | overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2243 (+35.7 mV) | 1.2282 (+31.8 mV) | 1.2171 (+42.9 mV) | 1.2310 (+29.0 mV) |
 
 Rows with one corner (function_typ, iq, drift, and the logic and flow rows) are held at that corner alone by
-the specification. The rows model, logic_bench, logic_reset, flow_violations, slack_slow and slack_fast were
-not part of that run; they will be filled from a later run. The stretch row vout_mismatch misses at
-fast_hot (low edge 1.1645 V) and at slow_hot (high edge 1.2261 V): the spread of the core's npn units,
+the specification. The stretch row vout_mismatch misses at
+fast_hot (low edge 1.1644 V) and at slow_hot (high edge 1.2250 V): the spread of the core's npn units,
 which the trim cannot see.
 
 Other figures of the same run: the nominal circuit calibrates to code 32 at every corner; the output peaks
 at 1.2233, 1.2271, 1.2163 and 1.2302 V (tt, slow_cold, fast_hot, slow_hot) when the parks open; the loop
-crosses over at 2.12, 1.84, 2.38 and 1.6 MHz at 0.1 mA.
+crosses over at 2.15, 1.86, 2.40 and 1.62 MHz at 0.1 mA.
 
 The drawn blocks' own configurations, in the same CI run (extracted layout, DRC clean, LVS match):
 bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row vout_alone, 1.185 to
@@ -133,10 +132,11 @@ bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row
 
 Each curve comes from a simulation of the whole IP (transistors) with bg_core and ea_input from their
 extracted layouts (capacitance only) and every other block from its schematic netlist. The pictures are
-written by `tools/plot_datasheet.py` (`make datasheet`). Those committed here come from development runs at
-tt, `signoff sim signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`, of the benches as committed
-with this page, on the circuit of commit 5545f07, except the offset picture, which comes from the CI run of
-d4b09db. They are not the CI run of the table above; where both give the same figure it is named below.
+written by `tools/plot_datasheet.py` (`make datasheet`). The psrr, load step, start-up and offset pictures
+come from the CI run of 1fc3962, the run of the table above. The two pictures against temperature and load
+come from development runs at tt, `signoff sim signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`,
+on the circuit of commit 5545f07, before the bias_ok comparators of ptat_bias were enlarged (which act only
+at start-up and do not enter these DC operating points; not rerun).
 
 ![VOUT against temperature at codes 32 and 48](datasheet_vout_temp.png)
 
@@ -154,23 +154,22 @@ load and 1.20103 V at 10 mA, 0.09 mV apart, from DC operating points.
 ![PSRR against frequency](datasheet_psrr.png)
 
 Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 78.4 dB at DC and 35.2 dB at 100 kHz,
-the same figures as the CI run of d4b09db.
+in the CI run of 1fc3962.
 
 ![Load step](datasheet_loadstep.png)
 
 VOUT for a load step from 1 to 10 mA at 10 us and back at 30 us, 100 ns edges, 50 pF, code 32 (bench
-loadstep, tt): 59.0 mV down and 59.2 mV up, the same dv_mv as the CI run of d4b09db.
+loadstep, tt): dv_mv 59.2 mV in the CI run of 1fc3962.
 
 ![Start-up with DONE](datasheet_startup.png)
 
 Power-up, calibration and regulation with the logic (bench rail, tt): VDD33 ramps in 10 us, EN rises at
-1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.50 us after EN (the CI run of d4b09db:
-76.51 us); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
+1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of 1fc3962); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
 
 ![Offset before and after calibration](datasheet_offset.png)
 
 The amplifier's input offset over the 10 fixed-seed mismatch samples at each corner (bench offset, the CI
-run of d4b09db): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
+run of 1fc3962): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
 sample's log), and after calibration the magnitude |V(a) - V(b)| in regulation (row vos_residual, from
 values.csv), against its limit of 0.6 mV.
 
@@ -178,8 +177,8 @@ values.csv), against its limit of 0.6 mV.
 
 | block | area | basis |
 |---|---|---|
-| bg_core | 23513 um2 | drawn cell (CI of d4b09db, signoff/bg_core.toml, bg_core.area_um2) |
-| ea_input | 7529.1 um2 | drawn cell (CI of d4b09db, signoff/ea_input.toml, ea_input.area_um2) |
+| bg_core | 23513 um2 | drawn cell (CI of 1fc3962, signoff/bg_core.toml, bg_core.area_um2) |
+| ea_input | 7529.1 um2 | drawn cell (CI of 1fc3962, signoff/ea_input.toml, ea_input.area_um2) |
 | other analog blocks | about 83000 um2 | estimate from device sizes, not drawn |
 | rebos_cal | about 3000 um2 | estimate, not synthesised |
 | whole IP | about 0.12 mm2 | sum; the estimated parts dominate |
@@ -226,8 +225,6 @@ characterised: use the model for the sequence, the code and the DC output, not f
 
 How close it is: the row model runs the whole IP with rebos_cal, reads the code that the transistors chose
 and VOUT at 0, 1 and 10 mA, runs the model at that code and the same conditions, and prints err_mv, the
-largest difference (limit 2 mV). That row is not in the CI run of this datasheet's table. The model's own
-runs of it, one corner at a time (bg_core and ea_input extracted, the rest schematic), gave 0.55 (tt), 0.32
-(slow_cold), 1.02 (fast_hot) and 0.84 mV (slow_hot), the model high at every load, with code 32 at each
-corner (README.md, "Model"). `make model CORNER=... CODE=... TEMP_C=... VDD33=...` runs the model alone;
+largest difference (limit 2 mV): 0.059 (tt), 0.013 (slow_cold), 0.203 (fast_hot) and 0.004 mV (slow_hot)
+in the CI run of 1fc3962, with code 32 at each corner. `make model CORNER=... CODE=... TEMP_C=... VDD33=...` runs the model alone;
 `make model CORNER=tt CAL=1` lets rebos_cal search the code around it.

@@ -283,3 +283,6 @@ whose netlists hold the same devices in another order, had converged. With rshun
 deck both converge: phase margin 91.3 and 95.0 degrees at 0.1 and 10 mA (`signoff sim
 signoff/rebos.toml stability --corner slow_cold --at iload=100u,10m`), against 91.3 and 94.9 in the CI
 of d4b09db; the same command with 1e11 again gave no value.
+In the CI run of 1fc3962 the stability run at slow_cold and 10 mA found its operating point only by
+ngspice's transient fallback (signoff notes that a node may then float or be unsettled); it gave VOUT
+1.2068 V and a phase margin of 94.7 degrees, against 94.9 in the CI of d4b09db. Not solved.
