@@ -76,7 +76,7 @@ Both configurations end SIGNOFF PASS. The whole IP's run ends SIGNOFF OPEN: ever
 planted faults the Miller capacitor drawn 1 um by 1 um (phase margin 17.4 degrees at slow_cold), the cut
 emitter strap of bg_core (its own configuration) and the decision stored in the wrong bit (7919 failures)
 each turn their row from pass to fail in that run; the R1 of bg_core drawn 3 % long (model row) was still
-running when this page was written (err_mv 14.0 mV at tt in a run of its own); and the Miller capacitor drawn to VSS does not and stays in
+running when this page was written (err_mv 14.0 mV at tt in a run of its own); the Miller capacitor drawn to VSS is not caught and stays in
 `signoff/pending` as a listed miss.
 
 Only a run whose last line is SIGNOFF PASS is signed off. The whole IP is not: its run ends with SIGNOFF
