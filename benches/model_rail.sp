@@ -12,11 +12,10 @@ Rsup vsup vdd 1
 Bl vout 0 i = pwl(time, 0, 0, 10u, 1m, 115u, 1m, 115.1u, 0, 135u, 0, 135.1u, 10m, 1, 10m)
 + * min(max(v(vout), 0) / 0.1, 1)
 
-* rshunt 1e10 as in the stability deck: the extracted bg_core holds 36 nets that only capacitance holds
-* (the rppd bodies), and with the configuration's 1e12 the ramp at slow_hot crawled (8 us of the ramp in
-* 241 s, against 38 s with 1e10) once R1 was 3 % long; the whole run then passed 30 minutes. 1e10 moves
-* VOUT at slow_hot by +0.25 mV (1.20751 to 1.20777 V at 10 mA).
-.option method=gear rshunt=1e10
+* rshunt 1e11: the extracted bg_core holds 36 nets that only capacitance holds (the rppd bodies). With
+* the configuration's 1e12 the supply ramp at slow_hot crawled once R1 was 3 % long (the first 8 us took
+* 241 s, 50 s with 1e11) and the whole run passed 30 minutes; 1e10 moved VOUT by up to 0.37 mV (slow_cold).
+.option method=gear rshunt=1e11
 .save v(vout) v(done) v(vdd12) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
 .tran 10n 155u
 

@@ -286,3 +286,17 @@ of d4b09db; the same command with 1e11 again gave no value.
 In the CI run of 1fc3962 the stability run at slow_cold and 10 mA found its operating point only by
 ngspice's transient fallback (signoff notes that a node may then float or be unsettled); it gave VOUT
 1.2068 V and a phase margin of 94.7 degrees, against 94.9 in the CI of d4b09db. Not solved.
+
+## The model bench timed out under the planted R1 fault
+In the CI run of a743991 the planted fault bg_core_r1_long (R1 drawn 3 % long) gave the model row no value
+at slow_hot: the transistors' run of the model bench had not ended after 30 minutes, where the same run on
+the nominal layout takes about 6 minutes, so the fault's check failed and the run ended SIGNOFF FAIL. The
+deck of that run, rerun alone, crawled through the supply ramp: its first 8 us took 241 s (the nominal
+layout: 17 s for the first 4 us). The extracted bg_core holds 36 nets that only capacitance holds, the
+bodies of its rppd strips (net names at the strips' origins), tied to ground by 1e15 ohm, and the
+configuration's rshunt of 1e12 left them ill-conditioned. Fix: the model deck sets rshunt 1e11 (the first
+8 us then took 50 s). 1e10 was faster still (38 s) but moved VOUT by up to 0.37 mV (err_mv 0.38 mV at
+slow_cold), and was not kept. With 1e11 (`signoff sim signoff/rebos.toml model --corner C`, one clone for
+each corner and one for each corner with the fault's patch applied): err_mv 0.029, 0.048, 0.183, 0.031 mV
+on the nominal layout (tt, slow_cold, fast_hot, slow_hot), and 13.97, 10.67, 18.98, 18.91 mV with the fault,
+whose run at slow_hot took about 8.5 minutes.
