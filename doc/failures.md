@@ -291,8 +291,8 @@ ngspice's transient fallback (signoff notes that a node may then float or be uns
 In the CI run of a743991 the planted fault bg_core_r1_long (R1 drawn 3 % long) gave the model row no value
 at slow_hot: the transistors' run of the model bench had not ended after 30 minutes, where the same run on
 the nominal layout takes about 6 minutes, so the fault's check failed and the run ended SIGNOFF FAIL. The
-deck of that run, rerun alone, crawled through the supply ramp: its first 8 us took 241 s (the nominal
-layout: 17 s for the first 4 us). The extracted bg_core holds 36 nets that only capacitance holds, the
+same deck, rerun alone here, crawled through the supply ramp: its first 4 us took 107 s and its first
+8 us 241 s, against 17 s for the first 4 us on the nominal layout. The extracted bg_core holds 36 nets that only capacitance holds, the
 bodies of its rppd strips (net names at the strips' origins), tied to ground by 1e15 ohm, and the
 configuration's rshunt of 1e12 left them ill-conditioned. Fix: the model deck sets rshunt 1e11 (the first
 8 us then took 50 s). 1e10 was faster still (38 s) but moved VOUT by up to 0.37 mV (err_mv 0.38 mV at
