@@ -86,7 +86,7 @@ gates: $(ROUTED)
 # the sign-off run's psrr, loadstep, rail and offset folders (RUN)
 RUN ?= build/signoff/rebos/spec
 datasheet: all
-	signoff sim -j 2 $(CONFIG) vout_temp --corner tt --at code=32,48 --out build/sheet/vout_temp
+	signoff sim -j 3 $(CONFIG) vout_temp --corner tt --at code=32,48,63 --out build/sheet/vout_temp
 	signoff sim $(CONFIG) vout_load --corner tt --out build/sheet/vout_load
 	/usr/bin/python3 tools/plot_datasheet.py $(RUN) --sheet build/sheet --corner tt --doc doc
 

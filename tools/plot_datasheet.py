@@ -19,7 +19,7 @@ LIMITS = "signoff/rebos.limits.toml"
 NETLISTS = "schematic, bg_core and ea_input extracted"
 SIZE = (6.0, 4.0)
 DPI = 100
-CODES = (32, 48)  # the codes of vout_temp, --at code=32,48 in make datasheet
+CODES = (32, 48, 63)  # the codes of vout_temp, --at code=32,48,63 in make datasheet
 
 
 class DataError(Exception):

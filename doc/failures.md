@@ -234,7 +234,10 @@ matrix at a shorted dummy npn13G2 of the extracted core, and the transient opera
 then falls back on had not ended after about 10 minutes. rshunt 1e11 and 1e10, `alterparam` with `reset`,
 and a nested sweep that walks the code down from 32 did not help (after `alterparam` and `reset` even the
 -40 C point of code 32 failed, which drift, run without `reset`, never meets). Whether this is only
-convergence or another solution of the circuit is not known; the datasheet shows two codes.
+convergence or another solution of the circuit is not known. Later, codes 0, 8 and 16 again gave no
+point after about 5 minutes at tt, while codes 40, 56 and 63 ran through (`signoff sim -j 5
+signoff/rebos.toml vout_temp --corner tt --at code=0,8,16,40,56,63`); the datasheet shows codes 32, 48
+and 63, the middle and the upper half of the trim, and none below the middle.
 
 ## The real-number model
 Met while the model, its characterisation and its command bench were built (runs of `signoff sim` on the
