@@ -169,7 +169,7 @@ Status
 
 Each finding's covering bench or run, its figure and its status. Runs named here:
 
-- CI: `.ci/run` in a clean clone of commit 1fc3962, which runs `signoff run` on the whole IP and on both
+- CI: `.ci/run` in a clean clone of commit ad65e3a, which runs `signoff run` on the whole IP and on both
   drawn blocks, at the four corners and with the mismatch samples of the offset row. bg_core and ea_input
   are extracted there (capacitance only); every other block is a schematic.
 - sim: `signoff sim CONFIG BENCH --corner C` outside CI, on the netlists named in the row.
@@ -237,8 +237,9 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R10
      - CI wall time
-     - over 70 minutes for the whole of .ci/run on 8 cores (still running at its last step when written), alone, with the model, logic and flow benches and
-       four planted faults; 47.6 minutes in the CI of 642bbcf before them; against an aim of 45 minutes
+     - 68.6 minutes (4115 s) for the whole of .ci/run on 8 cores, alone, with the model, logic and flow
+       benches and four planted faults; 47.6 minutes in the CI of 642bbcf before them; against an aim of
+       45 minutes
      - CI
      - over the 45 minute aim
    * - R11

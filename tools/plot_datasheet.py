@@ -195,7 +195,7 @@ def draw(data, corner, corners, doc):
         ax.plot(d["scale"], d["vout"], marker="o", markersize=3, label="code %d" % code)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VOUT (V)")
-    ax.legend(fontsize=8)
+    ax.legend(fontsize=8, loc="center", bbox_to_anchor=(0.5, 0.25), ncol=3)  # between codes 32 and 48
     save(fig, "datasheet_vout_temp.png",
          "VOUT against temperature at fixed trim codes, 1 mA, %s process and supply\n%s" % (corner, NETLISTS))
 

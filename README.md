@@ -29,7 +29,7 @@ core supply (VDD12).
 
 ## Results
 
-Each figure comes from the CI run of commit 1fc3962 (`.ci/run` in a clean clone, which runs `signoff run`
+Each figure comes from the CI run of commit ad65e3a (`.ci/run` in a clean clone, which runs `signoff run`
 on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
 to build/signoff/rebos/spec/table.md. bg_core and ea_input are simulated from their extracted layouts
 (capacitance only); every other block from its schematic netlist, with the kit's junction areas and
@@ -54,7 +54,7 @@ estimated wire loads. The calibration logic runs in Icarus through ngspice's d_c
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0010 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
 | overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2243 | 1.2282 | 1.2171 | 1.2310 | met |
-| model: real-number model against the transistors, at the code they chose, 0 to 10 mA | at most 2 mV | 0.059 | 0.013 | 0.203 | 0.004 | met |
+| model: real-number model against the transistors, at the code they chose, 0 to 10 mA | at most 2 mV | 0.029 | 0.048 | 0.183 | 0.031 | met |
 | logic_bench: failed checks of the logic's bench around the model (Icarus) | 0 | 0 |  |  |  | met |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | met |
 | flow_violations: routing and DRC violations of the routed logic | 0 | 0 |  |  |  | met |
@@ -65,7 +65,7 @@ Other figures of the same run: the output peaks at 1.2233, 1.2271, 1.2163, 1.230
 slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.2, -0.6 mV;
 the nominal circuit calibrates to code 32 at every corner; the loop crosses over at
 2.15, 1.86, 2.4, 1.62 MHz at 0.1 mA; after a 20 us short VOUT is back
-within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took over 70 minutes on 8 cores (its last step, the planted faults, was still running when this page was written).
+within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took 68.6 minutes on 8 cores (4115 s by its own clock), over the 45 minutes it aims at.
 
 | drawn block | DRC | LVS | own row | area |
 |---|---|---|---|---|
@@ -73,10 +73,10 @@ within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took over 70 minutes on 8 co
 | ea_input | clean | match | lsb, the trim's step at the input: 0.28 to 0.38 mV, met at every corner | 7529.1 um2 |
 
 Both configurations end SIGNOFF PASS. The whole IP's run ends SIGNOFF OPEN: every row is met, and of the
-planted faults the Miller capacitor drawn 1 um by 1 um (phase margin 17.4 degrees at slow_cold), the cut
-emitter strap of bg_core (its own configuration) and the decision stored in the wrong bit (7919 failures)
-each turn their row from pass to fail in that run; the R1 of bg_core drawn 3 % long (model row) was still
-running when this page was written (err_mv 14.0 mV at tt in a run of its own); the Miller capacitor drawn to VSS is not caught and stays in
+planted faults the Miller capacitor drawn 1 um by 1 um (phase margin 17.4 degrees at slow_cold, 0.1 mA),
+the cut emitter strap of bg_core (its own configuration), R1 of bg_core drawn 3 % long (err_mv 13.97,
+10.67, 18.98, 18.91 mV against 2 mV) and the decision stored in the wrong bit (7919 failures) each turn
+their row from pass to fail in that run; the Miller capacitor drawn to VSS is not caught and stays in
 `signoff/pending` as a listed miss.
 
 Only a run whose last line is SIGNOFF PASS is signed off. The whole IP is not: its run ends with SIGNOFF
@@ -99,7 +99,7 @@ Verilog, OpenROAD-flow-scripts in $FLOW_HOME and the `signoff` command), two com
 benches too long for CI (a 1 ms VDD33 ramp, VDD33 dips after DONE, the trim held from -40 to 125 C),
 `make datasheet` runs the datasheet benches (vout_temp, vout_load) at typical and draws the curves of
 doc/datasheet.md from them and from a sign-off run's folder (`RUN=...`, default build/signoff/rebos/spec), and
-`make signoff` runs the whole sign-off, which takes about 50 minutes on 8 cores. CI (`.ci/run`) runs the
+`make signoff` runs the whole sign-off, which takes about 65 minutes on 8 cores. CI (`.ci/run`) runs the
 build, the tests and the sign-off. The layout scripts and the layout rules need KLayout's Python module
 (`$PYTHON_EXE`, python3 if unset).
 
@@ -271,15 +271,16 @@ The row `model` (command bench `benches/model_bench.py`) runs the whole IP with 
 the code it chose and VOUT at 0, 1 and 10 mA, runs the model at that code, the corner's temperature and
 supply and the same loads, and prints err_mv, the largest difference.
 
-Runs of `signoff sim signoff/rebos.toml model --corner C`, one corner at a time, bg_core and ea_input
-extracted and the rest schematic, at commit 59acc40 (the model of d8562a7): the transistors chose code 32 at each corner, and err_mv is 0.059 (tt), 0.013
-(slow_cold), 0.203 (fast_hot) and 0.004 mV (slow_hot). Before the out_stage draw on eo was modelled the
-earlier runs of the same bench gave 0.55, 0.32, 1.02 and 0.84 mV. The whole of CI has not been run with the model.
+In the CI run of ad65e3a (bg_core and ea_input extracted, the rest schematic) the transistors chose code
+32 at each corner, and err_mv is 0.029 (tt), 0.048 (slow_cold), 0.183 (fast_hot) and 0.031 mV (slow_hot).
+The deck sets rshunt 1e11 for the extracted core's capacitance-only nets (doc/failures.md, "The model bench
+timed out under the planted R1 fault"). Before the out_stage draw on eo was modelled, runs of the same
+bench gave 0.55, 0.32, 1.02 and 0.84 mV (`signoff sim`, one corner at a time).
 Against `signoff sim signoff/rebos.toml drift --corner tt` (the whole IP at code 32, -40 to 125 C, the
 same netlists), the model at tt is within 0.22 mV at every temperature of that bench (0.09 mV or less
 from -40 to 100 C), with no parameter taken from that bench. The planted fault
-`tests/faults/bg_core_r1_long.patch` (R1 drawn 3 % long) takes the transistors' VOUT at tt to 1.1872 V
-and err_mv to 14.0 mV (one `signoff sim` run of a patched copy at tt; `--only faults` not run).
+`tests/faults/bg_core_r1_long.patch` (R1 drawn 3 % long) takes err_mv to 13.97, 10.67, 18.98 and
+18.91 mV (tt, slow_cold, fast_hot, slow_hot) in the faults step of the same CI run.
 
 ## Known limits
 
@@ -308,10 +309,15 @@ and err_mv to 14.0 mV (one `signoff sim` run of a patched copy at tt; `--only fa
 
 ## Not done yet
 
-- The datasheet's VOUT against temperature has codes 32 and 48 only: below code 32 the operating point at
-  -40 C did not converge (doc/failures.md).
+- The datasheet's VOUT against temperature has codes 32, 48 and 63, none below mid-scale: below code 32
+  the operating point at -40 C does not converge (doc/failures.md).
 - The planted Miller capacitor drawn to VSS is not caught (a listed miss in `signoff/pending`).
 - The stretch row vout_mismatch misses at fast_hot and slow_hot (the core's npn spread, which the trim
   cannot see).
 - The runs of `make long` were rerun at tt only on the circuit before the bias_ok comparators were
   enlarged; the other corners are not run.
+- The stability run at slow_cold and 10 mA finds its operating point only through ngspice's transient
+  fallback (signoff's note in the CI run of ad65e3a); its phase margin, 94.7 degrees, agrees with earlier
+  runs that converged directly, but the cause is not solved (doc/failures.md).
+- CI takes 68.6 minutes on 8 cores (ad65e3a), over its aim of 45 minutes; the offset row alone
+  simulates the whole IP 40 times (10 samples at four corners), about six minutes a run.

@@ -82,7 +82,7 @@ rebos_cal runs the sequence of architecture.md, "Operating sequence (rebos_cal, 
 ## Characteristics
 
 Every row of the sign-off at each corner, with its limit and its margin (in brackets: the distance from the
-worst value to the limit, positive where the row is met). All figures are from the CI run of commit 1fc3962
+worst value to the limit, positive where the row is met). All figures are from the CI run of commit ad65e3a
 (`.ci/run` in a clean clone: `signoff run` on signoff/rebos.toml; its outputs are
 build/signoff/rebos/spec/values.csv and table.md), the run whose figures README.md "Results" lists. In that
 run bg_core and ea_input are simulated from their extracted layouts (capacitance only) and every other
@@ -105,7 +105,7 @@ are printed and gate nothing.
 | iq: VDD33 current, no load, after calibration | at most 180 uA | 168.7 (+11.3) |  |  |  |
 | bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 (+19.6) | 1.38 (+18.6) | 0.00 (+20.0) | 0.00 (+20.0) |
 | drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 (+13.6) |  |  |  |
-| model: real-number model against the transistors | at most 2 mV | 0.059 (+1.941) | 0.013 (+1.987) | 0.203 (+1.797) | 0.004 (+1.996) |
+| model: real-number model against the transistors | at most 2 mV | 0.029 (+1.971) | 0.048 (+1.952) | 0.183 (+1.817) | 0.031 (+1.969) |
 | logic_bench: failed checks of the logic's bench around the model | 0 | 0 (+0) |  |  |  |
 | logic_reset: outputs unknown after reset | 0 | 0 (+0) |  |  |  |
 | flow_violations: routing and DRC violations of the routed logic | 0 | 0 (+0) |  |  |  |
@@ -133,18 +133,18 @@ bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row
 Each curve comes from a simulation of the whole IP (transistors) with bg_core and ea_input from their
 extracted layouts (capacitance only) and every other block from its schematic netlist. The pictures are
 written by `tools/plot_datasheet.py` (`make datasheet`). The psrr, load step, start-up and offset pictures
-come from the CI run of 1fc3962, the run of the table above. The two pictures against temperature and load
-come from development runs at tt, `signoff sim signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`,
-on the circuit of commit 5545f07, before the bias_ok comparators of ptat_bias were enlarged (which act only
-at start-up and do not enter these DC operating points; not rerun).
+come from the CI run of ad65e3a, the run of the table above. The two pictures against temperature and load
+come from `make datasheet` in the clone of that run, after it (`signoff sim signoff/rebos.toml BENCH
+--corner tt --out build/sheet/BENCH`, the same netlists).
 
-![VOUT against temperature at codes 32 and 48](datasheet_vout_temp.png)
+![VOUT against temperature at codes 32, 48 and 63](datasheet_vout_temp.png)
 
-VOUT against temperature at 1 mA, at fixed trim codes 32 and 48 (bench vout_temp, tt: tt process,
-3.3 V, VDD12 1.2 V), from DC operating points every 15 C. At code 32 VOUT goes from 1.2007 V at -40 C through 1.2012 V at 5 C to 1.1980 V at
-125 C, 3.25 mV in all (CI's drift row, on 8 temperatures: 16.4 ppm/C); code 48 sits 56 mV higher and
-moves 2.53 mV. A curve below mid-scale (code 16)
-is missing: at codes 16, 20 and 24 the operating point at -40 C did not converge (see benches/vout_temp.sp).
+VOUT against temperature at 1 mA, at fixed trim codes 32, 48 and 63 (bench vout_temp, tt: tt process,
+3.3 V, VDD12 1.2 V), from DC operating points every 15 C. At code 32 VOUT goes from 1.2007 V at -40 C
+through 1.2012 V at 5 C to 1.1980 V at 125 C, 3.25 mV in all (CI's drift row, on 8 temperatures:
+16.4 ppm/C); code 48 sits 56 mV higher and moves 2.53 mV, code 63 sits 108 mV higher and moves 1.79 mV.
+No curve below mid-scale is shown: at codes 0, 8, 16, 20 and 24 the operating point at -40 C did not
+converge (see benches/vout_temp.sp and doc/failures.md).
 
 ![VOUT against load](datasheet_vout_load.png)
 
@@ -154,22 +154,22 @@ load and 1.20103 V at 10 mA, 0.09 mV apart, from DC operating points.
 ![PSRR against frequency](datasheet_psrr.png)
 
 Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 78.4 dB at DC and 35.2 dB at 100 kHz,
-in the CI run of 1fc3962.
+in the CI run of ad65e3a.
 
 ![Load step](datasheet_loadstep.png)
 
 VOUT for a load step from 1 to 10 mA at 10 us and back at 30 us, 100 ns edges, 50 pF, code 32 (bench
-loadstep, tt): dv_mv 59.2 mV in the CI run of 1fc3962.
+loadstep, tt): dv_mv 59.2 mV in the CI run of ad65e3a.
 
 ![Start-up with DONE](datasheet_startup.png)
 
 Power-up, calibration and regulation with the logic (bench rail, tt): VDD33 ramps in 10 us, EN rises at
-1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of 1fc3962); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
+1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of ad65e3a); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
 
 ![Offset before and after calibration](datasheet_offset.png)
 
 The amplifier's input offset over the 10 fixed-seed mismatch samples at each corner (bench offset, the CI
-run of 1fc3962): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
+run of ad65e3a): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
 sample's log), and after calibration the magnitude |V(a) - V(b)| in regulation (row vos_residual, from
 values.csv), against its limit of 0.6 mV.
 
@@ -177,8 +177,8 @@ values.csv), against its limit of 0.6 mV.
 
 | block | area | basis |
 |---|---|---|
-| bg_core | 23513 um2 | drawn cell (CI of 1fc3962, signoff/bg_core.toml, bg_core.area_um2) |
-| ea_input | 7529.1 um2 | drawn cell (CI of 1fc3962, signoff/ea_input.toml, ea_input.area_um2) |
+| bg_core | 23513 um2 | drawn cell (CI of ad65e3a, signoff/bg_core.toml, bg_core.area_um2) |
+| ea_input | 7529.1 um2 | drawn cell (CI of ad65e3a, signoff/ea_input.toml, ea_input.area_um2) |
 | other analog blocks | about 83000 um2 | estimate from device sizes, not drawn |
 | rebos_cal | about 3000 um2 | estimate, not synthesised |
 | whole IP | about 0.12 mm2 | sum; the estimated parts dominate |
@@ -225,6 +225,6 @@ characterised: use the model for the sequence, the code and the DC output, not f
 
 How close it is: the row model runs the whole IP with rebos_cal, reads the code that the transistors chose
 and VOUT at 0, 1 and 10 mA, runs the model at that code and the same conditions, and prints err_mv, the
-largest difference (limit 2 mV): 0.059 (tt), 0.013 (slow_cold), 0.203 (fast_hot) and 0.004 mV (slow_hot)
-in the CI run of 1fc3962, with code 32 at each corner. `make model CORNER=... CODE=... TEMP_C=... VDD33=...` runs the model alone;
+largest difference (limit 2 mV): 0.029 (tt), 0.048 (slow_cold), 0.183 (fast_hot) and 0.031 mV (slow_hot)
+in the CI run of ad65e3a, with code 32 at each corner. `make model CORNER=... CODE=... TEMP_C=... VDD33=...` runs the model alone;
 `make model CORNER=tt CAL=1` lets rebos_cal search the code around it.

@@ -288,7 +288,8 @@ signoff/rebos.toml stability --corner slow_cold --at iload=100u,10m`), against 9
 of d4b09db; the same command with 1e11 again gave no value.
 In the CI run of 1fc3962 the stability run at slow_cold and 10 mA found its operating point only by
 ngspice's transient fallback (signoff notes that a node may then float or be unsettled); it gave VOUT
-1.2068 V and a phase margin of 94.7 degrees, against 94.9 in the CI of d4b09db. Not solved.
+1.2068 V and a phase margin of 94.7 degrees, against 94.9 in the CI of d4b09db. The CI run of ad65e3a
+again needed the fallback there and gave 94.7 degrees. Not solved.
 
 ## The model bench timed out under the planted R1 fault
 In the CI run of a743991 the planted fault bg_core_r1_long (R1 drawn 3 % long) gave the model row no value
