@@ -237,7 +237,7 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R10
      - CI wall time
-     - 68.6 minutes (4115 s) for the whole of .ci/run on 8 cores, alone, with the model, logic and flow
+     - 68.6 minutes (4115 s; 74.2 minutes in the CI of 618e069) for the whole of .ci/run on 8 cores, alone, with the model, logic and flow
        benches and four planted faults; 47.6 minutes in the CI of 642bbcf before them; against an aim of
        45 minutes
      - CI

@@ -65,7 +65,8 @@ Other figures of the same run: the output peaks at 1.2233, 1.2271, 1.2163, 1.230
 slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.2, -0.6 mV;
 the nominal circuit calibrates to code 32 at every corner; the loop crosses over at
 2.15, 1.86, 2.4, 1.62 MHz at 0.1 mA; after a 20 us short VOUT is back
-within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took 68.6 minutes on 8 cores (4115 s by its own clock), over the 45 minutes it aims at.
+within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took 68.6 minutes on 8 cores (4115 s by its own clock), over the 45 minutes it aims at; the CI
+run of 618e069 (documents and pictures changed) gave the same values.csv, row for row, in 74.2 minutes.
 
 | drawn block | DRC | LVS | own row | area |
 |---|---|---|---|---|
@@ -318,5 +319,5 @@ from -40 to 100 C), with no parameter taken from that bench. The planted fault
 - The stability run at slow_cold and 10 mA finds its operating point only through ngspice's transient
   fallback (signoff's note in the CI run of ad65e3a); its phase margin, 94.7 degrees, agrees with earlier
   runs that converged directly, but the cause is not solved (doc/failures.md).
-- CI takes 68.6 minutes on 8 cores (ad65e3a), over its aim of 45 minutes; the offset row alone
+- CI takes 68.6 and 74.2 minutes on 8 cores (ad65e3a, 618e069), over its aim of 45 minutes; the offset row alone
   simulates the whole IP 40 times (10 samples at four corners), about six minutes a run.
