@@ -1,9 +1,9 @@
 vout_temp: output against temperature at a fixed trim code, for the datasheet
-* The code is held as by the logic after a search (fixed.inc); make datasheet runs it at codes 32, 48
-* and 63 (--at code=32,48,63). Operating points from -40 to 125 C in 15 C steps, as in drift. Writes vout_temp.dat
-* (temperature, VOUT) in the run folder. Below code 32 (trim5 low: codes 0, 8, 16, 20, 24 tried at tt) the
-* operating point at -40 C fails every stepping method; the transient operating point that ngspice falls
-* back to had not ended when stopped after about 10 minutes.
+* The code is held as by the logic after a search (fixed.inc); make datasheet runs it at codes 32,
+* 48 and 63 (--at code=32,48,63). Operating points from -40 to 125 C in 15 C steps, as in drift. Writes
+* vout_temp.dat (temperature, VOUT) in the run folder. Below code 32 (trim5 low: codes 0, 8, 16, 20, 24
+* tried at tt) the operating point at -40 C fails every stepping method; the transient operating point
+* that ngspice falls back to had not ended when stopped after about 10 minutes.
 .include $ROOT/design/error_amp.spice
 .include $ROOT/design/rebos.spice
 .include $ROOT/benches/fixed.inc

@@ -274,8 +274,9 @@ supply and the same loads, and prints err_mv, the largest difference.
 In the CI run of ad65e3a (bg_core and ea_input extracted, the rest schematic) the transistors chose code
 32 at each corner, and err_mv is 0.029 (tt), 0.048 (slow_cold), 0.183 (fast_hot) and 0.031 mV (slow_hot).
 The deck sets rshunt 1e11 for the extracted core's capacitance-only nets (doc/failures.md, "The model bench
-timed out under the planted R1 fault"). Before the out_stage draw on eo was modelled, runs of the same
-bench gave 0.55, 0.32, 1.02 and 0.84 mV (`signoff sim`, one corner at a time).
+timed out under the planted R1 fault"). Before the out_stage draw on eo was modelled (the model before that of
+d8562a7), runs of the same bench gave 0.55, 0.32, 1.02 and 0.84 mV (`signoff sim`, one corner at a time,
+on the same views).
 Against `signoff sim signoff/rebos.toml drift --corner tt` (the whole IP at code 32, -40 to 125 C, the
 same netlists), the model at tt is within 0.22 mV at every temperature of that bench (0.09 mV or less
 from -40 to 100 C), with no parameter taken from that bench. The planted fault

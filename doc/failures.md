@@ -300,7 +300,7 @@ same deck, rerun alone here, crawled through the supply ramp: its first 4 us too
 bodies of its rppd strips (net names at the strips' origins), tied to ground by 1e15 ohm, and the
 configuration's rshunt of 1e12 left them ill-conditioned. Fix: the model deck sets rshunt 1e11 (the first
 8 us then took 50 s). 1e10 was faster still (38 s) but moved VOUT by up to 0.37 mV (err_mv 0.38 mV at
-slow_cold), and was not kept. With 1e11 (`signoff sim signoff/rebos.toml model --corner C`, one clone for
-each corner and one for each corner with the fault's patch applied): err_mv 0.029, 0.048, 0.183, 0.031 mV
+slow_cold), and was not kept. With 1e11 (`signoff sim signoff/rebos.toml model --corner C`, one git worktree
+for each corner and one for each corner with the fault's patch applied): err_mv 0.029, 0.048, 0.183, 0.031 mV
 on the nominal layout (tt, slow_cold, fast_hot, slow_hot), and 13.97, 10.67, 18.98, 18.91 mV with the fault,
 whose run at slow_hot took about 8.5 minutes.
