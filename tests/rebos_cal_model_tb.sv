@@ -2,7 +2,7 @@
 
 `timescale 1ns / 1ps
 
-// Every expected value comes from architecture.md, "Operating sequence", and rebos_cal's
+// Every expected value comes from the REBOS datasheet, "Operating sequence and timing", and rebos_cal's
 // header: bias_ok and sign through two flops, WAIT_BIAS = 20, five cycles a bit, one
 // parked cycle of release, WAIT_SETTLE = 16. Clock edges are counted from the first
 // rising edge that sees bias_ok change (edge 1).

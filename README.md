@@ -119,7 +119,7 @@ Its last line is its verdict.
 | EN | input | VDD12 | high enables; low resets the logic and parks the output |
 | CLK | input | VDD12 | 1 MHz bench clock for the calibration |
 | SKIP | input | VDD12 | high skips the search and regulates at mid-scale code |
-| DONE | output | VDD12 | high once VOUT is calibrated and settled; held until EN falls |
+| DONE | output | VDD12 | high once the search has run and the loop has settled for 16 cycles after release; low while bias_ok is low; reports the calibration, not a good output (with VOUT shorted it rises while the current limit holds VOUT low) |
 
 ## Operation
 
@@ -191,7 +191,7 @@ VB = VBE1 + (RA/R1) VT ln 8, the zero-TC bandgap of about 1.037 V; the tap lifts
 the configuration's command benches.
 
 The logic bench (tests/rebos_cal_model_tb.sv) joins rebos_cal to the real-number model and holds every
-clock edge to the sequence of architecture.md ("Operating sequence"): each code 0 to 63 as the answer,
+clock edge to the sequence of the datasheet ("Operating sequence and timing"): each code 0 to 63 as the answer,
 with the model's offset at that code's null and 0.48 LSB either side of it, offsets beyond either end of
 the range, SKIP, EN falling at every edge from before bias_ok to after DONE and while parked after DONE,
 bias_ok lost at every edge from bias_ok to three edges before DONE (a new search follows; a later

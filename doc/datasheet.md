@@ -32,7 +32,7 @@ What the designer must know before use:
 | EN | input | VDD12 | high enables; low resets the logic, turns the bias off and parks the output |
 | CLK | input | VDD12 | 1 MHz clock of the calibration |
 | SKIP | input | VDD12 | high: no search, the trim stays at mid-scale code 32 (test and fast start) |
-| DONE | output | VDD12 | high once VOUT is calibrated and settled; low while bias_ok is low |
+| DONE | output | VDD12 | high once the search has run and the loop has settled for 16 cycles after release; low while bias_ok is low; reports the calibration, not a good output (see "Operating sequence and timing") |
 
 Inside, the analog top `rebos` (SPICE, design/rebos.spice) has the ports `VDD33 VSS VOUT VDD12 en cal eq park
 trim0 .. trim5 sign bias_ok`, and the logic `rebos_cal` (rtl/rebos_cal.sv) joins them to the pins.
@@ -54,21 +54,30 @@ tt (tt, 3.3 V, 27 C, VDD12 1.2 V); slow_cold (ss, 3.0 V, -40 C, passives wcs, VD
 
 ## Operating sequence and timing
 
-rebos_cal runs the sequence of architecture.md, "Operating sequence (rebos_cal, CLK = 1 MHz)":
+rebos_cal (rtl/rebos_cal.sv) runs this sequence on the 1 MHz clock. bias_ok and sign reach it through two
+flops each.
 
 1. EN low: logic in reset, bias off, amplifier output and follower gate parked at VSS, trim at code 32,
    DONE low.
 2. EN high: the bias starts. The logic waits for bias_ok (bias present and VDD33 above 2.7 V), then 20
-   cycles. If bias_ok falls before DONE, the sequence starts again here.
+   cycles (WAIT_BIAS). If bias_ok falls before DONE, the sequence starts again here.
 3. Search: the amplifier's inputs both go to vcm, its Miller capacitor is switched out and a half-LSB unit
    is on. For bit 5 down to 0: set the bit, equalise stage 1 for one cycle, wait three cycles, sample the
    sign through two flops, keep or clear the bit. Five cycles a bit, 30 in all. SKIP leaves this step out.
 4. Release in two steps: one cycle with the inputs back on the core and the parks still closed, then the
    parks open. A 0.2 uA start current into the core lets the amplifier lift the follower gate; a detector on
    VOUT cuts it once VOUT passes about 0.7 V.
-5. DONE rises 16 cycles after release. The code then holds until EN falls, whatever bias_ok does. DONE is the
-   held flag and the synchronised bias_ok; after bias_ok returns, the two-step release runs again with the
-   held code and DONE rises again 19 cycles later.
+5. DONE rises 16 cycles (WAIT_SETTLE) after the parks open. The code then holds until EN falls, whatever
+   bias_ok does. DONE is the held flag and the synchronised bias_ok. While bias_ok is low after DONE, stage 1
+   is equalised and the parks close; after bias_ok returns, the two-step release runs again with the held
+   code and DONE rises again 19 cycles later (two flops, one parked cycle, WAIT_SETTLE).
+6. Overload: a short on VOUT is held at the current limit (15 to 40 mA), and a detector on VOUT pulls the
+   follower gate down as the short is released, so that VOUT returns without rising above 1.26 V.
+
+DONE reports that the calibration has run and the loop is released. It does not report a good output: in a
+run with VOUT shorted to VSS through 10 ohm from power-up, DONE rose as usual while the current limit held
+VOUT low (bench done_short, see "Characteristics"). A chip that must know that VOUT is in regulation needs
+its own VOUT monitor.
 
 | step | cycles of CLK | time at 1 MHz |
 |---|---|---|
@@ -217,7 +226,7 @@ end
 ```
 
 Give CORNER as a literal: Icarus passes a string parameter to an instance only as a literal. The model
-holds the core's equations (architecture.md, "The core": VBG, the tap, the offset gain G), the trimmed
+holds the core's equations (section "Model equations" below: VBG, the tap, the offset gain G), the trimmed
 amplifier in regulation with its supply rejection and the load's effect, the comparator that the search
 reads while cal is high, bias_ok after enable with its VDD33 thresholds, the parked output, the rise after
 release and the current limit. The rise after release and its settling are fixed model choices, not
