@@ -207,6 +207,13 @@ signoff/rebos.toml stability --corner tt` on a patched schematic copy) and 18.5 
 0.1 mA (the fault's run in `signoff run signoff/rebos.toml --only faults`, extracted core). A switch
 S_cc driven by cal_h in place of cal_hb also tripped (7.9 degrees at tt) and was not chosen.
 
+The regulator's phase margin under the fault stays at 56.9 degrees at tt (crossover 8.1 MHz against
+2.1 MHz), but the amplifier's own phase margin at 20 dB of closed-loop gain (ea_ac's pm20_deg, 2 pF on eo)
+falls from 72.0, 75.2, 67.1 and 75.4 degrees (tt, slow_cold, fast_hot, slow_hot) to 6.2, 7.4, 4.8 and
+8.6 degrees (`signoff sim signoff/rebos.toml ea_ac --corner C` on 6128b0c, nominal and on a patched copy,
+ea_input extracted). The row ea_pm (at least 45 degrees at every corner) now holds that figure, and the
+fault names it; the listed miss is gone.
+
 ## Calibration logic: bench and flow
 Met while the logic's bench around the model and its OpenROAD flow were built (runs of `signoff sim
 signoff/rebos.toml flow --corner tt` and `logic`, and `make gates`):
