@@ -32,3 +32,21 @@ Xana VDD33 VSS VOUT VDD12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sig
 Xlev VDD12 VSS en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 rebos_levels code={code}
 Xana VDD33 VSS VOUT VDD12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sign bias_ok vg vg_o rebos_core
 .ends
+
+* the same with the trim levels driven by the bench (s0 to s5, bit 0 first, 0 or VDD12), through the same
+* buffers: a code the bench can step in time
+.subckt rebos_stepped VDD33 VSS VOUT VDD12 s0 s1 s2 s3 s4 s5
+Vlo lo VSS 0
+Vhi hi VSS {vdd12}
+Xb_en en hi VDD12 VSS sg13g2_buf_1
+Xb_cal cal lo VDD12 VSS sg13g2_buf_1
+Xb_eq eq lo VDD12 VSS sg13g2_buf_1
+Xb_park park lo VDD12 VSS sg13g2_buf_1
+Xb_t0 trim0 s0 VDD12 VSS sg13g2_buf_1
+Xb_t1 trim1 s1 VDD12 VSS sg13g2_buf_1
+Xb_t2 trim2 s2 VDD12 VSS sg13g2_buf_1
+Xb_t3 trim3 s3 VDD12 VSS sg13g2_buf_1
+Xb_t4 trim4 s4 VDD12 VSS sg13g2_buf_1
+Xb_t5 trim5 s5 VDD12 VSS sg13g2_buf_1
+Xana VDD33 VSS VOUT VDD12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sign bias_ok rebos
+.ends

@@ -23,9 +23,10 @@ run loopgain python3 -m unittest -v tests.test_loopgain
 # reading of the OpenROAD flow's reports
 run flow_reports python3 -m unittest -v tests.test_flow_reports
 
-# figures read out of logs (model bench, characterisation)
+# figures read out of logs (model benches, characterisation)
 run figures python3 -m unittest -v tests.test_figures
 run characterise_fits python3 -m unittest -v tests.test_characterise
+run model_check python3 -m unittest -v tests.test_model_check
 
 # reading of the datasheet script (no matplotlib)
 run plot_datasheet python3 -m unittest -v tests.test_plot_datasheet
