@@ -36,6 +36,9 @@ module rebos_model_tb;
 
   initial begin
     #1;
+    // the corner's own temperature and supply, where the residual below has no supply term
+    u_model.temp_c = u_model.T0_C;
+    u_model.vdd33  = u_model.VDD0;
     foreach (vos_set[i]) begin
       u_model.vos = vos_set[i];
       en = 1'b0;
