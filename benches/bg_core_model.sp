@@ -1,7 +1,8 @@
 bg_core_model: the core's figures for the model, the loop closed by an ideal amplifier
 * As bg_core_alone (vcas from a source, start switch off, 1 uA from ib_st, 1 mA load), with a set a - b
 * (dab) to read the offset gain G, a raised supply (dvdd) to read its DC rejection, and the corner's
-* process at -40, 27 and 125 C for the temperature law of VBE1.
+* process at -40, 27 and 125 C for the temperature law of VBE1 and for VOUT against a - b out to +-10 mV,
+* the span of the trim.
 .param dab = 0
 .param dvdd = 0
 Vsup vdd 0 pwl(0 0 5u {vdd + dvdd})
@@ -55,36 +56,59 @@ let psr_dc = ((v_sup - 1.2) * 1e6 - $v0s) * 1e-6 / 0.1
 echo "psr_dc = $&psr_dc"
 alterparam dvdd = 0
 reset
-* VBE1 = vb - a, a and the tap at -40, 27 and 125 C; option temp then tran, since reset restores the deck's temperature
-option temp=-40
-tran 10n 40u
-meas tran vb_cold find v(x1.vb) at=40u
-meas tran a_cold find v(a) at=40u
-meas tran vout_cold find v(vout) at=40u
-let vbe = vb_cold - a_cold
-echo "vbe1_cold_v = $&vbe"
-echo "a_cold_v = $&a_cold"
-echo "vbg_cold_v = $&vb_cold"
-echo "vout_cold_v = $&vout_cold"
-option temp=27
-tran 10n 40u
-meas tran vb_room find v(x1.vb) at=40u
-meas tran a_room find v(a) at=40u
-meas tran vout_room find v(vout) at=40u
-let vbe = vb_room - a_room
-echo "vbe1_room_v = $&vbe"
-echo "a_room_v = $&a_room"
-echo "vbg_room_v = $&vb_room"
-echo "vout_room_v = $&vout_room"
-option temp=125
-tran 10n 40u
-meas tran vb_hot find v(x1.vb) at=40u
-meas tran a_hot find v(a) at=40u
-meas tran vout_hot find v(vout) at=40u
-let vbe = vb_hot - a_hot
-echo "vbe1_hot_v = $&vbe"
-echo "a_hot_v = $&a_hot"
-echo "vbg_hot_v = $&vb_hot"
-echo "vout_hot_v = $&vout_hot"
+* At -40, 27 and 125 C: VBE1 = vb - a, a, VBG and the tap at a - b = 0, then VOUT's move for a - b = -10,
+* -5, 5 and 10 mV (dv_cold_m10_mv ...), the offset gain's curvature; option temp after reset, since reset
+* restores the deck's temperature
+set v = _v
+foreach t -40 27 125
+  if $t = -40
+    set k = _cold
+  end
+  if $t = 27
+    set k = _room
+  end
+  if $t = 125
+    set k = _hot
+  end
+  alterparam dab = 0
+  reset
+  option temp=$t
+  tran 10n 40u
+  meas tran vbt find v(x1.vb) at=40u
+  meas tran ae find v(a) at=40u
+  meas tran vot find v(vout) at=40u
+  let vbe = vbt - ae
+  * names put together from parts: ngspice reads $k_v as one variable
+  echo "vbe1$k$v = $&vbe"
+  echo "a$k$v = $&ae"
+  echo "vbg$k$v = $&vbt"
+  echo "vout$k$v = $&vot"
+  let vou = (vot - 1.2) * 1e6
+  set vos = "$&vou"
+  foreach d -10 -5 5 10
+    if $d = -10
+      set n = _m10_mv
+      alterparam dab = -10m
+    end
+    if $d = -5
+      set n = _m5_mv
+      alterparam dab = -5m
+    end
+    if $d = 5
+      set n = _p5_mv
+      alterparam dab = 5m
+    end
+    if $d = 10
+      set n = _p10_mv
+      alterparam dab = 10m
+    end
+    reset
+    option temp=$t
+    tran 10n 40u
+    meas tran vod find v(vout) at=40u
+    let dv = ((vod - 1.2) * 1e6 - $vos) * 1e-3
+    echo "dv$k$n = $&dv"
+  end
+end
 .endc
 .end

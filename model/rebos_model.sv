@@ -1,18 +1,32 @@
 // REBOS real-number model: core, trimmed amplifier, output stage, bias
 //
-// The equations of architecture.md, section "The core", with one parameter set a corner
-// (rebos_params.svh, written by tools/characterise.py from the block benches):
+// One parameter set a corner (rebos_params.svh, written by tools/characterise.py from the block
+// benches). T in kelvin, T0 the corner's temperature, dt = T - T0 in K.
+//
+// The core: Q1 (16 units) and Q2 (128 units) are emitter followers on a tap of VOUT. Q1's emitter a sits
+// on RA, Q2's emitter on R1 over RB, with b between R1 and RB (RA = RB). The amplifier holds a - b, so
+// at a = b the current is VT ln 8 / R1 a side and the bases sit at VBG; the tap lifts VBG to VOUT:
 //
 //   VT    = k T / q
 //   VBE1  = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0)            Q1 at I = VT ln 8 / R1
-//   VBG   = VBE1 + (RA/R1) VT ln 8
-//   VOUT  = (1 + Rt/Rb) VBG + G (a - b)                                  the tap, and the offset gain
-//   RA/R1 and Rt/Rb are effective ratios, quadratic in T about T0 (the core read at three temperatures)
-//   LSB   = LSB_0 (1 + TC1 (T - T0) + TC2 (T - T0)^2)                     the trim step
-//   a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0          the amplifier holds a - b
-//           + R_EO I_VG + PSR_EA (VDD33 - VDD0)                          out_stage's draw on eo, the supply
-//   I_VG  = IVG_1M + IVG_SLOPE (iload - 1 mA)                            class-AB bias, rise detector
-//   eo    = VOUT + VGS(iload)                                            the follower's gate
+//   a     = (RA/R1) VT ln 8                                            Q1's emitter at a = b
+//   VBG   = VBE1 + a
+//   VOUT  = (1 + Rt/Rb) VBG + G a PHI((a - b) / a)                      the tap, and the offset's share
+//   PHI(x) = x + K2 x^2 + K3 x^3 + K4 x^4
+//   RA/R1, Rt/Rb and G are effective, each quadratic in dt (the core read at -40, 27 and 125 C).
+//   An offset moves both emitter currents in proportion to (a - b) / a, so VOUT bends with it by one
+//   law at every temperature: at code 0 (a - b = -10.7 mV) G a PHI lies 2.9 mV below G (a - b) (tt,
+//   27 C), more when cold, where a is smaller.
+//
+// The amplifier in regulation holds
+//   a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0 + R_EO I_VG + PSR_EA (VDD33 - VDD0)
+//   LSB   = LSB_0 (1 + TC1 dt + TC2 dt^2)                               the trim step, one for all codes
+//   I_VG  = IVG_1M + IVG_SLOPE (iload - 1 mA)                          out_stage's draw on vg
+//   eo    = 1.2 V + VGS(iload)                                         the follower's gate
+//   VGS   = VGS_1M + VGS_SLOPE ln((iload + I_FQ) / (1 mA + I_FQ))
+// The DAC steers binary-weighted unit currents between the two sides of the input pair, and each of its
+// 63 steps lies within 0.3 % of their mean, so the trim term is linear in the code. Its unit current
+// comes from ptat_bias's zero-TC output, and so does LSB here.
 //
 // plus the core's own DC supply rejection PSR_CORE, the current limit, bias_ok after enable, the rise
 // of VOUT after the parks open, and the comparator that the calibration reads while cal is high.
@@ -46,10 +60,15 @@ module rebos_model #(parameter string CORNER = "tt") (
   localparam real VOUT_NOM = 1.2;       // eo taken at the nominal output, a small term
 
   // ---- Static equations ----
-  real t_k, t0_k, vt, dt, vbe1, ra_r1, rt_rb, vbg, voff, vab, vgs, eo, i_vg, vout_dc;
+  real t_k, t0_k, vt, dt, vbe1, ra_r1, rt_rb, g_ab, a_bal, vbg, voff, vab, vgs, eo, i_vg, vout_dc;
 
   function automatic real code_term(input logic [5:0] c);
     return (real'(c) - 32.0);
+  endfunction
+
+  // the core's response to a - b, in units of a
+  function automatic real phi(input real x);
+    return x + K2 * x * x + K3 * x * x * x + K4 * x * x * x * x;
   endfunction
 
   always @* begin
@@ -62,8 +81,10 @@ module rebos_model #(parameter string CORNER = "tt") (
     dt    = temp_c - T0_C;
     ra_r1 = RA_R1 * (1.0 + KRA1 * dt + KRA2 * dt * dt);
     rt_rb = RT_RB * (1.0 + KRT1 * dt + KRT2 * dt * dt);
-    // bandgap: VBE1 plus the ΔVBE term
-    vbg  = vbe1 + ra_r1 * vt * $ln(8.0);
+    g_ab  = G_AB * (1.0 + KG1 * dt + KG2 * dt * dt);
+    // bandgap: VBE1 plus the ΔVBE term, which is a
+    a_bal = ra_r1 * vt * $ln(8.0);
+    vbg   = vbe1 + a_bal;
     // trim step at this temperature
     lsb  = LSB_0 * (1.0 + LSB_TC1 * dt + LSB_TC2 * dt * dt);
     // follower gate above VOUT at this load
@@ -73,8 +94,8 @@ module rebos_model #(parameter string CORNER = "tt") (
     voff = VOS_SYS + vos + code_term(trim) * lsb + PSR_EA * (vdd33 - VDD0);
     i_vg = IVG_1M + IVG_SLOPE * (iload - 1.0e-3);
     vab  = voff - (eo - EO_REF) / A0 + R_EO * i_vg;
-    // output: tap gain, offset gain, the core's supply rejection
-    vout_dc = (1.0 + rt_rb) * vbg + G_AB * vab + PSR_CORE * (vdd33 - VDD0);
+    // output: tap gain, the offset's share, the core's supply rejection
+    vout_dc = (1.0 + rt_rb) * vbg + g_ab * a_bal * phi(vab / a_bal) + PSR_CORE * (vdd33 - VDD0);
   end
 
   // ---- Logic levels: an unknown input counts as off, parked, equalised ----

@@ -13,13 +13,18 @@ real KRA2;  // its second-order TC [1/K2], from bg_core_model
 real RT_RB;  // tap: VOUT / VBG - 1 [1], from bg_core_model
 real KRT1;  // its first-order TC about T0 [1/K], from bg_core_model
 real KRT2;  // its second-order TC [1/K2], from bg_core_model
-real G_AB;  // dVOUT / d(a - b) [1], from bg_core_model
+real G_AB;  // dVOUT / d(a - b) at a = b [1], from bg_core_model
+real KG1;  // its first-order TC about T0 [1/K], from bg_core_model
+real KG2;  // its second-order TC [1/K2], from bg_core_model
+real K2;  // VOUT's curvature in (a - b) / a, second order [1], from bg_core_model
+real K3;  // the same, third order [1], from bg_core_model
+real K4;  // the same, fourth order [1], from bg_core_model
 real PSR_CORE;  // dVOUT / dVDD33 of the core [V/V], from bg_core_model
 real PSR_EA;  // amplifier offset / dVDD33 [V/V], from ea_psr
 real VOS_SYS;  // amplifier offset at code 32, inn - inp [V], from ea_dac
 real VOS_CAL;  // the same in calibration [V], from ea_dac
 real EO_REF;  // eo where VOS_SYS was read [V], from ea_dac
-real LSB_0;  // trim step (v63 - v0) / 63 [V], from ea_dac
+real LSB_0;  // trim step (v63 - v0) / 63 at T0, fed by ptat_bias [V], from ea_lsb_temp
 real LSB_TC1;  // its first-order TC about T0 [1/K], from ea_lsb_temp
 real LSB_TC2;  // its second-order TC [1/K2], from ea_lsb_temp
 real HALF_LSB;  // half-LSB unit during cal [LSB], from ea_dac
@@ -58,14 +63,19 @@ initial begin
     KRT1 = 1.370695e-05;
     KRT2 = 1.162081e-08;
     G_AB = 10.596;
+    KG1 = 1.688414e-05;
+    KG2 = -1.291819e-08;
+    K2 = -0.7232257;
+    K3 = 6.070753;
+    K4 = -54.03433;
     PSR_CORE = 6.86668e-16;
     PSR_EA = 1.26264e-05;
     VOS_SYS = 1.75512e-05;
     VOS_CAL = 1.75512e-05;
     EO_REF = 2.31304;
-    LSB_0 = 0.000332787;
-    LSB_TC1 = -0.0001160409;
-    LSB_TC2 = 1.714115e-06;
+    LSB_0 = 0.000331784;
+    LSB_TC1 = -5.876867e-05;
+    LSB_TC2 = 1.606442e-06;
     HALF_LSB = -0.499038;
     A0 = 39505.27;
     R_EO = -10.0434;
@@ -75,9 +85,9 @@ initial begin
     ILIM = 0.0273113;
     IVG_1M = 4.5204e-06;
     IVG_SLOPE = 1.211333e-05;
-    T_BIAS_NS = 162.01;
-    VOK_RISE = 2.72679;
-    VOK_FALL = 2.65975;
+    T_BIAS_NS = 161.96;
+    VOK_RISE = 2.73236;
+    VOK_FALL = 2.65472;
     T_CMP_NS = 582.826;
     SD_THR = 2.295;
   end else if (corner_name == "slow_cold") begin
@@ -93,14 +103,19 @@ initial begin
     KRT1 = 1.800582e-05;
     KRT2 = 3.582285e-08;
     G_AB = 10.599;
+    KG1 = 2.055632e-05;
+    KG2 = -2.966535e-08;
+    K2 = -0.721816;
+    K3 = 6.389217;
+    K4 = -57.14103;
     PSR_CORE = 9.91349e-16;
     PSR_EA = 1.11773e-05;
     VOS_SYS = 1.13521e-06;
     VOS_CAL = 1.13521e-06;
     EO_REF = 2.31293;
-    LSB_0 = 0.000340151;
-    LSB_TC1 = -0.0002960705;
-    LSB_TC2 = 1.607446e-06;
+    LSB_0 = 0.000330802;
+    LSB_TC1 = -0.0002680447;
+    LSB_TC2 = 1.602639e-06;
     HALF_LSB = -0.498822;
     A0 = 42109.39;
     R_EO = -9.59635;
@@ -110,9 +125,9 @@ initial begin
     ILIM = 0.0218962;
     IVG_1M = 3.15826e-06;
     IVG_SLOPE = 1.013111e-05;
-    T_BIAS_NS = 180.21;
-    VOK_RISE = 2.72529;
-    VOK_FALL = 2.65522;
+    T_BIAS_NS = 180.17;
+    VOK_RISE = 2.73105;
+    VOK_FALL = 2.64976;
     T_CMP_NS = 472.997;
     SD_THR = 1.953;
   end else if (corner_name == "fast_hot") begin
@@ -128,14 +143,19 @@ initial begin
     KRT1 = 9.831719e-06;
     KRT2 = 1.616574e-08;
     G_AB = 10.597;
+    KG1 = 1.623614e-05;
+    KG2 = -6.280292e-09;
+    K2 = -0.7260321;
+    K3 = 5.527564;
+    K4 = -67.61182;
     PSR_CORE = -3.18323e-16;
     PSR_EA = 1.88178e-05;
     VOS_SYS = 4.34124e-05;
     VOS_CAL = 4.34124e-05;
     EO_REF = 2.31322;
-    LSB_0 = 0.000332463;
-    LSB_TC1 = 0.0002097916;
-    LSB_TC2 = 1.816581e-06;
+    LSB_0 = 0.000343583;
+    LSB_TC1 = 0.0002589508;
+    LSB_TC2 = 1.616224e-06;
     HALF_LSB = -0.494072;
     A0 = 34505.71;
     R_EO = -11.6193;
@@ -146,8 +166,8 @@ initial begin
     IVG_1M = 6.50963e-06;
     IVG_SLOPE = 1.484e-05;
     T_BIAS_NS = 154.48;
-    VOK_RISE = 2.71996;
-    VOK_FALL = 2.65735;
+    VOK_RISE = 2.72533;
+    VOK_FALL = 2.65285;
     T_CMP_NS = 587.359;
     SD_THR = 2.637;
   end else if (corner_name == "slow_hot") begin
@@ -163,14 +183,19 @@ initial begin
     KRT1 = 2.971012e-05;
     KRT2 = 3.568204e-08;
     G_AB = 10.623;
+    KG1 = 1.073901e-05;
+    KG2 = -2.958888e-08;
+    K2 = -0.7634957;
+    K3 = 2.179403;
+    K4 = -171.8592;
     PSR_CORE = 1.20963e-15;
     PSR_EA = 1.82523e-05;
     VOS_SYS = 2.61522e-05;
     VOS_CAL = 2.61522e-05;
     EO_REF = 2.3131;
-    LSB_0 = 0.000338419;
-    LSB_TC1 = 0.0002355854;
-    LSB_TC2 = 1.615668e-06;
+    LSB_0 = 0.000330605;
+    LSB_TC1 = 0.0002609817;
+    LSB_TC2 = 1.603594e-06;
     HALF_LSB = -0.499121;
     A0 = 29523.92;
     R_EO = -11.5487;
@@ -181,8 +206,8 @@ initial begin
     IVG_1M = 6.68761e-06;
     IVG_SLOPE = 1.594111e-05;
     T_BIAS_NS = 249.71;
-    VOK_RISE = 2.74088;
-    VOK_FALL = 2.67214;
+    VOK_RISE = 2.74665;
+    VOK_FALL = 2.66704;
     T_CMP_NS = 932.467;
     SD_THR = 1.915;
   end else $fatal(1, "rebos_model: no parameters for corner %s", corner_name);

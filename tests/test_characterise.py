@@ -36,6 +36,29 @@ class Fits(unittest.TestCase):
         self.assertAlmostEqual(c1, 2e-5 + 2 * 3e-7 * 98, places=12)
         self.assertAlmostEqual(c2, 3e-7, places=12)
 
+    def test_offset_gain_known_answer(self):
+        def law(x):
+            return 10.6 * (x - 1.9 * x ** 2 + 40 * x ** 3 - 900 * x ** 4)
+        dv = {x: law(x) for x in (-10e-3, -5e-3, 5e-3, 10e-3)}
+        g, c2, c3, c4 = ch.fit_offset_gain(dv)
+        self.assertAlmostEqual(g, 10.6, places=9)
+        self.assertAlmostEqual(c2, -1.9, places=6)
+        self.assertAlmostEqual(c3, 40.0, places=4)
+        self.assertAlmostEqual(c4, -900.0, places=2)
+
+    def test_offset_gain_sides(self):
+        # the two sides of a - b taken the wrong way round read a negative gain
+        dv = {x: 10.6 * x for x in (-10e-3, -5e-3, 5e-3, 10e-3)}
+        swapped = {-x: v for x, v in dv.items()}
+        with self.assertRaises(RuntimeError):
+            ch.fit_offset_gain(swapped)
+
+    def test_offset_gain_points(self):
+        with self.assertRaises(RuntimeError):
+            ch.fit_offset_gain({-10e-3: -0.1, 5e-3: 0.05, 10e-3: 0.1})
+        with self.assertRaises(RuntimeError):
+            ch.fit_offset_gain({-10e-3: -0.1, -4e-3: -0.04, 5e-3: 0.05, 10e-3: 0.1})
+
     def test_vgs_impossible(self):
         # VGS falling with current fits no follower
         with self.assertRaises(RuntimeError):

@@ -34,8 +34,9 @@ BENCHES = {
     "bg_core_model": ("signoff/bg_core.toml",
                       ["vout_v", "vbg_v", "a_v", "g_ab", "psr_dc",
                        "vbe1_cold_v", "vbe1_room_v", "vbe1_hot_v", "a_cold_v", "a_room_v", "a_hot_v",
-                       "vbg_cold_v", "vbg_room_v", "vbg_hot_v", "vout_cold_v", "vout_room_v", "vout_hot_v"]),
-    "ea_dac": ("signoff/rebos.toml", ["lsb_mv", "vos_mid_mv", "half_lsb", "eo_mid_v"]),
+                       "vbg_cold_v", "vbg_room_v", "vbg_hot_v", "vout_cold_v", "vout_room_v", "vout_hot_v"]
+                      + [f"dv_{k}_{d}_mv" for k in ("cold", "room", "hot") for d in ("m10", "m5", "p5", "p10")]),
+    "ea_dac": ("signoff/rebos.toml", ["vos_mid_mv", "half_lsb", "eo_mid_v"]),
     "ea_ac": ("signoff/rebos.toml", ["a0_db"]),
     "ea_cmp": ("signoff/rebos.toml", ["t_decide_us", "sd_thr_v"]),
     "out_stage_dc": ("signoff/rebos.toml", ["vgs_0m_v", "vgs_1m_v", "vgs_10m_v", "i_lim_ma",
@@ -45,6 +46,8 @@ BENCHES = {
     "ea_psr": ("signoff/rebos.toml", ["dvos_dvdd_mv_v", "dvos_dieo_mv_a"]),
 }
 TEMPS = {"cold": -40.0, "room": 27.0, "hot": 125.0}
+# the set offsets of bg_core_model's VOUT against a - b, in V
+DAB = {"m10": -10e-3, "m5": -5e-3, "p5": 5e-3, "p10": 10e-3}
 
 
 def log_of(bench, corner):
@@ -127,6 +130,25 @@ def fit_quadratic(t0, points):
     return c0, c1, c2
 
 
+def fit_offset_gain(dv):
+    """G, c2, c3, c4 of dVOUT = G (x + c2 x^2 + c3 x^3 + c4 x^4), the quartic through dVOUT = 0 at x = 0
+    and dv {x: dVOUT} at x = -2h, -h, h, 2h (V)."""
+    xs = sorted(dv)
+    h = xs[2]
+    if not (len(xs) == 4 and xs[0] == -2 * h and xs[1] == -h and xs[3] == 2 * h and h > 0):
+        raise RuntimeError(f"offsets {xs} are not -2h, -h, h, 2h")
+    # odd part: G x + G c3 x^3; even part: G c2 x^2 + G c4 x^4
+    o1, o2 = (dv[h] - dv[-h]) / 2, (dv[2 * h] - dv[-2 * h]) / 2
+    e1, e2 = (dv[h] + dv[-h]) / 2, (dv[2 * h] + dv[-2 * h]) / 2
+    g = (8 * o1 - o2) / (6 * h)
+    g3 = (o2 - 2 * o1) / (6 * h ** 3)
+    g2 = (16 * e1 - e2) / (12 * h ** 2)
+    g4 = (e2 - 4 * e1) / (12 * h ** 4)
+    if g <= 0:
+        raise RuntimeError(f"offset gain {g} is not positive")
+    return g, g2 / g, g3 / g, g4 / g
+
+
 def params_of(corner, cdef, f):
     t0_c = float(cdef["temp"])
     t0 = t0_c + T_ABS
@@ -143,6 +165,14 @@ def params_of(corner, cdef, f):
     tap = [(TEMPS[k], core[f"vout_{k}_v"] / core[f"vbg_{k}_v"] - 1.0) for k in TEMPS]
     ra0, ra1, ra2 = fit_quadratic(t0_c, ra)
     tp0, tp1, tp2 = fit_quadratic(t0_c, tap)
+    # VOUT against a - b at each temperature: G's law, and the curvature at T0 in units of a
+    gfit = {k: fit_offset_gain({DAB[d]: core[f"dv_{k}_{d}_mv"] * 1e-3 for d in DAB}) for k in TEMPS}
+    k0 = min(TEMPS, key=lambda k: abs(TEMPS[k] - t0_c))
+    if TEMPS[k0] != t0_c:
+        raise RuntimeError(f"{corner}: its temperature {t0_c} C is none of {list(TEMPS.values())}")
+    g0, kg1, kg2 = fit_quadratic(t0_c, [(TEMPS[k], gfit[k][0]) for k in TEMPS])
+    a0 = core[f"a_{k0}_v"]
+    _, c2, c3, c4 = gfit[k0]
     lsbt = f["ea_lsb_temp"]
     l0, l1, l2 = fit_quadratic(t0_c, [(TEMPS[k], lsbt[f"lsb_{k}_mv"]) for k in TEMPS])
     vgs1, vgs_slope, ifq = fit_vgs(out["vgs_0m_v"], out["vgs_1m_v"], out["vgs_10m_v"])
@@ -158,13 +188,18 @@ def params_of(corner, cdef, f):
         ("RT_RB", core["vout_v"] / core["vbg_v"] - 1.0, "", "tap: VOUT / VBG - 1", "bg_core_model"),
         ("KRT1", tp1 / tp0, "1/K", "its first-order TC about T0", "bg_core_model"),
         ("KRT2", tp2 / tp0, "1/K2", "its second-order TC", "bg_core_model"),
-        ("G_AB", core["g_ab"], "", "dVOUT / d(a - b)", "bg_core_model"),
+        ("G_AB", core["g_ab"], "", "dVOUT / d(a - b) at a = b", "bg_core_model"),
+        ("KG1", kg1 / g0, "1/K", "its first-order TC about T0", "bg_core_model"),
+        ("KG2", kg2 / g0, "1/K2", "its second-order TC", "bg_core_model"),
+        ("K2", c2 * a0, "", "VOUT's curvature in (a - b) / a, second order", "bg_core_model"),
+        ("K3", c3 * a0 ** 2, "", "the same, third order", "bg_core_model"),
+        ("K4", c4 * a0 ** 3, "", "the same, fourth order", "bg_core_model"),
         ("PSR_CORE", core["psr_dc"], "V/V", "dVOUT / dVDD33 of the core", "bg_core_model"),
         ("PSR_EA", f["ea_psr"]["dvos_dvdd_mv_v"] * 1e-3, "V/V", "amplifier offset / dVDD33", "ea_psr"),
         ("VOS_SYS", dac["vos_mid_mv"] * 1e-3, "V", "amplifier offset at code 32, inn - inp", "ea_dac"),
         ("VOS_CAL", dac["vos_mid_mv"] * 1e-3, "V", "the same in calibration", "ea_dac"),
         ("EO_REF", dac["eo_mid_v"], "V", "eo where VOS_SYS was read", "ea_dac"),
-        ("LSB_0", dac["lsb_mv"] * 1e-3, "V", "trim step (v63 - v0) / 63", "ea_dac"),
+        ("LSB_0", l0 * 1e-3, "V", "trim step (v63 - v0) / 63 at T0, fed by ptat_bias", "ea_lsb_temp"),
         ("LSB_TC1", l1 / l0, "1/K", "its first-order TC about T0", "ea_lsb_temp"),
         ("LSB_TC2", l2 / l0, "1/K2", "its second-order TC", "ea_lsb_temp"),
         ("HALF_LSB", dac["half_lsb"], "LSB", "half-LSB unit during cal", "ea_dac"),
