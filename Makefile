@@ -40,7 +40,7 @@ build/rtl/rebos_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s rebos_cal_cosim -o $@ $(RTL)
 
-# the model's parameters from the block benches at each corner (about 6 minutes on 2 cores)
+# the model's parameters from the block benches at each corner (about 12 minutes on 2 cores)
 characterise: all
 	$(PYTHON_EXE) tools/characterise.py --jobs 2
 
