@@ -27,9 +27,9 @@ CL vout 0 50p
 Bl vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
 .nodeset v(vout)=1.2
 
-* rshunt stays at the configuration's 1e12: it also loads every MOS's internal gate node, and the 82 gates
-* on the DAC's 125 nA reference line take 1.9 % of it at 1e11, which raises the trim step as much
-* (ea_dac at tt: 0.3378 mV against 0.3328 mV at 1e12)
+* rshunt stays at the configuration's 1e12: it ties every MOS's internal gate node to ground too, and at
+* 1e11 the 96 gates on the DAC's 125 nA reference line (pz) draw 2.5 nA more through its diode, which
+* raises the trim step by 1.5 % (ea_dac at tt: 0.3378 mV, against 0.3328 mV at 1e12)
 .option method=gear
 .save v(vout)
 
