@@ -234,13 +234,16 @@ benches, the comparator bench and the bench around the model.
 `rebos` that the logic drives and reads (en, cal, eq, park, trim in; sign, bias_ok out) and the conditions
 as real variables that a bench sets (vdd33, temp_c, iload, vos) and reads (vout, lsb). It models:
 
-- the core: VBE1(T) = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0), VBG = VBE1 + (RA/R1) VT ln 8,
-  VOUT = (1 + Rt/Rb) VBG + G (a - b); RA/R1 and Rt/Rb are effective ratios, quadratic in T about the
-  corner's T0 (the effective RA/R1 rises 3 % from -40 to 125 C);
+- the core: VBE1(T) = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0), a = (RA/R1) VT ln 8 (Q1's emitter
+  at balance), VBG = VBE1 + a, VOUT = (1 + Rt/Rb) VBG + G a PHI((a - b)/a) with PHI(x) = x + K2 x^2 +
+  K3 x^3 + K4 x^4; RA/R1, Rt/Rb and G are effective, quadratic in T about the corner's T0 (the effective
+  RA/R1 rises 3 % from -40 to 125 C). An offset moves both emitter currents in proportion to (a - b)/a, so
+  VOUT bends with the offset: at code 0 (a - b = -10.7 mV) the bend is 2.9 mV at tt, 27 C, more when cold;
 - the amplifier in regulation: a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0
   + R_EO I_VG + PSR_EA (VDD33 - VDD0), where eo is VOUT plus the follower's VGS at the load and I_VG the
   current that out_stage draws from vg (its class-AB bias and the rise detector's sink, 4.5 uA at tt);
-  LSB(T) is quadratic. I_VG lowers a - b by about 45 uV (0.5 mV at VOUT) in regulation, where the search,
+  LSB(T) is quadratic and one for all codes, because each of the DAC's 63 steps lies within 0.3 % of their
+  mean (ea_dac at tt), so the step per code that shrinks with the code at VOUT is the core's bend. I_VG lowers a - b by about 45 uV (0.5 mV at VOUT) in regulation, where the search,
   with vg parked, does not see it;
 - the comparator during cal: sign high (code too high) when the offset with the half-LSB unit is above
   zero, valid T_CMP after eq falls, low while eq is high or eo is parked; in regulation, eo against
@@ -252,19 +255,23 @@ An unknown logic input counts as off, parked and equalised, so sign and bias_ok 
 Its parameters, one set a corner, are in `model/rebos_params.svh`, written by `make characterise`
 (`tools/characterise.py`), which runs block benches with `signoff sim` at each corner and reads their logs:
 `bg_core_model` (signoff/bg_core.toml: the drawn core closed by an ideal amplifier: VBG, a and the tap at
--40, 27 and 125 C; G and its supply rejection at the corner's temperature), `ea_dac` (LSB, offset at code 32, the half-LSB unit),
-`ea_lsb_temp` (LSB at three temperatures), `ea_psr` (offset against VDD33 and against a current drawn from
+-40, 27 and 125 C, and VOUT with a - b driven to 0, +-5 and +-10 mV at each, for G and the bend; its supply
+rejection at the corner's temperature), `ea_dac` (offset at code 32, the half-LSB unit),
+`ea_lsb_temp` (LSB at three temperatures, the amplifier fed by ptat_bias), `ea_psr` (offset against VDD33 and against a current drawn from
 eo), `ea_ac` (A0), `ea_cmp` (decision time, sign_det's threshold), `out_stage_dc` (the follower's VGS and
 the current drawn from vg at 0, 1 and 10 mA, the current limit into 10 ohm), `ptat_bias_en` (bias_ok after
 enable, its thresholds). bg_core and ea_input are simulated from their extracted layouts, the other blocks
-from their schematics, the amplifier from ideal 1 uA bias sources (`ea_vos_bias`, the amplifier fed by
-ptat_bias, gives the same offset at code 32 within 0.1 uV at tt). No row of the whole IP is read. The
+from their schematics, the amplifier from ideal 1 uA bias sources except in `ea_lsb_temp` (`ea_vos_bias`,
+the amplifier fed by ptat_bias, gives the same offset at code 32 within 0.1 uV at tt; the trim step from
+ideal sources is off by -0.3, -2.7, +3.3 and -2.3 % at tt, slow_cold, fast_hot and slow_hot, so LSB is
+taken from the amplifier fed by ptat_bias). No row of the whole IP is read. The
 parked discharge, the rise after release and its settling are fixed model choices, not characterised.
 
-    make characterise                                    # about 6 minutes on 2 cores
+    make characterise                                    # about 12 minutes on 2 cores
     make model CORNER=slow_cold CODE=30 TEMP_C=0 VDD33=3.1  # the model alone: code, lsb, VOUT at 1, 0, 10 mA
     make model CORNER=tt CAL=1                           # rebos_cal searches the code around the model
     signoff sim signoff/rebos.toml model --corner tt     # the row model: err_mv against the transistors
+    signoff sim signoff/rebos.toml model_check --corner tt  # rows model_codes, model_temps, model_supply
 
 The row `model` (command bench `benches/model_bench.py`) runs the whole IP with rebos_cal through d_cosim
 (`benches/model_rail.sp`: 10 us VDD33 ramp, EN at 1 us, 1 mA through calibration, then 0 and 10 mA), reads
@@ -277,6 +284,18 @@ The deck sets rshunt 1e11 for the extracted core's capacitance-only nets (doc/fa
 timed out under the planted R1 fault"). Before the out_stage draw on eo was modelled (the model before that of
 d8562a7), runs of the same bench gave 0.55, 0.32, 1.02 and 0.84 mV (`signoff sim`, one corner at a time,
 on the same views).
+The rows `model_codes`, `model_temps` and `model_supply` (command bench `benches/model_check.py`, deck
+`benches/model_check.sp`) hold the model where calibration never takes the nominal circuit: codes 0, 8, 56
+and 63 at the corner's temperature and supply, codes 32 and 0 at -40 and 125 C, and code 32 at VDD33 3.0
+and 3.6 V, all at 1 mA and each at most 2 mV from the transistors. The whole IP runs with its logic levels
+held (`rebos_stepped` in benches/fixed.inc): each run takes its operating point at code 32 and steps the
+code in a transient, 15 us a code, because at code 0 the rail held off is a true DC solution (the start
+current puts 8.5 mV across RB, less than the 10.7 mV that code 0 asks of a - b with no offset to cancel),
+and operating points at codes 8 and 16 failed even at 27 C. A code counts only when VOUT has moved at most
+100 uV in its last 3 us. The supply points are operating points at code 32. The planted fault
+`tests/faults/model_trim_bits_swapped.patch` (the model's trim weights of bits 3 and 4 swapped) leaves the
+row model as it is, since calibration chooses code 32, and must fail model_codes.
+
 Against `signoff sim signoff/rebos.toml drift --corner tt` (the whole IP at code 32, -40 to 125 C, the
 same netlists), the model at tt is within 0.22 mV at every temperature of that bench (0.09 mV or less
 from -40 to 100 C), with no parameter taken from that bench. The planted fault
