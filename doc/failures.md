@@ -311,3 +311,40 @@ slow_cold), and was not kept. With 1e11 (`signoff sim signoff/rebos.toml model -
 for each corner and one for each corner with the fault's patch applied): err_mv 0.029, 0.048, 0.183, 0.031 mV
 on the nominal layout (tt, slow_cold, fast_hot, slow_hot), and 13.97, 10.67, 18.98, 18.91 mV with the fault,
 whose run at slow_hot took about 8.5 minutes.
+
+## The model away from code 32
+The model row ran the model only at the code that calibration chose (32 at every corner) and at the
+corner's own temperature and supply, where the code, temperature and supply terms are zero; against the
+datasheet bench the model was 3.21 mV high at code 63, -40 C (tt) and 5.33 mV at slow_hot. A first
+fixed-code bench (model_check) gave codes / temperatures 4.35 / 5.23 mV at tt, 3.83 / 2.69 at slow_cold and
+2.17 / 2.24 at slow_hot with the deck at rshunt 1e11, and 2.59 / 3.48, 5.27 / 1.04 and 6.00 / 6.68 mV at
+tt, slow_cold and fast_hot with the configuration's 1e12 (the second set from the model rerun against the
+stored transistor logs). Three causes, each found by a block bench:
+- The bend per code is not the DAC's. In ea_dac (tt) each of the 63 steps lies within 0.25 % of their
+  mean, and the two halves of the range give 0.33281 and 0.33277 mV a code. The core's VOUT flattens as
+  a - b grows, because an offset moves both emitter currents in proportion to (a - b)/a: driven with a - b
+  at 0, +-5 and +-10 mV (bg_core_model), the core alone predicts the whole IP's move from code 32 to code 0
+  within 0.03 mV (-117.13 against -117.16 mV). Fix: the core law VOUT = (1 + Rt/Rb) VBG + G a PHI((a - b)/a)
+  with a quartic PHI, fitted at -40, 27 and 125 C, and G quadratic in temperature.
+- The trim step from ideal 1 uA sources (ea_dac) is off from the step with ptat_bias by -0.3, -2.7, +3.3
+  and -2.3 % (tt, slow_cold, fast_hot, slow_hot). Fix: ea_lsb_temp runs the amplifier fed by ptat_bias.
+- rshunt ties every internal gate node to ground too: at 1e11 the 96 gates on the DAC's 125 nA reference
+  line draw about 2.5 nA more and the trim step rises 1.5 % (ea_dac at tt, 0.3378 against 0.3328 mV).
+  Fix: model_check keeps the configuration's 1e12 (code 32 does not see it, so the row model is unmoved).
+With these, model_codes, model_temps and model_supply are at most 0.42 mV at every corner (sim runs of
+model_check on the circuit before the output stage's fall detector).
+
+## Operating points away from code 32
+At code 0 the rail held off is a true DC solution of the nominal circuit: the start current puts 8.5 mV
+across RB, less than the 10.7 mV that code 0 asks of a - b when there is no offset to cancel. Operating
+points at codes 8 and 16 failed at 27 C as well (tt), and a DC sweep of the code let a level shifter flip
+like a latch and fell back to the rail-off solution. Fix in model_check: the operating point at code 32,
+then the code stepped in a transient, 15 us a code, each checked to have moved at most 100 uV in its last
+3 us (43 uV at worst). A real die at code 0 carries the offset that code 0 cancels, so the start current
+still wins there.
+
+## Stale model parameters
+The stored ptat_bias_en parameters predated the enlarged bias_ok comparators (their thresholds had moved
+about 5 mV); `make characterise` rewrote them. tests/rebos_model_tb.sv then failed once at slow_cold,
+because it ran the corner's parameters at 27 C and 3.3 V, where the residual it checks takes a supply term;
+it now runs each corner at its own temperature and supply.
