@@ -340,8 +340,8 @@ across RB, less than the 10.7 mV that code 0 asks of a - b when there is no offs
 points at codes 8 and 16 failed at 27 C as well (tt), and a DC sweep of the code let a level shifter flip
 like a latch and fell back to the rail-off solution. Fix in model_check: the operating point at code 32,
 then the code stepped in a transient, 15 us a code, each checked to have moved at most 100 uV in its last
-3 us (43 uV at worst). A real die at code 0 carries the offset that code 0 cancels, so the start current
-still wins there.
+3 us (43 uV at worst). A die that calibrates to code 0 carries the offset that code 0 cancels, so its
+start current sees a - b near zero as at code 32; this is reasoning from the circuit, not a run.
 
 ## Stale model parameters
 The stored ptat_bias_en parameters predated the enlarged bias_ok comparators (their thresholds had moved
