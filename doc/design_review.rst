@@ -164,6 +164,66 @@ found by reading; R17 to R19 by runs of that circuit on schematics.
      - The hold of R12.
      - dip
 
+Review of the signed-off IP
+---------------------------
+
+After every row stood at the four corners with bg_core and ea_input extracted, the design was read again
+as a design review reads it, with runs of copies of its own benches at the corners named (`signoff sim`,
+extracted core). R20 to R24 are what those runs and that reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - Load steps from and to zero load, 100 ns edges, 50 pF, code 32: 10 to 0 mA peaks at 1.327 V at
+       slow_hot (+119.6 mV) and 1.297 V at tt; 0 to 10 mA falls by 178.2 mV at slow_hot and 140.4 mV at
+       tt. The follower idles on the class-AB current alone, and the locked row starts at 1 mA.
+     - serious
+     - A VOUT-fall detector in out_stage, the twin of the rise detector, lifts the follower gate on a
+       fast fall; the rise detector made faster.
+     - load_step_zero (a row of the project's own, 0 to 10 mA and back, at most 100 mV each way);
+       loadstep prints its release peak (vout_peak_v)
+   * - R21
+     - The model row runs only at the code that calibration chooses (32) and the corner's own temperature
+       and supply, where the code, temperature and supply terms vanish: LSB's sign flipped or XTI doubled
+       leaves err_mv under 2 mV. At fixed codes the model was 3.21 mV high at code 63, -40 C (tt).
+     - serious
+     - The core's response to a - b with its bend, G following temperature, the trim step from the
+       amplifier fed by ptat_bias; a fixed-code bench of the whole IP against the model.
+     - model_codes, model_temps, model_supply (rows of the project's own); the planted fault
+       model_trim_bits_swapped
+   * - R22
+     - No row judged the release peak: an overshoot that settled within 100 us would pass every row.
+     - moderate
+     - A row on rail's vout_peak_v.
+     - startup_peak (at most 1.26 V)
+   * - R23
+     - The Miller capacitor drawn to VSS is not caught: the regulator's phase margin stays at 56.9 degrees
+       at tt, while the amplifier's own phase margin at 20 dB of closed-loop gain falls from 72.0 to 6.2
+       degrees.
+     - moderate
+     - A row on the amplifier's own phase margin at 20 dB (the loop's feedback factor is about 0.08), a
+       figure the amplifier must hold anyway.
+     - ea_pm (at least 45 degrees); the planted fault miller_to_ground
+   * - R24
+     - Project files cited a document that the project does not hold for the sequence and the model's
+       equations.
+     - minor
+     - The datasheet carries the sequence, and the model's header and the README its equations.
+     - reading
+   * - D1
+     - DONE was read as a good output: with VOUT shorted through 10 ohm from power-up, DONE rises on time
+       while the current limit holds VOUT low.
+     - minor
+     - The pins tables and the datasheet's sequence say that DONE reports the calibration, not the output.
+     - done_short (a bench judged by no row)
+
 Status
 ------
 
