@@ -36,6 +36,9 @@ let up = 1000 * up
 echo "dv_down_mv = $&down"
 echo "dv_up_mv = $&up"
 echo "dv_mv = $&dv"
+* the release peak
+let vout_peak_v = vmax
+echo "vout_peak_v = $&vout_peak_v"
 * the curve for the datasheet
 set wr_singlescale
 set wr_vecnames
