@@ -29,7 +29,7 @@ core supply (VDD12).
 
 ## Results
 
-Each figure comes from the CI run of commit ad65e3a (`.ci/run` in a clean clone, which runs `signoff run`
+Each figure comes from the CI run of commit bd4d81c (`.ci/run` in a clean clone, which runs `signoff run`
 on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
 to build/signoff/rebos/spec/table.md. bg_core and ea_input are simulated from their extracted layouts
 (capacitance only); every other block from its schematic netlist, with the kit's junction areas and
@@ -54,7 +54,13 @@ estimated wire loads. The calibration logic runs in Icarus through ngspice's d_c
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0010 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
 | overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2243 | 1.2282 | 1.2171 | 1.2310 | met |
+| startup_peak: highest VOUT through power-up, calibration and release (project's own row) | at most 1.26 V | 1.2233 | 1.2271 | 1.2163 | 1.2302 | met |
+| ea_pm: the amplifier's own phase margin at 20 dB of closed-loop gain, 2 pF (project's own row) | at least 45 deg | 72.0 | 75.2 | 67.1 | 75.4 | met |
+| load_step_zero: 0 to 10 mA and back, 100 ns edges, from a settled zero load (project's own row) | at most 100 mV | 140.5 | 146.0 | 145.5 | 176.8 | missed at every corner; pending |
 | model: real-number model against the transistors, at the code they chose, 0 to 10 mA | at most 2 mV | 0.029 | 0.048 | 0.183 | 0.031 | met |
+| model_codes: the model against the transistors at codes 0, 8, 56 and 63, 1 mA (project's own row) | at most 2 mV | 0.209 | 0.151 | 0.353 | 0.415 | met |
+| model_temps: the same at codes 32 and 0, -40 and 125 C (project's own row) | at most 2 mV | 0.304 | 0.183 | 0.364 | 0.200 | met |
+| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's own row) | at most 2 mV | 0.059 | 0.011 | 0.202 | 0.028 | met |
 | logic_bench: failed checks of the logic's bench around the model (Icarus) | 0 | 0 |  |  |  | met |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | met |
 | flow_violations: routing and DRC violations of the routed logic | 0 | 0 |  |  |  | met |
@@ -65,8 +71,9 @@ Other figures of the same run: the output peaks at 1.2233, 1.2271, 1.2163, 1.230
 slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.2, -0.6 mV;
 the nominal circuit calibrates to code 32 at every corner; the loop crosses over at
 2.15, 1.86, 2.4, 1.62 MHz at 0.1 mA; after a 20 us short VOUT is back
-within 1 % in 2.28, 1.83, 2.74, 2.81 us. The CI run took 68.6 minutes on 8 cores (4115 s by its own clock), over the 45 minutes it aims at; the CI
-run of 618e069 (documents and pictures changed) gave the same values.csv, row for row, in 74.2 minutes.
+within 1 % in 2.28, 1.83, 2.74, 2.81 us; the locked load step's release (10 to 1 mA) peaks at 1.2603,
+1.2641, 1.2564 and 1.2821 V (loadstep's vout_peak_v, judged by no row). Every row that the earlier CI run
+of ad65e3a had gave the same figure in this one. CI_TIME_PLACEHOLDER
 
 | drawn block | DRC | LVS | own row | area |
 |---|---|---|---|---|

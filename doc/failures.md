@@ -348,3 +348,23 @@ The stored ptat_bias_en parameters predated the enlarged bias_ok comparators (th
 about 5 mV); `make characterise` rewrote them. tests/rebos_model_tb.sv then failed once at slow_cold,
 because it ran the corner's parameters at 27 C and 3.3 V, where the residual it checks takes a supply term;
 it now runs each corner at its own temperature and supply.
+
+## Load steps from and to zero load (not solved yet)
+The output stage idles on its class-AB current alone, so a step from zero load finds the follower nearly
+off and a step to zero load leaves its gate charged. benches/load_step_zero.sp (0 to 10 mA and back,
+100 ns edges, 50 pF, code 32, settled at zero load first) gives falls of 140.5, 146.0, 145.5 and 176.8 mV
+and rises of 96.1, 91.0, 108.0 and 119.4 mV at tt, slow_cold, fast_hot and slow_hot (CI of bd4d81c),
+against 100 mV. Work on a copy of out_stage, not yet in the product, with load_step_zero's bench at the
+corner named (schematic out_stage, extracted core), fall / rise in mV:
+- a VOUT-fall detector, the twin of the rise detector (4.7 pF from VOUT into a diode-biased pmos mirror
+  that sources into vg), with the rise detector's sink made stronger: 116.9 / 113.4 at slow_hot and
+  93.8 / 92.2 at tt on the first sizes; 94.9 / 75.4 at slow_hot on later ones; 53.9 to 69.7 / 50.0 to
+  68.4 at all four corners on a third set;
+- that third set held VOUT at 1.136 to 1.157 V after DONE in the rail bench at tt on two earlier sizes
+  (the detectors' standing currents into and out of vg did not cancel), and on the sizes that met the
+  rail at tt and slow_cold the rail bench at slow_hot had not ended after 30 minutes: in the first 5 us of
+  the VDD33 ramp ngspice reported too many iterations and a NaN in an npn13G2's temperature function;
+- later sizes ran the rail at slow_hot (DONE at 78.5 us, VOUT 1.2080 V, release peak 1.2464 V), with
+  73.4 / 67.6 mV at slow_hot, and were still being run through the other rows when this was written.
+The row load_step_zero stays in signoff/pending until the mended stage has passed every row at every
+corner.
