@@ -91,7 +91,7 @@ its own VOUT monitor.
 ## Characteristics
 
 Every row of the sign-off at each corner, with its limit and its margin (in brackets: the distance from the
-worst value to the limit, positive where the row is met). All figures are from the CI run of commit ad65e3a
+worst value to the limit, positive where the row is met). All figures are from the CI run of commit bd4d81c
 (`.ci/run` in a clean clone: `signoff run` on signoff/rebos.toml; its outputs are
 build/signoff/rebos/spec/values.csv and table.md), the run whose figures README.md "Results" lists. In that
 run bg_core and ea_input are simulated from their extracted layouts (capacitance only) and every other
@@ -123,9 +123,19 @@ are printed and gate nothing.
 | supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0054 (+94.6 mV) | 0.0010 (+99.0 mV) |
 | overload_limit: current into a 10 ohm short (project's row) | 15 to 40 mA | 26.3 (+11.3) | 20.2 (+5.2) | 32.7 (+7.3) | 30.9 (+9.1) |
 | overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2243 (+35.7 mV) | 1.2282 (+31.8 mV) | 1.2171 (+42.9 mV) | 1.2310 (+29.0 mV) |
+| startup_peak: highest VOUT through power-up, calibration and release (project's row) | at most 1.26 V | 1.2233 (+36.7 mV) | 1.2271 (+32.9 mV) | 1.2163 (+43.7 mV) | 1.2302 (+29.8 mV) |
+| ea_pm: the amplifier's own phase margin at 20 dB of closed-loop gain, 2 pF (project's row) | at least 45 deg | 72.0 (+27.0) | 75.2 (+30.2) | 67.1 (+22.1) | 75.4 (+30.4) |
+| load_step_zero: 0 to 10 mA and back from a settled zero load, 100 ns edges (project's row) | at most 100 mV | 140.5 (-40.5, missed) | 146.0 (-46.0, missed) | 145.5 (-45.5, missed) | 176.8 (-76.8, missed) |
+| model_codes: model against transistors at codes 0, 8, 56, 63 (project's row) | at most 2 mV | 0.209 (+1.791) | 0.151 (+1.849) | 0.353 (+1.647) | 0.415 (+1.585) |
+| model_temps: the same at codes 32 and 0, -40 and 125 C (project's row) | at most 2 mV | 0.304 (+1.696) | 0.183 (+1.817) | 0.364 (+1.636) | 0.200 (+1.800) |
+| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's row) | at most 2 mV | 0.059 (+1.941) | 0.011 (+1.989) | 0.202 (+1.798) | 0.028 (+1.972) |
 
-Rows with one corner (function_typ, iq, drift, and the logic and flow rows) are held at that corner alone by
-the specification. The stretch row vout_mismatch misses at
+Every row that the earlier CI run of ad65e3a had gave the same figure in this one. Rows with one corner
+(function_typ, iq, drift, and the logic and flow rows) are held at that corner alone by the specification.
+The project's row load_step_zero is not met yet: a step from zero load finds the follower idling on its
+class-AB current, and the row stands in signoff/pending until the output stage is mended. The locked load
+step's release (10 to 1 mA) peaks at 1.2603, 1.2641, 1.2564 and 1.2821 V (tt, slow_cold, fast_hot,
+slow_hot), above the 1.26 V of the start-up and overload rows at three corners; no row judges it. The stretch row vout_mismatch misses at
 fast_hot (low edge 1.1644 V) and at slow_hot (high edge 1.2250 V): the spread of the core's npn units,
 which the trim cannot see.
 
@@ -142,7 +152,7 @@ bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row
 Each curve comes from a simulation of the whole IP (transistors) with bg_core and ea_input from their
 extracted layouts (capacitance only) and every other block from its schematic netlist. The pictures are
 written by `tools/plot_datasheet.py` (`make datasheet`). The psrr, load step, start-up and offset pictures
-come from the CI run of ad65e3a, the run of the table above. The two pictures against temperature and load
+come from the CI run of ad65e3a, which gave the figures of the table above for those rows. The two pictures against temperature and load
 come from `make datasheet` in the clone of that run, after it (`signoff sim signoff/rebos.toml BENCH
 --corner tt --out build/sheet/BENCH`, the same netlists).
 
@@ -181,6 +191,13 @@ The amplifier's input offset over the 10 fixed-seed mismatch samples at each cor
 run of ad65e3a): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
 sample's log), and after calibration the magnitude |V(a) - V(b)| in regulation (row vos_residual, from
 values.csv), against its limit of 0.6 mV.
+
+## DONE with VOUT shorted
+
+With VOUT shorted to VSS through 10 ohm from power-up (bench done_short, tt, `signoff sim
+signoff/rebos.toml done_short --corner tt` on 0f15bb5, bg_core and ea_input extracted), DONE rose 76.5 us
+after EN, as in a normal start, while the current limit held VOUT at 0.276 V with 27.6 mA in the short.
+DONE reports the calibration, not the output.
 
 ## Area
 
@@ -231,6 +248,25 @@ amplifier in regulation with its supply rejection and the load's effect, the com
 reads while cal is high, bias_ok after enable with its VDD33 thresholds, the parked output, the rise after
 release and the current limit. The rise after release and its settling are fixed model choices, not
 characterised: use the model for the sequence, the code and the DC output, not for the shape of transients.
+
+### Model equations
+
+T is in kelvin and T0 is the corner's temperature. The core's two npn groups are emitter followers on a tap
+of VOUT; the amplifier holds a - b, and at a = b the current is VT ln 8 / R1 a side:
+
+    VT    = k T / q
+    VBE1  = EG - (EG - VBE1_0) T/T0 - (XTI - 1) VT ln(T/T0)
+    a     = (RA/R1) VT ln 8
+    VBG   = VBE1 + a
+    VOUT  = (1 + Rt/Rb) VBG + G a PHI((a - b)/a),   PHI(x) = x + K2 x^2 + K3 x^3 + K4 x^4
+    a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF)/A0 + R_EO I_VG + PSR_EA (VDD33 - VDD0)
+    LSB   = LSB_0 (1 + TC1 (T - T0) + TC2 (T - T0)^2)
+    eo    = 1.2 V + VGS_1M + VGS_SLOPE ln((iload + I_FQ)/(1 mA + I_FQ))
+    I_VG  = IVG_1M + IVG_SLOPE (iload - 1 mA)
+
+RA/R1, Rt/Rb and G are effective values, each quadratic in T - T0. The core's own supply rejection
+PSR_CORE adds to VOUT. The trim term is linear in the code, because each of the DAC's 63 steps lies within
+0.3 % of their mean; the bend of VOUT with the code is the core's, through PHI.
 
 How close it is: the row model runs the whole IP with rebos_cal, reads the code that the transistors chose
 and VOUT at 0, 1 and 10 mA, runs the model at that code and the same conditions, and prints err_mv, the
