@@ -229,7 +229,8 @@ Status
 
 Each finding's covering bench or run, its figure and its status. Runs named here:
 
-- CI: `.ci/run` in a clean clone of commit ad65e3a, which runs `signoff run` on the whole IP and on both
+- CI: `.ci/run` in a clean clone of commit ad65e3a (rows R1 to R19; the CI run of bd4d81c gave the same
+  figures for them), which runs `signoff run` on the whole IP and on both
   drawn blocks, at the four corners and with the mismatch samples of the offset row. bg_core and ea_input
   are extracted there (capacitance only); every other block is a schematic.
 - sim: `signoff sim CONFIG BENCH --corner C` outside CI, on the netlists named in the row.
@@ -297,7 +298,8 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R10
      - CI wall time
-     - 68.6 minutes (4115 s; 74.2 minutes in the CI of 618e069) for the whole of .ci/run on 8 cores, alone, with the model, logic and flow
+     - 109.3 minutes (6559 s) in the CI of bd4d81c, on 8 cores shared with three other simulations, with
+       the new rows and the model's fault; 68.6 minutes (4115 s; 74.2 minutes in the CI of 618e069) for the whole of .ci/run on 8 cores, alone, with the model, logic and flow
        benches and four planted faults; 47.6 minutes in the CI of 642bbcf before them; against an aim of
        45 minutes
      - CI
@@ -357,6 +359,39 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - 0.0010, 0.0012, 0.0054, 0.0010 V
      - CI
      - met at every corner
+   * - R20
+     - load_step_zero (a row of the project's own); loadstep's vout_peak_v
+     - 140.5, 146.0, 145.5, 176.8 mV (falls from zero load; rises to zero load 96.1, 91.0, 108.0,
+       119.4 mV); the locked step's release peaks at 1.2603, 1.2641, 1.2564, 1.2821 V
+     - CI of bd4d81c
+     - missed at every corner, in signoff/pending; the fall detector is not in the product yet
+       (doc/failures.md)
+   * - R21
+     - model_codes, model_temps, model_supply; the fault model_trim_bits_swapped
+     - 0.209, 0.151, 0.353, 0.415 mV (codes); 0.304, 0.183, 0.364, 0.200 mV (temperatures); 0.059, 0.011,
+       0.202, 0.028 mV (supply); with the fault, model_codes 29.00, 29.27, 29.87, 28.69 mV
+     - CI of bd4d81c
+     - met at every corner
+   * - R22
+     - startup_peak
+     - 1.2233, 1.2271, 1.2163, 1.2302 V
+     - CI of bd4d81c
+     - met at every corner
+   * - R23
+     - ea_pm; the fault miller_to_ground
+     - 72.0, 75.2, 67.1, 75.4 degrees; with the fault 6.2, 7.4, 4.8, 8.6 degrees
+     - CI of bd4d81c
+     - met at every corner
+   * - R24
+     - reading
+     - no project file cites a document outside the project (git grep)
+     - reading
+     - done
+   * - D1
+     - done_short
+     - DONE 76.5 us after EN with VOUT at 0.276 V and 27.6 mA in the short (tt)
+     - sim on 0f15bb5
+     - written in the README's pins table and the datasheet
 
 Where extraction costs margin (sim at tt unless named): with ea_input extracted the amplifier's own
 crossover fell from 26.4 to 23.4 MHz and the regulator's phase margin from 78.8 to 78.1 degrees at

@@ -73,19 +73,23 @@ the nominal circuit calibrates to code 32 at every corner; the loop crosses over
 2.15, 1.86, 2.4, 1.62 MHz at 0.1 mA; after a 20 us short VOUT is back
 within 1 % in 2.28, 1.83, 2.74, 2.81 us; the locked load step's release (10 to 1 mA) peaks at 1.2603,
 1.2641, 1.2564 and 1.2821 V (loadstep's vout_peak_v, judged by no row). Every row that the earlier CI run
-of ad65e3a had gave the same figure in this one. CI_TIME_PLACEHOLDER
+of ad65e3a had gave the same figure in this one. The CI run of bd4d81c took 109.3 minutes (6559 s by its own clock) on 8 cores while
+three other simulations shared the machine (the sign-off's rows 4870 s, its faults 1463 s); the CI run of
+ad65e3a, alone on the machine and before the rows model_codes, model_temps, model_supply, load_step_zero,
+ea_pm and startup_peak and the model's fault, took 68.6 minutes.
 
 | drawn block | DRC | LVS | own row | area |
 |---|---|---|---|---|
 | bg_core | clean | match | vout_alone, the core closed by an ideal amplifier: 1.185 to 1.215 V, met at every corner | 23513 um2 |
 | ea_input | clean | match | lsb, the trim's step at the input: 0.28 to 0.38 mV, met at every corner | 7529.1 um2 |
 
-Both configurations end SIGNOFF PASS. The whole IP's run ends SIGNOFF OPEN: every row is met, and of the
-planted faults the Miller capacitor drawn 1 um by 1 um (phase margin 17.4 degrees at slow_cold, 0.1 mA),
-the cut emitter strap of bg_core (its own configuration), R1 of bg_core drawn 3 % long (err_mv 13.97,
-10.67, 18.98, 18.91 mV against 2 mV) and the decision stored in the wrong bit (7919 failures) each turn
-their row from pass to fail in that run; the Miller capacitor drawn to VSS is not caught and stays in
-`signoff/pending` as a listed miss.
+Both configurations end SIGNOFF PASS. The whole IP's run ends SIGNOFF OPEN: every row is met except the
+project's load_step_zero, which stands in `signoff/pending`. Each planted fault turns its row from pass
+to fail in that run: the Miller capacitor drawn 1 um by 1 um (phase_margin), the Miller capacitor drawn to
+VSS (ea_pm 6.2, 7.4, 4.8, 8.6 degrees against 45), the cut emitter strap of bg_core (its own
+configuration), R1 of bg_core drawn 3 % long (err_mv 13.97, 10.67, 18.98, 18.91 mV against 2 mV), the
+model's trim bits 3 and 4 swapped (model_codes 29.00, 29.27, 29.87, 28.69 mV; the row model stays met at
+code 32) and the decision stored in the wrong bit (logic_bench).
 
 Only a run whose last line is SIGNOFF PASS is signed off. The whole IP is not: its run ends with SIGNOFF
 OPEN, and every item that is not met stands in `signoff/pending` with its reason.
@@ -338,7 +342,10 @@ from -40 to 100 C), with no parameter taken from that bench. The planted fault
 
 - The datasheet's VOUT against temperature has codes 32, 48 and 63, none below mid-scale: below code 32
   the operating point at -40 C does not converge (doc/failures.md).
-- The planted Miller capacitor drawn to VSS is not caught (a listed miss in `signoff/pending`).
+- The project's row load_step_zero (0 to 10 mA and back from a settled zero load, at most 100 mV) is
+  missed at every corner: the output stage idles on its class-AB current. A VOUT-fall detector has met the
+  row on its bench and is not in the product yet (doc/failures.md, "Load steps from and to zero load").
+- The benches model_check.py and model_bench.py share their run helpers as two copies.
 - The stretch row vout_mismatch misses at fast_hot and slow_hot (the core's npn spread, which the trim
   cannot see).
 - The runs of `make long` were rerun at tt only on the circuit before the bias_ok comparators were
@@ -346,5 +353,6 @@ from -40 to 100 C), with no parameter taken from that bench. The planted fault
 - The stability run at slow_cold and 10 mA finds its operating point only through ngspice's transient
   fallback (signoff's note in the CI run of ad65e3a); its phase margin, 94.7 degrees, agrees with earlier
   runs that converged directly, but the cause is not solved (doc/failures.md).
-- CI takes 68.6 and 74.2 minutes on 8 cores (ad65e3a, 618e069), over its aim of 45 minutes; the offset row alone
+- CI took 109.3 minutes on 8 cores shared with other simulations (bd4d81c), and 68.6 and 74.2 minutes
+  alone before the new rows (ad65e3a, 618e069), over its aim of 45 minutes; the offset row alone
   simulates the whole IP 40 times (10 samples at four corners), about six minutes a run.
