@@ -16,7 +16,7 @@ Bl vout 0 i = pwl(time, 0, 0, 10u, 1m, 85u, 1m, 86u, 10m, 1, 10m) * min(max(v(vo
 
 .option method=gear
 .save v(vout) v(done) v(vdd12) v(vdd) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
-.tran 10n 230u
+.tran 100n 230u
 
 .control
 set num_threads=1

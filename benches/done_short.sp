@@ -13,7 +13,7 @@ Rsh vout 0 10
 * the short's zero-current start stalls an npn13G2 as in the overload bench
 .option method=gear rshunt=1e10
 .save v(vout) v(done) v(en) v(vdd12)
-.tran 10n 200u
+.tran 100n 200u
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Rsup vsup vdd 1
 
 .option method=gear
 .save v(vout) v(done) v(vdd12) i(vsup) i(v12)
-.tran 10n 110u
+.tran 100n 110u
 
 .control
 set num_threads=1

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """model_check: the real-number model against the transistors at fixed codes, temperatures and supplies.
 
-Run by signoff as a command bench at one corner. The transistors (the analog top with its logic levels
-held, no calibration, 1 mA, benches/model_check.sp) give VOUT at each point; the model (Icarus,
+Run by signoff as a command bench at one corner, for one group of points: `codes` (deck
+benches/model_codes.sp) or `conditions` (benches/model_check.sp). The transistors (the analog top with its
+logic levels held, no calibration, 1 mA) give VOUT at each point; the model (Icarus,
 model/rebos_model_run.sv) is run at the same code, temperature and supply. Prints, each the largest
 |model - transistors| in mV:
-  codes_mv   codes 0, 8, 56 and 63 at the corner's temperature and supply
-  temps_mv   codes 32 and 0 at -40 and 125 C, the corner's supply
-  supply_mv  code 32 at VDD33 3.0 and 3.6 V, the corner's temperature
+  codes_mv   codes 0, 8, 56 and 63 at the corner's temperature and supply (codes)
+  temps_mv   codes 32 and 0 at -40 and 125 C, the corner's supply (conditions)
+  supply_mv  code 32 at VDD33 3.0 and 3.6 V, the corner's temperature (conditions)
+The two groups are two benches, so that a fault aimed at one row reruns only its own transistor run.
 Exits non-zero when a run fails, a figure can't be read, or a stepped code has not settled.
 """
 
@@ -40,6 +42,11 @@ FIGURES = {
     "temps_mv": ["cold_c32_mv", "cold_c0_mv", "hot_c32_mv", "hot_c0_mv"],
     "supply_mv": ["vdd_lo_c32_mv", "vdd_hi_c32_mv"],
 }
+# each group: its deck and its figures
+GROUPS = {
+    "codes": ("model_codes.sp", ["codes_mv"]),
+    "conditions": ("model_check.sp", ["temps_mv", "supply_mv"]),
+}
 # a stepped code is read at its end and 3 us before; it must have moved less than this
 SETTLED = {name: name.replace("_mv", "_3us_mv") for name in
            ["c0_mv", "c8_mv", "c56_mv", "c63_mv", "cold_c0_mv", "hot_c0_mv"]}
@@ -58,13 +65,13 @@ def env(name):
     return value
 
 
-def transistors(work, header, netlist):
-    """Deck: the corner's header and netlist, then benches/model_check.sp with $ROOT filled in."""
-    body = filled(ROOT / "benches" / "model_check.sp", work)
+def transistors(work, header, netlist, name):
+    """Deck: the corner's header and netlist, then the group's deck in benches/ with $ROOT filled in."""
+    body = filled(ROOT / "benches" / name, work)
     title, rest = body.split("\n", 1)
-    deck = work / "model_check.sp"
+    deck = work / name
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
-    log = work / "model_check.log"
+    log = work / name.replace(".sp", ".log")
     with open(log, "w") as out:
         res = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=out,
                              stderr=subprocess.STDOUT)
@@ -84,11 +91,12 @@ def run_failures(text, returncode):
                   if w in low]
 
 
-def transistor_figures(text):
-    """VOUT in V at every point, and the largest settling move in uV; ValueError if a figure is missing
-    or bad, or the rail is not regulating."""
-    mv = read_figures(text, list(POINTS) + list(SETTLED.values()))
-    vout = {name: 1.2 + mv[name] * 1e-3 for name in POINTS}
+def transistor_figures(text, points=tuple(POINTS)):
+    """VOUT in V at the named points, and the largest settling move in uV; ValueError if a figure is
+    missing or bad, or the rail is not regulating."""
+    ends = [SETTLED[name] for name in points if name in SETTLED]
+    mv = read_figures(text, list(points) + ends)
+    vout = {name: 1.2 + mv[name] * 1e-3 for name in points}
     for name, v in vout.items():
         if not 0.9 < v < 1.5:
             raise ValueError(f"{name} = {mv[name]} mV: the rail is not regulating")
@@ -96,8 +104,12 @@ def transistor_figures(text):
 
 
 def settle_uv(mv):
-    """Largest |VOUT at a code's end - VOUT 3 us before| over the stepped codes, in uV, from figures in mV."""
-    return max(abs(mv[name] - mv[end]) for name, end in SETTLED.items()) * 1e3
+    """Largest |VOUT at a code's end - VOUT 3 us before| over the stepped codes among the figures, in uV,
+    from figures in mV."""
+    moves = [abs(mv[name] - mv[end]) for name, end in SETTLED.items() if name in mv]
+    if not moves:
+        raise ValueError("no stepped code among the figures")
+    return max(moves) * 1e3
 
 
 def compile_model(work, corner):
@@ -132,6 +144,10 @@ def worst_mv(trans, mod, names):
 
 
 def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in GROUPS:
+        fail(f"usage: model_check.py {' | '.join(GROUPS)}")
+    deck, figures = GROUPS[sys.argv[1]]
+    points = [name for fig in figures for name in FIGURES[fig]]
     corner = env("SIGNOFF_CORNER")
     temp = float(env("SIGNOFF_TEMP"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -139,27 +155,28 @@ def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     work.mkdir(parents=True, exist_ok=True)
 
-    print(f"model_check: transistors at {corner}", flush=True)
+    print(f"model_check: transistors at {corner}, {sys.argv[1]}", flush=True)
     try:
-        trans, settle = transistor_figures(transistors(work, header, netlist))
+        trans, settle = transistor_figures(transistors(work, header, netlist, deck), points)
     except ValueError as err:
         fail(f"the transistors' log: {err}")
     if settle > SETTLE_UV:
         fail(f"a stepped code moved {settle:.1f} uV in its last 3 us (at most {SETTLE_UV:.0f})")
 
-    print(f"model_check: model at {len(POINTS)} points", flush=True)
+    print(f"model_check: model at {len(points)} points", flush=True)
     vvp = compile_model(work, corner)
     (work / "model_run.log").write_text("")
     mod = {}
-    for name, (code, t, v) in POINTS.items():
+    for name in points:
+        code, t, v = POINTS[name]
         mod[name] = model_vout(vvp, work, code, temp if t is None else t, vdd if v is None else v)
 
-    for name in POINTS:
+    for name in points:
         print(f"{name.replace('_mv', '')}: tran {trans[name]:.6f} V, model {mod[name]:.6f} V, "
               f"{1e3 * (mod[name] - trans[name]):+.3f} mV")
     print(f"settle_uv = {settle:.2f}")
-    for fig, names in FIGURES.items():
-        print(f"{fig} = {worst_mv(trans, mod, names):.4f}")
+    for fig in figures:
+        print(f"{fig} = {worst_mv(trans, mod, FIGURES[fig]):.4f}")
 
 
 if __name__ == "__main__":

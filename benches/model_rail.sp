@@ -17,7 +17,7 @@ Bl vout 0 i = pwl(time, 0, 0, 10u, 1m, 115u, 1m, 115.1u, 0, 135u, 0, 135.1u, 10m
 * 241 s, 50 s with 1e11) and the whole run passed 30 minutes; 1e10 moved VOUT by up to 0.37 mV (slow_cold).
 .option method=gear rshunt=1e11
 .save v(vout) v(done) v(vdd12) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
-.tran 10n 155u
+.tran 100n 155u
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ Bl vout 0 i = pwl(time, 0, 0, 10u, 1m, 115u, 1m, 115.1u, 0, 135u, 0, 135.1u, 0.1
 
 .option method=gear
 .save v(vout) v(done) v(en) v(vdd12) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
-.tran 10n 175u
+.tran 100n 175u
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ Bl vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
 
 .option method=gear
 .save v(vout) v(done) v(vdd12) v(vdd) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
-.tran 20n 1.12m
+.tran 100n 1.12m
 
 .control
 set num_threads=1

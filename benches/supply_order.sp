@@ -18,7 +18,7 @@ Rl vout 0 100k
 
 .option method=gear
 .save v(vout) v(vdd) v(vdd12) v(x1.xana.xc.en_h) v(x1.xana.vg)
-.tran 20n 70u
+.tran 100n 70u
 
 .control
 set num_threads=1

@@ -59,6 +59,34 @@ class TransistorFigures(unittest.TestCase):
             mc.transistor_figures(LOG.replace("cold_c0_mv = -119.09", "cold_c0_mv = -1200"))
 
 
+class Groups(unittest.TestCase):
+    def test_every_figure_in_one_group(self):
+        figures = sum((list(figs) for _, figs in mc.GROUPS.values()), [])
+        self.assertEqual(sorted(figures), sorted(mc.FIGURES))
+        for deck, _ in mc.GROUPS.values():
+            self.assertTrue(os.path.isfile(os.path.join(HERE, "..", "benches", deck)), msg=deck)
+
+    def test_codes_alone(self):
+        # the code run's log holds the stepped codes and no temperature or supply point
+        codes = [n for n in mc.FIGURES["codes_mv"]]
+        text = "".join(line + "\n" for line in LOG.splitlines()
+                       if line.startswith(("c0", "c8", "c56", "c63", "c32")))
+        vout, settle = mc.transistor_figures(text, codes)
+        self.assertEqual(sorted(vout), sorted(codes))
+        self.assertAlmostEqual(vout["c56_mv"], 1.28551, places=9)
+        self.assertAlmostEqual(settle, 50.0, places=6)
+        with self.assertRaises(ValueError):
+            mc.transistor_figures(text.replace("c63_3us_mv = 109.79\n", ""), codes)
+
+    def test_conditions_settle_on_their_own_codes(self):
+        names = mc.FIGURES["temps_mv"] + mc.FIGURES["supply_mv"]
+        text = LOG.replace("c56_3us_mv = 85.56", "c56_3us_mv = 95.56")
+        vout, settle = mc.transistor_figures(text, names)
+        self.assertEqual(sorted(vout), sorted(names))
+        # c56 is not a point of this group, so its 10 mV move is not counted
+        self.assertAlmostEqual(settle, 10.0, places=6)
+
+
 class Settle(unittest.TestCase):
     def figures(self, moves):
         mv = {}
