@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 DRAWN := bg_core ea_input
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists logic layout rail bench long datasheet test signoff flow gates clean characterise model
+.PHONY: all netlists logic layout rail bench long crossings datasheet test signoff flow gates clean characterise model
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -69,6 +69,13 @@ long: all
 	signoff sim benches/long.toml rail_ramp trim_drift --corner $(CORNER) --out build/signoff/long_$(CORNER)
 	signoff sim benches/long.toml dip --corner $(CORNER) --at vdip=2.5,0 --out build/signoff/long_dip_$(CORNER)
 
+# each block's shortest bench and the whole IP's rail at the crossings of the corners (benches/crossings.toml),
+# run outside CI and recorded in doc/design_review.rst
+CROSSINGS := ss_3v6_cold_bcs,ff_3v0_cold_bcs,ff_3v0_hot_wcs,ff_3v0_hot_bcs,ss_3v6_hot_wcs,ss_3v0_cold_bcs,sf_cold,sf_typ,sf_hot,fs_cold,fs_typ,fs_hot
+BLOCK_BENCHES := ptat_bias_dc ptat_bias_ok bg_core ea_ac ea_dac ea_cmp out_stage_dc lvl_up lvl_down cal_stub
+crossings: all
+	signoff sim benches/crossings.toml $(BLOCK_BENCHES) rail --corner $(CROSSINGS) --out build/signoff/crossings
+
 # the calibration logic through the stock OpenROAD flow (ihp-sg13g2), routed, then its figures
 ROUTED := build/flow/results/ihp-sg13g2/rebos_cal/base/6_final.v
 
@@ -93,12 +100,25 @@ datasheet: all
 test: all $(ROUTED)
 	bash tests/run.sh
 
+# the configurations run side by side, each into its own log, which is printed when all have ended:
+# the drawn leaves' short runs fill the cores that the whole IP's last runs leave idle
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	@mkdir -p build/logs
+	@rm -f build/logs/signoff_*.rc
+	@echo "== signoff run, side by side: $(CONFIGS) (logs in build/logs)"
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; \
+	      echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/logs/signoff_$$name.log; \
+	    rc=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo 1); \
+	    [ "$$rc" = 0 ] || { echo "signoff run $$config: exit $$rc"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

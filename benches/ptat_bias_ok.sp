@@ -1,5 +1,5 @@
 ptat_bias bias_ok threshold on a slow VDD33 ramp, and en_h off
-vsup vs 0 PWL(0 0 2m 3.2 2.2m 3.2 3.2m 2.2 3.4m 2.2 3.5m 3.3)
+vsup vs 0 PWL(0 0 2m 3.2 2.2m 3.2 3.2m 2.2 3.4m 2.2 3.5m {vdd})
 rs vs vdd 1
 ven en 0 PWL(0 0 10n 0 20n 1 3.7m 1 3.70001m 0 3.8m 0 3.80001m 1)
 ben enh 0 V = v(vdd)*v(en)
