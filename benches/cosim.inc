@@ -2,6 +2,12 @@
 * needs .param vdd12 and build/rtl/rebos_cal.vvp, built by
 *   iverilog -g2012 -s rebos_cal_cosim -o build/rtl/rebos_cal.vvp rtl/rebos_cal.sv rtl/rebos_cal_cosim.sv
 
+* KLU for the benches of the IP with its logic, which start from zero supplies: one offset run at tt took
+* 331 s with it against 445 s without (trtol 7 in both), with the same figures. No operating point at a live
+* supply is solved with it: there, the trim_drift bench met a NaN in an npn13G2 at fast_hot with KLU and
+* converged without.
+.option klu
+
 .subckt rebos_ip VDD33 VSS VOUT VDD12 EN CLK SKIP DONE
 
 * pins and analog flags into the logic, thresholds at half of VDD12
