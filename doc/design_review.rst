@@ -224,6 +224,447 @@ extracted core). R20 to R24 are what those runs and that reading found.
      - The pins tables and the datasheet's sequence say that DONE reports the calibration, not the output.
      - done_short (a bench judged by no row)
 
+Review of the sign-off's cost
+-----------------------------
+
+The CI run of dbd399e took 110 minutes alone on 8 cores by .ci/run's own clock, ten minutes inside the limit
+past which a landing fails, and 618 CPU-minutes, about 310 minutes on a machine of 2 cores. The sign-off's
+runs and benches were read against that run's logs; R25, R32, R33 and R39 are what that reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - The aim of 30 minutes cannot be met by dropping runs: the 40 offset runs alone cost about 240
+       core-minutes, and every row, corner, sample and fault must stay.
+     - moderate
+     - Each whole-IP run made cheaper, each change shown by the figures that it moves: the CI run of
+       2068946 gave every row the worst and least figure that the CI run of bd4d81c gave it, to the
+       digits of the README's table; a table of every run that CI makes, with its cost.
+     - the run table below (R10)
+   * - R32
+     - Faults reran the longest benches: R1 drawn 3 % long reran the four calibrated runs of the row
+       model (52 core-minutes, the last run that CI waited for), and the model's trim fault reran every
+       transistor run of model_check at four corners, although it changes only the model.
+     - moderate
+     - R1 long aimed at model_codes, which sees the 12 mV that it moves at a fixed code; model_check split
+       into two benches, model_codes (codes 0, 8, 56, 63) and model_check (temperatures and supplies),
+       so that both faults rerun only the code run.
+     - both faults in CI
+   * - R33
+     - CI could not land on a machine of 2 cores: 618 CPU-minutes against the 240 that 120 minutes on 2
+       cores allow.
+     - serious
+     - A profile of one whole-IP run, then the levers it points to (the run table below); the three
+       configurations run side by side.
+     - .ci/run's clock; the run table
+   * - R39
+     - offset read the offset before calibration in a fixed window (46 to 49 us) and printed 1000 mV when
+       DONE of the SKIP phase came later: in a 30-sample run at slow_hot one sample's DONE rose at 46.5 us
+       with VOUT regulating, its raw offset entered the printed sigma as 1000 mV, and no run failed.
+     - moderate
+     - Both windows taken from DONE (2 to 5 us after it for the raw offset, 10 to 14 us for the residual);
+       a run whose DONE comes too late for its window, or whose VOUT is not regulating there, gives no
+       figure and fails.
+     - offset at every corner
+
+Crossings of the corners
+------------------------
+
+Each block's shortest bench and the whole IP's rail, run once outside CI at the crossings of the
+specification's ranges (`make crossings`, benches/crossings.toml), on the circuits of commit 2068946
+(design/ and layout/ did not change from dbd399e), with bg_core and ea_input extracted and the rest
+schematic.
+VDD12 goes with VDD33 (1.08 V at 3.0 V, 1.32 V at 3.6 V, 1.2 V at 3.3 V) and hbt with the passives; the
+skewed corners (sf, fs) have typical passives. The rail runs used KLU, as rail does in CI; the block
+benches ran without it, as they do in every other run.
+
+The whole IP, rail (power-up on a 10 us ramp, calibration, then 0, 0.1 and 10 mA):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 14 16 16
+
+   * - corner
+     - VOUT at 1 mA, V (1.176 to 1.224)
+     - largest error, % (2)
+     - ready, us (100)
+     - release peak, V (1.26)
+     - code
+   * - ss_3v6_cold_bcs
+     - 1.1970
+     - 0.257
+     - 76.5
+     - 1.2214
+     - 32
+   * - ff_3v0_cold_bcs
+     - 1.1970
+     - 0.257
+     - 77.5
+     - 1.2206
+     - 32
+   * - ss_3v0_cold_bcs
+     - 1.1969
+     - 0.262
+     - 77.5
+     - 1.2210
+     - 32
+   * - ff_3v0_hot_wcs
+     - 1.2077
+     - 0.648
+     - 77.5
+     - 1.2289
+     - 32
+   * - ff_3v0_hot_bcs
+     - 1.1915
+     - 0.717
+     - 77.5
+     - 1.2159
+     - 32
+   * - ss_3v6_hot_wcs
+     - 1.2077
+     - 0.645
+     - 76.5
+     - 1.2302
+     - 32
+   * - sf_cold
+     - 1.2007
+     - 0.062
+     - 76.5
+     - 1.2230
+     - 32
+   * - sf_typ
+     - 1.2011
+     - 0.093
+     - 76.5
+     - 1.2234
+     - 32
+   * - sf_hot
+     - 1.1980
+     - 0.177
+     - 76.5
+     - 1.2217
+     - 32
+   * - fs_cold
+     - 1.2007
+     - 0.063
+     - 76.5
+     - 1.2228
+     - 32
+   * - fs_typ
+     - 1.2011
+     - 0.095
+     - 76.5
+     - 1.2232
+     - 32
+   * - fs_hot
+     - 1.1980
+     - 0.176
+     - 76.5
+     - 1.2213
+     - 32
+
+Every row of the specification that rail carries holds at every crossing. The blocks, each alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 7 9 7 7 7 7 7 9 9 7
+
+   * - corner
+     - ptat_bias_dc ib, uA
+     - ptat_bias_ok bias_ok on / off, V
+     - bg_core VBG, V
+     - ea_ac pm20, deg (45)
+     - ea_dac LSB, mV
+     - ea_cmp decision, us (3)
+     - out_stage_dc limit, mA (15 to 40)
+     - lvl_up rise / fall, ns
+     - lvl_down rise / fall, ns
+     - cal_stub code / SKIP code (37 / 32)
+   * - ss_3v6_cold_bcs
+     - 0.869
+     - 2.693 / 2.639
+     - no value
+     - 67.6
+     - 0.3467
+     - 0.13
+     - 27.3
+     - 4.0 / 4.4
+     - 1.0 / 2.7
+     - 37 / 32
+   * - ff_3v0_cold_bcs
+     - 0.855
+     - 2.713 / 2.659
+     - 1.0337
+     - 67.0
+     - 0.3303
+     - 0.39
+     - 20.1
+     - 3.2 / 4.2
+     - 0.9 / 3.0
+     - 37 / 32
+   * - ss_3v0_cold_bcs
+     - 0.844
+     - 2.693 / 2.639
+     - 1.0336
+     - 67.1
+     - 0.3402
+     - 0.47
+     - 26.0
+     - 5.0 / 5.5
+     - 1.1 / 4.0
+     - 37 / 32
+   * - ff_3v0_hot_wcs
+     - 1.193
+     - 2.750 / 2.696
+     - 1.0423
+     - 75.3
+     - 0.3277
+     - 0.80
+     - 27.2
+     - 4.2 / 6.5
+     - 1.3 / 3.8
+     - 37 / 32
+   * - ff_3v0_hot_bcs
+     - 1.456
+     - 2.714 / 2.662
+     - 1.0288
+     - 67.0
+     - 0.3277
+     - 0.80
+     - 31.0
+     - 4.2 / 6.5
+     - 1.3 / 3.8
+     - 37 / 32
+   * - ss_3v6_hot_wcs
+     - 1.203
+     - 2.734 / 2.678
+     - 1.0423
+     - 75.6
+     - 0.3424
+     - 0.70
+     - 33.9
+     - 5.1 / 6.5
+     - 1.4 / 3.7
+     - 37 / 32
+   * - sf_cold
+     - 0.777
+     - 2.714 / 2.659
+     - 1.0369
+     - 71.3
+     - 0.3351
+     - 0.24
+     - 21.3
+     - 3.2 / 4.3
+     - 1.1 / 2.7
+     - 37 / 32
+   * - sf_typ
+     - 0.998
+     - 2.720 / 2.666
+     - 1.0371
+     - 71.7
+     - 0.3299
+     - 0.56
+     - 27.4
+     - 3.6 / 5.1
+     - 1.3 / 3.1
+     - 37 / 32
+   * - sf_hot
+     - 1.317
+     - 2.721 / 2.667
+     - 1.0342
+     - 71.2
+     - 0.3315
+     - 0.72
+     - 32.3
+     - 4.2 / 6.5
+     - 1.5 / 3.6
+     - 37 / 32
+   * - fs_cold
+     - 0.777
+     - 2.713 / 2.657
+     - no value
+     - 71.9
+     - 0.3412
+     - 0.26
+     - 21.1
+     - 3.8 / 4.2
+     - 0.8 / 3.0
+     - 37 / 32
+   * - fs_typ
+     - 0.998
+     - 2.719 / 2.664
+     - 1.0371
+     - 72.3
+     - 0.3360
+     - 0.61
+     - 27.2
+     - 4.2 / 5.0
+     - 0.9 / 3.4
+     - 37 / 32
+   * - fs_hot
+     - 1.317
+     - 2.720 / 2.666
+     - 1.0342
+     - 71.8
+     - 0.3377
+     - 0.78
+     - 32.0
+     - 4.9 / 6.4
+     - 1.1 / 3.9
+     - 37 / 32
+
+No block stopped working and no figure that a row or a budget holds missed it: the amplifier's own phase
+margin at 20 dB (ea_pm's limit 45 degrees) is at least 67.0 degrees, the trim step stays within the 0.28 to
+0.38 mV of ea_input's own row, the comparator decides within 0.80 us of the 3 us it has, and the current
+limit lies within the 15 to 40 mA of overload_limit. bias_ok switches on between 2.69 and 2.75 V of VDD33.
+The bg_core bench gave no VBG at ss, 3.6 V, -40 C and at fs, -40 C, where its first operating point did
+not converge (doc/failures.md, "The core's bench without an operating point at cold crossings"); rail
+starts the same IP from zero at both corners and meets every row there. ptat_bias_ok stops at tt with
+'timestep too small' at an npn13G2 of ptat_bias (a NaN in its temperature function), as it did before, and
+runs at every crossing. None of these cases is a row of the project's own, since none misses a limit.
+
+Runs of CI
+----------
+
+Every run that CI makes, from the CI run of 2068946 (`.ci/run` in a clean clone, 8 cores), with the
+simulated time of one run and the core-minutes of all of them, taken as each run folder's wall time
+(every core was busy through the sign-off, so wall time is CPU time to within a few percent), against the
+record of the CI run of dbd399e. The benches whose decks did not change (loadstep, load_step_zero,
+stability, psrr, ea_ac) took 1.45 to 1.9 times as long in the run of 2068946 as in that of dbd399e, so the
+machine of the later run was the slower one, and the two columns compare runs on different machines; the
+levers' own gains, measured side by side on one machine, are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 12 12 32
+
+   * - bench (corners, samples)
+     - runs
+     - simulated
+     - core-min, dbd399e
+     - core-min, 2068946
+     - change
+   * - offset (4, 10 each)
+     - 40
+     - 149 us
+     - 349
+     - 379
+     - KLU, 100 ns largest step; 9 us longer, for windows from DONE (R39)
+   * - overload (4)
+     - 4
+     - 38 us
+     - 59
+     - 58
+     - the short 7 us earlier and the run 15 us after release, in place of 30
+   * - rail (4)
+     - 4
+     - 175 us
+     - 39
+     - 42
+     - KLU, 100 ns largest step
+   * - model (4)
+     - 4
+     - 155 us
+     - 31
+     - 30
+     - KLU, 100 ns largest step
+   * - loadstep (4)
+     - 4
+     - 50 us
+     - 13
+     - 24
+     - none
+   * - stability (4, two loads)
+     - 8
+     - AC
+     - 11
+     - 17
+     - none; slow_cold at 10 mA takes the transient fallback (12.1 min)
+   * - load_step_zero (4)
+     - 4
+     - 35 us
+     - 11
+     - 16
+     - none
+   * - supply_order (4)
+     - 4
+     - 70 us
+     - 22
+     - 8
+     - KLU, 100 ns largest step in place of 20 ns
+   * - iq (tt)
+     - 1
+     - 110 us
+     - 6
+     - 7
+     - KLU, 100 ns largest step
+   * - model_codes, model_check (4 each)
+     - 8
+     - 61, 32 us
+     - 17
+     - 9
+     - split in two; 100 ns largest step
+   * - psrr, ea_ac, bias_start, drift, logic, flow; faults miller_to_ground (ea_ac), logic_decision_bit
+     - 23
+     -
+     - 7
+     - 14
+     - none
+   * - fault miller_cap_size: stability
+     - 8
+     - AC
+     - 19
+     - 16
+     - none
+   * - fault bg_core_r1_long
+     - 4
+     - 61 us
+     - 52 (model)
+     - 5 (model_codes)
+     - aimed at model_codes (R32)
+   * - fault model_trim_bits_swapped: model_codes
+     - 4
+     - 61 us
+     - 24 (model_check)
+     - 6
+     - the code run alone (R32)
+   * - sum of the runs
+     - 122
+     -
+     - 660
+     - 631
+     -
+
+The whole of .ci/run took 98.1 minutes by its own clock and 617 CPU-minutes ('time'), of which the
+sign-off's rows took 4869 s, its faults 828 s, and the build and tests about 5 minutes before them;
+bg_core.toml and ea_input.toml (their sign-offs took about 3 and 7 minutes) now run beside the whole
+IP's sign-off. The sign-off's rows end on overload at slow_hot (16.0 min) and its faults on the
+Miller-size fault's stability run at slow_cold (10.1 min), with most cores idle by then, because signoff
+starts the runs in the order of the rows.
+
+The levers, each measured on one offset run at tt side by side on one machine (the same figures to the
+digits printed in every case): a largest step of 100 ns in place of the 10 ns that `.tran 10n` implies,
+924 to 651 s; KLU, 445 to 331 s (both with trtol 7); a 2 MHz clock, nothing (doc/failures.md, "A faster
+bench clock saves nothing"); trtol 7 with the logic's XSPICE bridges, 651 to 445 s, dropped because
+rail_ramp, dip and rail stopped with it at cold and ramped conditions (doc/failures.md). Saving only the
+nodes that a figure reads was already done, and turning off the npn13G2 self-heating saves 3 %.
+
+What the rest would need: one offset run costs about 9.5 core-minutes here. The run measured with
+rusage (trtol 7) took about 11,000 time points of 3 iterations each, and spent 80 % of its time in device
+evaluation; most of its time points follow the clock's edges, about 20 short steps after each
+breakpoint. To land within 45 minutes
+on 8 cores, or within 120 on 2 cores (240 CPU-minutes), the 40 offset runs must cost about a third of
+what they cost now: a clock that sets no breakpoints and still loads the pin, a trtol above 1 that the
+npn13G2 survives at cold releases, or fewer devices in the extracted cells (the core's 52 dummy npn13G2
+and the dummy pmos of ea_input are simulated as devices); none of these is in.
+
 Status
 ------
 
@@ -257,11 +698,17 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R3
      - bias_start; rail_ramp (1 ms VDD33 ramp, EN high)
-     - t_start_us 0.43, 1.38, 0, 0 (CI); rail_ramp at tt: DONE at 893.5 us with VDD33 at 2.95 V, code 32,
-       VOUT 1.2011 V, peak 1.2233 V (long on d4b09db, bg_core and ea_input extracted). Before lvl_down was
-       mended DONE rose at 185.5 us with VDD33 at 0.61 V.
+     - t_start_us 0.43, 1.38, 0, 0 (CI). rail_ramp on the circuits of 2068946 (long, bg_core and ea_input
+       extracted), DONE / VDD33 at DONE / VOUT / peak / code: tt 894.5 us / 2.951 V / 1.2011 V / 1.2232 V /
+       32 (the run's folder copied and rerun by hand with ngspice's default trtol); fast_hot 824.5 us /
+       2.967 V / 1.1916 V / 1.2160 V / 32 and slow_hot 981.5 us / 2.943 V / 1.2076 V / 1.2301 V / 32, both
+       with trtol 7 (doc/failures.md, "A looser truncation error with the logic in the deck"); slow_cold
+       gave no figure: with trtol 7 it stopped at 967.9 us ('timestep too small' at a core npn13G2), and
+       with trtol 1, sharing the machine, it had not ended after 60 minutes. Before lvl_down was mended
+       DONE rose at 185.5 us with VDD33 at 0.61 V.
      - CI, long
-     - bias_start met at every corner; rail_ramp met at tt, the other corners not run
+     - bias_start met at every corner; rail_ramp met at tt, fast_hot and slow_hot; slow_cold not
+       finished
    * - R4
      - offset (vos_residual); ea_input's own row (lsb)
      - residual at most 0.190, 0.194, 0.254, 0.218 mV over 10 samples (CI); LSB 0.3315, 0.3389, 0.3311, 0.3372 mV on the
@@ -286,24 +733,24 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - printed; under 1.176 V at fast_hot, over 1.224 V at slow_hot
    * - R8
      - trim_drift: an offset of +6.6 and -6.6 mV trimmed at -40 C, the code held to 125 C
-     - residual change 0.035 mV at tt (codes 52 and 12; long on d4b09db, bg_core and ea_input extracted);
-       0.037, 0.029, 0.038 and 0.029 mV at tt, slow_cold, fast_hot and slow_hot before the anti-windup
-       clamp; against 0.2 mV
+     - residual change 0.035, 0.029, 0.037, 0.029 mV against 0.2 mV (codes 52 and 12; 51 and 13 at
+       fast_hot; long on the circuits of 2068946, bg_core and ea_input extracted)
      - long
-     - met at tt on the final circuit; at every corner on the earlier one
+     - met at every corner
    * - R9
      - loadstep
      - 59.2, 61.3, 64.9, 74.6 mV; margins 40.8, 38.7, 35.1, 25.4 mV
      - CI
      - met at every corner
    * - R10
-     - CI wall time
-     - 109.3 minutes (6559 s) in the CI of bd4d81c, on 8 cores shared with three other simulations, with
-       the new rows and the model's fault; 68.6 minutes (4115 s; 74.2 minutes in the CI of 618e069) for the whole of .ci/run on 8 cores, alone, with the model, logic and flow
-       benches and four planted faults; 47.6 minutes in the CI of 642bbcf before them; against an aim of
-       45 minutes
+     - CI wall time; the table of CI's runs below
+     - 98.1 minutes (5885 s) and 617 CPU-minutes for the whole of .ci/run in the CI of 2068946, on 8 cores
+       (sign-off's rows 4869 s, its faults 828 s); 110.0 minutes and 618 CPU-minutes in the CI of dbd399e;
+       109.3 minutes in the CI of bd4d81c, on 8 cores shared with three other simulations; 68.6 minutes in
+       the CI of ad65e3a, before the rows model_codes, model_temps, model_supply, load_step_zero, ea_pm and
+       startup_peak; against an aim of 45 minutes
      - CI
-     - over the 45 minute aim
+     - over the 45 minute aim; CI would take about 310 minutes on 2 cores
    * - R11
      - bg_core's own row (vout_alone) and the bg_core block bench
      - VOUT of the core closed by an ideal amplifier 1.2014, 1.2065, 1.1920, 1.2081 V on the extracted
@@ -312,13 +759,16 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R12
      - rebos_cal_tb (bias_ok lost before and after DONE); dip at 10 mA
-     - testbench: 0 failures, 0 unknown outputs. dip at tt (long on d4b09db, bg_core and ea_input
-       extracted), VDD33 3.3 to 2.5 V and back, then 3.3 to 0 V and back, each dip with 1 us and then 10 us
-       edges: VOUT parked through each dip (lowest -0.06 mV in the dips to 2.5 V, -2.9 mV to 0 V), peaks on
-       return 1.2189 and 1.2258 V (2.5 V) and 1.2023 and 1.2087 V (0 V), DONE back after each dip, code
-       held at 32. With the parks left open (an earlier circuit) the return from 0 V peaked at 1.5444 V.
+     - testbench: 0 failures, 0 unknown outputs. dip (long on the circuits of 2068946, bg_core and
+       ea_input extracted), VDD33 from the corner's supply to 2.5 V and back, then to 0 V and back, each dip
+       with 1 us and then 10 us edges, 10 mA: DONE fell and came back after every dip and the code was held
+       at 32 at every corner; VOUT parked through each dip (lowest -0.06 mV in the dips to 2.5 V, -4.0 mV
+       to 0 V); peaks on return, 1 us / 10 us edges, 1.2149 / 1.2258, 1.2155 / 1.2272, 1.2156 / 1.2194,
+       1.2292 / 1.2293 V from 2.5 V and 1.2024 / 1.2089, 1.2110 / 1.2114, 1.2154 / 1.2155, 1.2290 /
+       1.2292 V from 0 V, against the 1.26 V of the island. With the parks left open (an earlier circuit)
+       the return from 0 V peaked at 1.5444 V.
      - make test, long
-     - met at tt; the other corners not run
+     - met at every corner
    * - R13
      - LVS of bg_core and ea_input
      - match, with every dummy shorted on one net
@@ -353,7 +803,7 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - dip (as R12)
      - as R12
      - long
-     - met at tt
+     - met at every corner
    * - S1
      - supply_order (a row of the project's own)
      - 0.0010, 0.0012, 0.0054, 0.0010 V
@@ -392,6 +842,29 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - DONE 76.5 us after EN with VOUT at 0.276 V and 27.6 mA in the short (tt)
      - sim on 0f15bb5
      - written in the README's pins table and the datasheet
+   * - R25
+     - the table of CI's runs below
+     - offset, the largest item, costs 379 core-minutes of 617 in the CI of 2068946
+     - CI of 2068946
+     - open: the levers found so far are in; the aim is not met
+   * - R32
+     - both faults of the model's figures on model_codes
+     - R1 drawn long: model_codes 16.55, 13.20, 21.63, 20.94 mV (its four runs 5.3 core-minutes, against 52
+       for the four calibrated runs of the row model); trim bits swapped: 28.69 to 29.87 mV (5.5 core-minutes,
+       against 24 for every run of the old model_check)
+     - CI of 2068946
+     - done
+   * - R33
+     - .ci/run's clock; the table of CI's runs below
+     - 617 CPU-minutes, against the 240 that 120 minutes on 2 cores allow
+     - CI of 2068946
+     - open
+   * - R39
+     - offset at every corner
+     - residual at most 0.190, 0.194, 0.254, 0.218 mV and raw-offset sigma 1.22, 1.20, 1.20, 1.20 mV, with
+       windows from DONE; every run read its windows
+     - CI of 2068946
+     - done
 
 Where extraction costs margin (sim at tt unless named): with ea_input extracted the amplifier's own
 crossover fell from 26.4 to 23.4 MHz and the regulator's phase margin from 78.8 to 78.1 degrees at

@@ -31,7 +31,8 @@ core supply (VDD12).
 
 Each figure comes from the CI run of commit bd4d81c (`.ci/run` in a clean clone, which runs `signoff run`
 on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
-to build/signoff/rebos/spec/table.md. bg_core and ea_input are simulated from their extracted layouts
+to build/signoff/rebos/spec/table.md. The CI run of commit 2068946, after the benches were made cheaper,
+gave every row the same worst and least figure to the digits shown here. bg_core and ea_input are simulated from their extracted layouts
 (capacitance only); every other block from its schematic netlist, with the kit's junction areas and
 estimated wire loads. The calibration logic runs in Icarus through ngspice's d_cosim.
 
@@ -76,7 +77,10 @@ within 1 % in 2.28, 1.83, 2.74, 2.81 us; the locked load step's release (10 to 1
 of ad65e3a had gave the same figure in this one. The CI run of bd4d81c took 109.3 minutes (6559 s by its own clock) on 8 cores while
 three other simulations shared the machine (the sign-off's rows 4870 s, its faults 1463 s); the CI run of
 ad65e3a, alone on the machine and before the rows model_codes, model_temps, model_supply, load_step_zero,
-ea_pm and startup_peak and the model's fault, took 68.6 minutes.
+ea_pm and startup_peak and the model's fault, took 68.6 minutes. The CI run of 2068946 took 98.1 minutes
+(5885 s) and 617 CPU-minutes on 8 cores, alone but for one simulation of a long run at lower priority
+for its first 20 minutes; doc/design_review.rst, "Runs of CI", lists every run that it makes and what
+each costs.
 
 | drawn block | DRC | LVS | own row | area |
 |---|---|---|---|---|
@@ -87,7 +91,8 @@ Both configurations end SIGNOFF PASS. The whole IP's run ends SIGNOFF OPEN: ever
 project's load_step_zero, which stands in `signoff/pending`. Each planted fault turns its row from pass
 to fail in that run: the Miller capacitor drawn 1 um by 1 um (phase_margin), the Miller capacitor drawn to
 VSS (ea_pm 6.2, 7.4, 4.8, 8.6 degrees against 45), the cut emitter strap of bg_core (its own
-configuration), R1 of bg_core drawn 3 % long (err_mv 13.97, 10.67, 18.98, 18.91 mV against 2 mV), the
+configuration), R1 of bg_core drawn 3 % long (model_codes 16.55, 13.20, 21.63, 20.94 mV against 2 mV in
+the CI run of 2068946; the row model, which it was aimed at before, 13.97, 10.67, 18.98, 18.91 mV), the
 model's trim bits 3 and 4 swapped (model_codes 29.00, 29.27, 29.87, 28.69 mV; the row model stays met at
 code 32) and the decision stored in the wrong bit (logic_bench).
 
@@ -109,9 +114,10 @@ Verilog, OpenROAD-flow-scripts in $FLOW_HOME and the `signoff` command), two com
 `make rail` prints the trim code that the search chose, VOUT, the time to ready and the output error.
 `make bench BENCH=psrr CORNER=slow_cold` runs any bench at one corner, `make long CORNER=tt` runs the
 benches too long for CI (a 1 ms VDD33 ramp, VDD33 dips after DONE, the trim held from -40 to 125 C),
+`make crossings` runs each block's shortest bench and the rail at the crossings of the corners,
 `make datasheet` runs the datasheet benches (vout_temp, vout_load) at typical and draws the curves of
 doc/datasheet.md from them and from a sign-off run's folder (`RUN=...`, default build/signoff/rebos/spec), and
-`make signoff` runs the whole sign-off, which takes about 65 minutes on 8 cores. CI (`.ci/run`) runs the
+`make signoff` runs the whole sign-off, which takes about 95 minutes on 8 cores. CI (`.ci/run`) runs the
 build, the tests and the sign-off. The layout scripts and the layout rules need KLayout's Python module
 (`$PYTHON_EXE`, python3 if unset).
 
@@ -176,9 +182,10 @@ VB = VBE1 + (RA/R1) VT ln 8, the zero-TC bandgap of about 1.037 V; the tap lifts
 | tools/characterise.py | runs the block benches at each corner and writes model/rebos_params.svh |
 | benches/model_bench.py, benches/model_rail.sp | the model row's command bench: the transistors calibrate, the model runs at their code |
 | benches/figures.py | reads figures out of simulation logs (model bench, characterisation) |
-| benches/*.sp | ngspice benches; cosim.inc joins the analog top and the logic, pins.inc drives the IP's pins, fixed.inc holds the logic levels |
+| benches/*.sp | ngspice benches; cosim.inc joins the analog top and the logic, pins.inc drives the IP's pins, fixed.inc holds the logic levels, model_check.inc is the fixed-code circuit of the model's benches |
 | benches/loopgain.py | phase margin and crossover from the stability bench's Tian probe |
 | benches/long.toml | runs too long for CI (1 ms ramp, supply dips, trim drift), run by `make long` |
+| benches/crossings.toml | the crossings of the corners, for each block's shortest bench and the rail, run by `make crossings` |
 | signoff/rebos.toml | the sign-off configuration of the whole IP; rebos.limits.toml is the locked copy of the specification's rows |
 | signoff/bg_core.toml, signoff/ea_input.toml | the drawn leaves' own configurations (DRC, LVS, extraction, one row each) |
 | signoff/pending | every row and part not met or not built yet, with its reason |
@@ -282,7 +289,7 @@ parked discharge, the rise after release and its settling are fixed model choice
     make model CORNER=slow_cold CODE=30 TEMP_C=0 VDD33=3.1  # the model alone: code, lsb, VOUT at 1, 0, 10 mA
     make model CORNER=tt CAL=1                           # rebos_cal searches the code around the model
     signoff sim signoff/rebos.toml model --corner tt     # the row model: err_mv against the transistors
-    signoff sim signoff/rebos.toml model_check --corner tt  # rows model_codes, model_temps, model_supply
+    signoff sim signoff/rebos.toml model_codes model_check --corner tt  # rows model_codes, model_temps, model_supply
 
 The row `model` (command bench `benches/model_bench.py`) runs the whole IP with rebos_cal through d_cosim
 (`benches/model_rail.sp`: 10 us VDD33 ramp, EN at 1 us, 1 mA through calibration, then 0 and 10 mA), reads
@@ -295,8 +302,9 @@ The deck sets rshunt 1e11 for the extracted core's capacitance-only nets (doc/fa
 timed out under the planted R1 fault"). Before the out_stage draw on eo was modelled (the model before that of
 d8562a7), runs of the same bench gave 0.55, 0.32, 1.02 and 0.84 mV (`signoff sim`, one corner at a time,
 on the same views).
-The rows `model_codes`, `model_temps` and `model_supply` (command bench `benches/model_check.py`, deck
-`benches/model_check.sp`) hold the model where calibration never takes the nominal circuit: codes 0, 8, 56
+The rows `model_codes`, `model_temps` and `model_supply` (command benches `model_codes` and `model_check`,
+both `benches/model_check.py`, on the decks `benches/model_codes.sp` and `benches/model_check.sp`) hold the
+model where calibration never takes the nominal circuit: codes 0, 8, 56
 and 63 at the corner's temperature and supply, codes 32 and 0 at -40 and 125 C, and code 32 at VDD33 3.0
 and 3.6 V, all at 1 mA and each at most 2 mV from the transistors. The whole IP runs with its logic levels
 held (`rebos_stepped` in benches/fixed.inc): each run takes its operating point at code 32 and steps the
@@ -310,8 +318,10 @@ row model as it is, since calibration chooses code 32, and must fail model_codes
 Against `signoff sim signoff/rebos.toml drift --corner tt` (the whole IP at code 32, -40 to 125 C, the
 same netlists), the model at tt is within 0.22 mV at every temperature of that bench (0.09 mV or less
 from -40 to 100 C), with no parameter taken from that bench. The planted fault
-`tests/faults/bg_core_r1_long.patch` (R1 drawn 3 % long) takes err_mv to 13.97, 10.67, 18.98 and
-18.91 mV (tt, slow_cold, fast_hot, slow_hot) in the faults step of the same CI run.
+`tests/faults/bg_core_r1_long.patch` (R1 drawn 3 % long) took err_mv to 13.97, 10.67, 18.98 and
+18.91 mV (tt, slow_cold, fast_hot, slow_hot) in the faults step of the CI run of ad65e3a. It is now
+aimed at model_codes, which sees it at fixed codes with no calibration: 16.55, 13.20, 21.63 and 20.94 mV
+in the CI run of 2068946, for four runs of about a minute and a half in place of four calibrated runs.
 
 ## Known limits
 
@@ -331,12 +341,14 @@ from -40 to 100 C), with no parameter taken from that bench. The planted fault
   ptat_bias_en, ea_lsb_temp, ea_psr, ea_vos_bias, and bg_core_model in signoff/bg_core.toml) are listed in
   the configuration but judged by no row, so `signoff run` does not run them; run them with `make bench`,
   `make datasheet` or `make characterise`. The amplifier's benches feed it from ideal 1 uA bias sources.
-- The runs of `make long` (1 ms ramp, supply dips, trim drift) are recorded in doc/design_review.rst, at
-  the corners and on the circuit named there; they are not part of CI.
+- The runs of `make long` (1 ms ramp, supply dips, trim drift) and `make crossings` (each block's
+  shortest bench and the rail at the crossings of the corners) are recorded in doc/design_review.rst, on
+  the circuit named there; they are not part of CI.
+- The bg_core block bench finds no operating point at -40 C at two crossings (fs, and ss at 3.6 V with
+  passives bcs); the rail meets every row there (doc/failures.md).
 - The model holds VOUT at its DC value whatever the headroom (no drop-out at low VDD33), its start-up
   rise and parked discharge are fixed choices, and its comparator decides exactly after T_CMP (no noise,
   no metastability); its parameters hold at the four corners, with temperature laws about each.
-- Not run yet: each block's shortest bench at the crossings of the corners.
 
 ## Not done yet
 
@@ -348,11 +360,12 @@ from -40 to 100 C), with no parameter taken from that bench. The planted fault
 - The benches model_check.py and model_bench.py share their run helpers as two copies.
 - The stretch row vout_mismatch misses at fast_hot and slow_hot (the core's npn spread, which the trim
   cannot see).
-- The runs of `make long` were rerun at tt only on the circuit before the bias_ok comparators were
-  enlarged; the other corners are not run.
 - The stability run at slow_cold and 10 mA finds its operating point only through ngspice's transient
   fallback (signoff's note in the CI run of ad65e3a); its phase margin, 94.7 degrees, agrees with earlier
   runs that converged directly, but the cause is not solved (doc/failures.md).
-- CI took 109.3 minutes on 8 cores shared with other simulations (bd4d81c), and 68.6 and 74.2 minutes
-  alone before the new rows (ad65e3a, 618e069), over its aim of 45 minutes; the offset row alone
-  simulates the whole IP 40 times (10 samples at four corners), about six minutes a run.
+- CI took 98.1 minutes and 617 CPU-minutes on 8 cores (2068946), over its aim of 45 minutes and far over
+  the 240 CPU-minutes in which it would land on a machine of 2 cores; the offset row alone simulates the
+  whole IP 40 times (10 samples at four corners), about 9.5 core-minutes a run on that machine.
+  doc/design_review.rst, "Runs of CI", says what was cut and what the rest would need.
+- rail_ramp (the 1 ms VDD33 ramp of `make long`) has no figure at slow_cold yet (doc/design_review.rst,
+  R3).

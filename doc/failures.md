@@ -368,3 +368,33 @@ corner named (schematic out_stage, extracted core), fall / rise in mV:
   73.4 / 67.6 mV at slow_hot, and were still being run through the other rows when this was written.
 The row load_step_zero stays in signoff/pending until the mended stage has passed every row at every
 corner.
+
+## A looser truncation error with the logic in the deck
+ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and in the benches with
+the calibration logic those are only the bridges and d_cosim. `set xtrtol=7` keeps the default: one offset
+run at tt took 445 s against 651 s (same options otherwise, runs side by side on a loaded machine) and gave
+the same residual to the tenth of a uV. It was tried for every bench of the whole IP and dropped: with it,
+rail_ramp stopped with 'timestep too small' at an npn13G2 at the release on the 1 ms ramp at tt (ptat_bias's
+Q2A, 885.8 us) and slow_cold (a core unit, 967.9 us), dip stopped at slow_cold and fast_hot, and rail stopped
+at three cold crossings of the corners (ff and ss at 3.0 V, -40 C, passives bcs; sf at -40 C). The same
+rail_ramp at tt with trtol 1 and everything else alike ran to the end (DONE at 894.5 us, VOUT 1.2011 V).
+Fix: not used; the benches keep ngspice's trtol of 1.
+
+## A faster bench clock saves nothing
+The cost of a whole-IP run follows the clock's edges, not the simulated time: each edge is a breakpoint
+of the clock source, after which ngspice takes about 20 short steps, so a run with a steady clock takes
+about 39 steps a microsecond where 10 would do. The offset bench at 2 MHz (86 us) took 344 and 359 s for
+its two samples at tt against 316 and 327 s at 1 MHz (149 us; both with trtol 7), with the same residuals (0.189695 against
+0.189745 mV). The clock stays at 1 MHz. A clock from a behavioural source with smooth edges, which sets no
+breakpoints, took more steps, not fewer (3220 against 2321 in the first 30 us, both with trtol 7), because the truncation
+error then resolves each edge; without the pin's 10 fF it took 1419, but the logic would then see each
+edge up to one step late, and the bench keeps the pin load.
+
+## The core's bench without an operating point at cold crossings
+`make crossings`: the bg_core bench (the whole IP in regulation, an operating point at the corner's
+temperature, then at -40 and 125 C) found no first operating point at fs, 3.3 V, -40 C, and at ss, 3.6 V,
+-40 C, passives bcs: gmin and source stepping failed, and at ss the transient fallback had not ended after
+an hour, so the run was stopped. At fs the next operating point, at the same -40 C, converged (VBG 1.0369
+V), so the bench printed no VBG and no TC there. The rail bench, which starts the IP from zero, is the
+crossings' test of the whole IP at both corners (the crossings table in doc/design_review.rst). Not
+mended: no row reads this bench, and its operating point, not the core, is what failed.
