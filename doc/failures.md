@@ -372,8 +372,9 @@ corner.
 ## A looser truncation error with the logic in the deck
 ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and in the benches with
 the calibration logic those are only the bridges and d_cosim. `set xtrtol=7` keeps the default: one offset
-run at tt took 445 s against 651 s (same options otherwise, runs side by side on a loaded machine) and gave
-the same residual to the tenth of a uV. It was tried for every bench of the whole IP and dropped: with it,
+run at tt took 445 s against 651 s (a copy of a `signoff sim` run folder, extracted bg_core and ea_input,
+same options otherwise, runs side by side on a loaded machine) and gave the same residual to the tenth of
+a uV. It was tried for every bench of the whole IP and dropped: with it,
 rail_ramp stopped with 'timestep too small' at an npn13G2 at the release on the 1 ms ramp at tt (ptat_bias's
 Q2A, 885.8 us) and slow_cold (a core unit, 967.9 us), dip stopped at slow_cold and fast_hot, and rail stopped
 at three cold crossings of the corners (ff and ss at 3.0 V, -40 C, passives bcs; sf at -40 C). The same
