@@ -642,10 +642,11 @@ levers' own gains, measured side by side on one machine, are listed after the ta
      - 631
      -
 
-The whole of .ci/run took 98.1 minutes by its own clock and 617 CPU-minutes ('time'), of which the
-sign-off's rows took 4869 s, its faults 828 s, and the build and tests about 5 minutes before them;
-bg_core.toml and ea_input.toml (their sign-offs took about 3 and 7 minutes) now run beside the whole
-IP's sign-off. The sign-off's rows end on overload at slow_hot (16.0 min) and its faults on the
+The whole of .ci/run took 98.1 minutes by its own clock and 617 CPU-minutes ('time'): the build and
+tests about 5 minutes, then the sign-off's rows 4869 s and its faults 828 s. Simulations of the long runs
+shared the machine for its first 21 minutes (six of them for the first 9, while CI built and tested on two
+cores). bg_core.toml and ea_input.toml (their sign-offs took about 3 and 7 minutes) now run beside the
+whole IP's sign-off. The sign-off's rows end on overload at slow_hot (16.0 min) and its faults on the
 Miller-size fault's stability run at slow_cold (10.1 min), with most cores idle by then, because signoff
 starts the runs in the order of the rows.
 

@@ -32,9 +32,9 @@ core supply (VDD12).
 Each figure comes from the CI run of commit bd4d81c (`.ci/run` in a clean clone, which runs `signoff run`
 on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
 to build/signoff/rebos/spec/table.md. The CI run of commit 2068946, after the benches were made cheaper,
-gave every row the same worst and least figure to the digits shown here. bg_core and ea_input are simulated from their extracted layouts
-(capacitance only); every other block from its schematic netlist, with the kit's junction areas and
-estimated wire loads. The calibration logic runs in Icarus through ngspice's d_cosim.
+gave every row the same worst and least figure to the digits shown here. bg_core and ea_input are
+simulated from their extracted layouts (capacitance only); every other block from its schematic netlist,
+with the kit's junction areas and estimated wire loads. The calibration logic runs in Icarus through ngspice's d_cosim.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | status |
 |---|---|---|---|---|---|---|
@@ -78,9 +78,9 @@ of ad65e3a had gave the same figure in this one. The CI run of bd4d81c took 109.
 three other simulations shared the machine (the sign-off's rows 4870 s, its faults 1463 s); the CI run of
 ad65e3a, alone on the machine and before the rows model_codes, model_temps, model_supply, load_step_zero,
 ea_pm and startup_peak and the model's fault, took 68.6 minutes. The CI run of 2068946 took 98.1 minutes
-(5885 s) and 617 CPU-minutes on 8 cores, alone but for one simulation of a long run at lower priority
-for its first 20 minutes; doc/design_review.rst, "Runs of CI", lists every run that it makes and what
-each costs.
+(5885 s) and 617 CPU-minutes on 8 cores, with simulations of long runs sharing the machine for its
+first 21 minutes (six of them for the first 9, while CI built and tested on two cores);
+doc/design_review.rst, "Runs of CI", lists every run that it makes and what each costs.
 
 | drawn block | DRC | LVS | own row | area |
 |---|---|---|---|---|
