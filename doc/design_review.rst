@@ -701,15 +701,12 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - bias_start; rail_ramp (1 ms VDD33 ramp, EN high)
      - t_start_us 0.43, 1.38, 0, 0 (CI). rail_ramp on the circuits of 2068946 (long, bg_core and ea_input
        extracted), DONE / VDD33 at DONE / VOUT / peak / code: tt 894.5 us / 2.951 V / 1.2011 V / 1.2232 V /
-       32 (the run's folder copied and rerun by hand with ngspice's default trtol); fast_hot 824.5 us /
-       2.967 V / 1.1916 V / 1.2160 V / 32 and slow_hot 981.5 us / 2.943 V / 1.2076 V / 1.2301 V / 32, both
-       with trtol 7 (doc/failures.md, "A looser truncation error with the logic in the deck"); slow_cold
-       gave no figure: with trtol 7 it stopped at 967.9 us ('timestep too small' at a core npn13G2), and
-       with trtol 1, sharing the machine, it had not ended after 60 minutes. Before lvl_down was mended
-       DONE rose at 185.5 us with VDD33 at 0.61 V.
+       32 (the run's folder copied and rerun by hand with ngspice's default trtol, after trtol 7 stopped
+       it); slow_cold 976.5 us / 2.928 V / 1.2062 V / 1.2271 V / 32; fast_hot 824.5 us / 2.967 V /
+       1.1916 V / 1.2160 V / 32; slow_hot 981.5 us / 2.943 V / 1.2076 V / 1.2302 V / 32. Before lvl_down
+       was mended DONE rose at 185.5 us with VDD33 at 0.61 V.
      - CI, long
-     - bias_start met at every corner; rail_ramp met at tt, fast_hot and slow_hot; slow_cold not
-       finished
+     - met at every corner
    * - R4
      - offset (vos_residual); ea_input's own row (lsb)
      - residual at most 0.190, 0.194, 0.254, 0.218 mV over 10 samples (CI); LSB 0.3315, 0.3389, 0.3311, 0.3372 mV on the

@@ -367,5 +367,3 @@ in the CI run of 2068946, for four runs of about a minute and a half in place of
   the 240 CPU-minutes in which it would land on a machine of 2 cores; the offset row alone simulates the
   whole IP 40 times (10 samples at four corners), about 9.5 core-minutes a run on that machine.
   doc/design_review.rst, "Runs of CI", says what was cut and what the rest would need.
-- rail_ramp (the 1 ms VDD33 ramp of `make long`) has no figure at slow_cold yet (doc/design_review.rst,
-  R3).
