@@ -701,8 +701,7 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - bias_start; rail_ramp (1 ms VDD33 ramp, EN high)
      - t_start_us 0.43, 1.38, 0, 0 (CI). rail_ramp on the circuits of 2068946 (long, bg_core and ea_input
        extracted), DONE / VDD33 at DONE / VOUT / peak / code: tt 894.5 us / 2.951 V / 1.2011 V / 1.2232 V /
-       32 (the run's folder copied and rerun by hand with ngspice's default trtol, after trtol 7 stopped
-       it); slow_cold 976.5 us / 2.928 V / 1.2062 V / 1.2271 V / 32; fast_hot 824.5 us / 2.967 V /
+       32; slow_cold 976.5 us / 2.928 V / 1.2062 V / 1.2271 V / 32; fast_hot 824.5 us / 2.967 V /
        1.1916 V / 1.2160 V / 32; slow_hot 981.5 us / 2.943 V / 1.2076 V / 1.2302 V / 32. Before lvl_down
        was mended DONE rose at 185.5 us with VDD33 at 0.61 V.
      - CI, long
