@@ -68,7 +68,7 @@ class Groups(unittest.TestCase):
 
     def test_codes_alone(self):
         # the code run's log holds the stepped codes and no temperature or supply point
-        codes = [n for n in mc.FIGURES["codes_mv"]]
+        codes = list(mc.FIGURES["codes_mv"])
         text = "".join(line + "\n" for line in LOG.splitlines()
                        if line.startswith(("c0", "c8", "c56", "c63", "c32")))
         vout, settle = mc.transistor_figures(text, codes)
