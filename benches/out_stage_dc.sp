@@ -12,7 +12,8 @@ Vramp ramp 0 pwl(0 0 5u 0 15u 1)
 X1 vdd 0 vg vout ib_out st_en out_stage
 Bvg vgi 0 v = v(ramp)*1.65*(1 + tanh(200*(1.2 - v(vout))))
 Rvg vgi vgm {1 + 1e12 * (1 - fbon)}
-* the current that the stage draws from its gate node (the class-AB bias and the rise detector's sink)
+* the current that the stage draws from its gate node (the class-AB bias, and what the load-step detectors'
+* two mirrors leave uncancelled)
 Vivg vgm vg 0
 Rpu vdd vg {1e12 * fbon + 100k}
 Il vout 0 {il}

@@ -349,25 +349,53 @@ about 5 mV); `make characterise` rewrote them. tests/rebos_model_tb.sv then fail
 because it ran the corner's parameters at 27 C and 3.3 V, where the residual it checks takes a supply term;
 it now runs each corner at its own temperature and supply.
 
-## Load steps from and to zero load (not solved yet)
-The output stage idles on its class-AB current alone, so a step from zero load finds the follower nearly
-off and a step to zero load leaves its gate charged. benches/load_step_zero.sp (0 to 10 mA and back,
-100 ns edges, 50 pF, code 32, settled at zero load first) gives falls of 140.5, 146.0, 145.5 and 176.8 mV
-and rises of 96.1, 91.0, 108.0 and 119.4 mV at tt, slow_cold, fast_hot and slow_hot (CI of bd4d81c),
-against 100 mV. Work on a copy of out_stage, not yet in the product, with load_step_zero's bench at the
-corner named (schematic out_stage, extracted core), fall / rise in mV:
-- a VOUT-fall detector, the twin of the rise detector (4.7 pF from VOUT into a diode-biased pmos mirror
-  that sources into vg), with the rise detector's sink made stronger: 116.9 / 113.4 at slow_hot and
-  93.8 / 92.2 at tt on the first sizes; 94.9 / 75.4 at slow_hot on later ones; 53.9 to 69.7 / 50.0 to
-  68.4 at all four corners on a third set;
-- that third set held VOUT at 1.136 to 1.157 V after DONE in the rail bench at tt on two earlier sizes
-  (the detectors' standing currents into and out of vg did not cancel), and on the sizes that met the
-  rail at tt and slow_cold the rail bench at slow_hot had not ended after 30 minutes: in the first 5 us of
-  the VDD33 ramp ngspice reported too many iterations and a NaN in an npn13G2's temperature function;
-- later sizes ran the rail at slow_hot (DONE at 78.5 us, VOUT 1.2080 V, release peak 1.2464 V), with
-  73.4 / 67.6 mV at slow_hot, and were still being run through the other rows when this was written.
-The row load_step_zero stays in signoff/pending until the mended stage has passed every row at every
-corner.
+## Load steps from and to zero load
+The output stage idles on its class-AB current alone (about 90 uA in the follower), so a step from zero
+load finds the follower nearly off and a step to zero load leaves its gate charged.
+benches/load_step_zero.sp (0 to 10 mA and back, 100 ns edges, 50 pF, code 32, settled at zero load first)
+gave falls of 140.5, 146.0, 145.5 and 176.8 mV and rises of 96.1, 91.0, 108.0 and 119.4 mV at tt,
+slow_cold, fast_hot and slow_hot (CI of bd4d81c), against 100 mV. 10 mA into 50 pF moves VOUT 0.2 V a
+nanosecond, so the whole dip is over within about 20 ns of the edge's start (a run at tt with the load
+current and the capacitor's current probed): no loop of a few MHz takes part, only what moves vg inside
+those nanoseconds. At tt vg even fell 37 mV with VOUT through the follower's gate-source capacitance.
+- Earlier, on copies of out_stage that never entered the product: a VOUT-fall detector, the twin of the
+  rise detector (4.7 pF from VOUT into a diode-biased pmos mirror that sourced into vg), with the rise
+  detector's sink made stronger, met the row on its bench at every corner on one set of sizes, but held
+  VOUT at 1.136 to 1.157 V after DONE in the rail bench at tt (the two detectors' standing currents into
+  and out of vg did not cancel), and on later sizes the rail bench at slow_hot stalled in the VDD33 ramp
+  with a NaN in an npn13G2's temperature function.
+- The mended stage (schematic out_stage, extracted core): one capacitor
+  from VOUT into the joined sources of an nmos (MF) and a pmos (MR) whose gates a replica stack biases,
+  so that one current flows through both at rest; MF feeds a pmos mirror into vg, MR an nmos mirror out
+  of vg, both of the same ratio, so their standing currents cancel by construction and the node dx is
+  referred to VSS. First sizes (136 nA in the chain, 1:40 mirrors of L = 1 um): 130.8 mV down and 108.9 mV
+  up at tt (load_step_zero), the mirrors' gate nodes too slow for the 20 ns that matter. The sizes after
+  it were compared on a quick deck (a copy of the signoff run folder, the load stepped 0 -> 10 -> 0 mA at
+  5 and 8 us, 4.7 pF); in those copies a slip of the copying script also resized ptat_bias's enable switch
+  XMPD (0.5/0.5 um to 2/0.45 um), a pmos that is off once EN is high; the signoff runs of the final sizes
+  did not have it. 1:10 mirrors of L = 0.45 um at
+  0.5 uA: 75.4 / 86.8 mV (tt); at 1 uA: 61.5 / 77.6 mV (tt) and 80.7 / 89.9 mV (slow_hot). The same at
+  L = 1 um: 103.8 / 101.0 mV (slow_hot). 1:20 at 0.5 uA: 89.2 / 79.6 mV (slow_hot).
+- A slip on the way: the chain's source node was first named x, the net that the class-AB shift already
+  uses, and the chain's 1 uA ran into the shift (out_det_dc: VOUT 3.0 mV high at tt). Renamed dx.
+- Without a cascode the nmos mirror's output sat at vg (1.9 to 2.2 V) against its diode's 0.5 V, and the
+  detectors moved VOUT by 0.51 mV at 10 mA (fast_hot and slow_hot; out_det_dc, which solves each load
+  with the detectors and with their bias and mirrors scaled to nothing); against the 0.5 mV that the stage
+  may move. A cascode with its gate at the replica's middle node y held the offset to 0.16 mV but slowed
+  the rise by 7 mV (slow_hot), because its source left MNO little headroom on large sinks; with its gate at
+  vbn the offset is at most 0.22 mV and the rise 2 mV slower.
+- The overload release then peaked at 1.2772 V at slow_hot and 1.2704 V at fast_hot with 9.4 pF (overload,
+  row overload_peak, at most 1.26 V): after the short VOUT rises at about 0.3 V/us behind the amplifier's
+  wound-up output, and the old 1:80 rise detector had pulled about 128 uA out of vg on that ramp. The
+  capacitor sets the pull: 4.7, 9.4, 14 and 18.8 pF gave 1.3100, 1.2772, 1.2613 and 1.2519 V at slow_hot
+  (copies of the overload run folder). 18.8 pF is kept. A 1:20 mirror at 0.5 uA, tried for a stronger
+  pull at the same standing current, made the overload run at slow_hot crawl at 2 ns steps through the
+  short; it was stopped after 12 minutes and not looked into.
+- iq then read 179.8 uA at tt (at most 180): the detectors draw 11.2 uA, and the old rise detector's 4.8
+  uA sink had stood in for part of the amplifier's own pull-down, so nothing of it came back. The class-AB
+  shift's bias MB4 from 1 to 0.8 uA (L 2 to 2.5 um) lowered the follower's idle current and the replica
+  went to a quarter of the chain's width and current: iq 166.5 uA (sim of iq at tt), the detectors 10.9 uA
+  (out_det_dc). The lower idle cost the quick deck 1.7 mV of fall at tt and 2.8 mV at slow_hot.
 
 ## A looser truncation error with the logic in the deck
 ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and in the benches with
