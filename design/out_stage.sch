@@ -47,7 +47,9 @@ N 4640 460 4940 460 {}
 N 4940 460 5060 460 {}
 N 5060 460 5180 460 {}
 
-T {class-AB shift: 1/50 replicas of MN and MP, 1 uA, so 50 uA quiescent} -60 -600 0 0 0.25 0.25 {}
+T {class-AB shift: 1/50 replicas of MN and MP at 0.8 uA
+set the idle current (1 uA took iq to 179.8 of 180 uA
+with the detectors)} -60 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -280 0 0 {name=MN2 l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 0 -360 60 -360 {}
 N 60 -360 120 -360 {}

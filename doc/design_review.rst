@@ -185,8 +185,9 @@ extracted core). R20 to R24 are what those runs and that reading found.
        slow_hot (+119.6 mV) and 1.297 V at tt; 0 to 10 mA falls by 178.2 mV at slow_hot and 140.4 mV at
        tt. The follower idles on the class-AB current alone, and the locked row starts at 1 mA.
      - serious
-     - A VOUT-fall detector in out_stage, the twin of the rise detector, lifts the follower gate on a
-       fast fall; the rise detector made faster.
+     - Push-pull load-step detectors in out_stage in place of the rise detector: one capacitor from VOUT
+       into the joined sources of an nmos and a pmos that a replica biases, with equal 1:10 mirrors into
+       and out of vg, so that their standing currents cancel by construction (doc/failures.md).
      - load_step_zero (a row of the project's own, 0 to 10 mA and back, at most 100 mV each way);
        loadstep prints its release peak (vout_peak_v)
    * - R21
@@ -273,6 +274,52 @@ runs and benches were read against that run's logs; R25, R32, R33 and R39 are wh
        a run whose DONE comes too late for its window, or whose VOUT is not regulating there, gives no
        figure and fails.
      - offset at every corner
+
+Review of the plan for steps from zero load
+-------------------------------------------
+
+R34 is a fault of the benches' operating points, found in the logs of the CI run of dbd399e. A reading of
+the plan for the next work (the zero-load stage, the second level, the curvature correction) against the
+landed netlists, by hand arithmetic and with no simulation, found R35 to R38; R37 belongs to the second
+output level and is taken with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R34
+     - Operating points that only ngspice's transient fallback found: stability at slow_cold, 10 mA (gmin
+       and source stepping failed); at slow_hot the matrix was singular at the extracted core's shorted
+       dummy npn13G2 ("The temperature limiting function received NaN"), which gmin stepping rescued.
+     - moderate
+     - Every bench's operating point converges without the fallback, without easing anything.
+     - stability at every corner
+   * - R35
+     - A capacitor-coupled fall detector into a diode goes blind after VOUT rises: the release after
+       calibration drives its node about 1.1 V the wrong way, and it recovers at about 13 mV/us; a step
+       2 us after a 10 to 0 mA release dips as if there were no detector.
+     - serious
+     - The detector's node held near rest by construction; load_step_zero pulses 0 -> 10 -> 0 -> 10 mA
+       with 2 us dwells; iq taken once the detectors are at rest.
+     - load_step_zero's pulses; iq
+   * - R36
+     - A detector referred to VDD33 reads a supply step as a VOUT fall: about 0.2 mA into vg for VDD33 3.0
+       to 3.6 V in 1 us.
+     - moderate
+     - The detector's node referred to VSS; a row for a VDD33 step at 0 and 10 mA.
+     - line_step, line_step_peak
+   * - R38
+     - loadstep and load_step_zero took the minimum under load and the maximum after release: an
+       overshoot upward under load, or a sag after release, passed.
+     - moderate
+     - The largest absolute deviation from the settled level over each whole dwell; each dwell must end
+       settled.
+     - loadstep, load_step_zero
 
 Crossings of the corners
 ------------------------
@@ -635,6 +682,18 @@ levers' own gains, measured side by side on one machine, are listed after the ta
      - 24 (model_check)
      - 6
      - the code run alone (R32)
+   * - line_step (4, two loads; new with the load-step detectors)
+     - 4
+     - 2 x 27 us
+     - -
+     - -
+     - 21.2 core-minutes in the CI run of a4f7a77
+   * - out_det_dc (4, operating points; new with the load-step detectors)
+     - 4
+     - DC
+     - -
+     - -
+     - 12.3 core-minutes in the CI run of a4f7a77, one run voided at slow_cold; now two DC sweeps
    * - sum of the runs
      - 122
      -
@@ -649,6 +708,17 @@ cores). bg_core.toml and ea_input.toml (their sign-offs took about 3 and 7 minut
 whole IP's sign-off. The sign-off's rows end on overload at slow_hot (16.0 min) and its faults on the
 Miller-size fault's stability run at slow_cold (10.1 min), with most cores idle by then, because signoff
 starts the runs in the order of the rows.
+
+The CI run of a4f7a77, which brought the output stage's load-step detectors, took 81.5 minutes by its own
+clock and 585 CPU-minutes alone on 8 cores (the sign-off's rows 4390 s, its faults 264 s). Its runs, in
+core-minutes by the same measure: offset 334.6 (40 runs of 6.6 to 11.2 minutes, 8.4 on average, against
+9.5 in the run of 2068946), overload 63.2, rail 38.3 (slow_hot 9.4 minutes, against 10.5 on average for a
+rail run in the run of 2068946), line_step 21.2, load_step_zero 17.3 (49 us in place of 35), loadstep 17.2,
+out_det_dc 12.3, supply_order 9.4, iq 7.0, stability 5.2, the Miller-size fault's stability 6.2, and the
+rest under 4 each; the model benches, which run as commands, were not timed this way. The two runs that
+the zero-load work was to keep within 10 % of their cost, rail at slow_hot and one offset sample, took
+less than before, on a machine that was not shared this time, so the comparison says only that they did
+not grow by much.
 
 The levers, each measured on one offset run at tt side by side on one machine (the same figures to the
 digits printed in every case): a largest step of 100 ns in place of the 10 ns that `.tran 10n` implies,
@@ -808,11 +878,11 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R20
      - load_step_zero (a row of the project's own); loadstep's vout_peak_v
-     - 140.5, 146.0, 145.5, 176.8 mV (falls from zero load; rises to zero load 96.1, 91.0, 108.0,
-       119.4 mV); the locked step's release peaks at 1.2603, 1.2641, 1.2564, 1.2821 V
-     - CI of bd4d81c
-     - missed at every corner, in signoff/pending; the fall detector is not in the product yet
-       (doc/failures.md)
+     - 68.1, 76.4, 70.0, 82.7 mV (the largest deviation of any dwell, pulses included; 140.5, 146.0, 145.5,
+       176.8 mV before the detectors, CI of bd4d81c); the locked step's release peaks at 1.2398, 1.2518,
+       1.2308, 1.2541 V (1.2603, 1.2641, 1.2564, 1.2821 V before)
+     - CI of a4f7a77
+     - met at every corner
    * - R21
      - model_codes, model_temps, model_supply; the fault model_trim_bits_swapped
      - 0.209, 0.151, 0.353, 0.415 mV (codes); 0.304, 0.183, 0.364, 0.200 mV (temperatures); 0.059, 0.011,
@@ -862,6 +932,34 @@ Each finding's covering bench or run, its figure and its status. Runs named here
        windows from DONE; every run read its windows
      - CI of 2068946
      - done
+   * - R34
+     - every bench's operating point, stability at every corner
+     - no bench took ngspice's transient fallback except out_det_dc at slow_cold, whose run failed there
+       (mended since: two DC sweeps, 0.065 mV at slow_cold in a sim run); stability at slow_cold and 10 mA
+       now converges by gmin stepping (phase margin 84.0 degrees). At slow_hot the dummy npn13G2 still
+       give singular-matrix warnings that gmin stepping rescues; their cause is not mended.
+     - CI of a4f7a77
+     - open until CI has run on the mended out_det_dc
+   * - R35
+     - load_step_zero's 2 us pulses; iq after the detectors are at rest
+     - the two pulses from zero load, the second 2 us after a 10 to 0 mA release, fall by at most 60.9,
+       69.3, 61.9, 82.7 mV, against 61.0, 69.2, 62.3, 81.9 mV for the first step from a settled zero load; iq 166.5 uA (DONE at 77.5 us, the window
+       95 to 109 us); the detectors draw 10.9 uA at tt (out_det_dc)
+     - CI of a4f7a77
+     - met
+   * - R36
+     - line_step, line_step_peak (rows of the project's own)
+     - 30.0, 50.3, 23.0, 40.2 mV against at most 50; peak 1.2251, 1.2343, 1.2134, 1.2374 V. The detector's
+       node is referred to VSS by its replica, but the rise side's pmos bodies on VDD33 bring VDD33 back
+       (doc/failures.md)
+     - CI of a4f7a77
+     - missed at slow_cold, in signoff/pending
+   * - R38
+     - loadstep, load_step_zero
+     - both take the largest |VOUT - V0| over each whole dwell and fail a dwell that ends unsettled:
+       loadstep 38.4, 45.4, 38.6, 46.0 mV
+     - CI of a4f7a77
+     - met at every corner
 
 Where extraction costs margin (sim at tt unless named): with ea_input extracted the amplifier's own
 crossover fell from 26.4 to 23.4 MHz and the regulator's phase margin from 78.8 to 78.1 degrees at

@@ -71,8 +71,9 @@ flops each.
    bias_ok does. DONE is the held flag and the synchronised bias_ok. While bias_ok is low after DONE, stage 1
    is equalised and the parks close; after bias_ok returns, the two-step release runs again with the held
    code and DONE rises again 19 cycles later (two flops, one parked cycle, WAIT_SETTLE).
-6. Overload: a short on VOUT is held at the current limit (15 to 40 mA), and a detector on VOUT pulls the
-   follower gate down as the short is released, so that VOUT returns without rising above 1.26 V.
+6. Overload: a short on VOUT is held at the current limit (15 to 40 mA), and the output stage's load-step
+   detectors pull the follower gate down as VOUT rises after the short is released, so that VOUT returns
+   without rising above 1.26 V.
 
 DONE reports that the calibration has run and the loop is released. It does not report a good output: in a
 run with VOUT shorted to VSS through 10 ohm from power-up, DONE rose as usual while the current limit held
@@ -91,7 +92,7 @@ its own VOUT monitor.
 ## Characteristics
 
 Every row of the sign-off at each corner, with its limit and its margin (in brackets: the distance from the
-worst value to the limit, positive where the row is met). All figures are from the CI run of commit bd4d81c
+worst value to the limit, positive where the row is met). All figures are from the CI run of commit a4f7a77
 (`.ci/run` in a clean clone: `signoff run` on signoff/rebos.toml; its outputs are
 build/signoff/rebos/spec/values.csv and table.md), the run whose figures README.md "Results" lists. In that
 run bg_core and ea_input are simulated from their extracted layouts (capacitance only) and every other
@@ -100,42 +101,47 @@ are printed and gate nothing.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.094 (+1.91) |  |  |  |
-| function: the same at every corner | at most 2 % | 0.094 (+1.91) | 0.519 (+1.48) | 0.709 (+1.29) | 0.638 (+1.36) |
-| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2011 (+22.9 mV) | 1.2062 (+17.8 mV) | 1.1916 (+15.6 mV) | 1.2076 (+16.4 mV) |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.190 (+0.410) | 0.194 (+0.406) | 0.254 (+0.346) | 0.218 (+0.382) |
-| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.22 | 1.20 | 1.20 | 1.20 |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1835 to 1.2124 (+7.5 mV) | 1.1915 to 1.2153 (+8.7 mV) | 1.1644 to 1.2096 (-11.6 mV, missed) | 1.1810 to 1.2250 (-1.0 mV, missed) |
-| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 78.4 (+28.4) | 80.4 (+30.4) | 74.7 (+24.7) | 75.7 (+25.7) |
-| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 35.2 (+5.2) | 34.3 (+4.3) | 36.0 (+6.0) | 34.9 (+4.9) |
-| load_step: 1 to 10 mA and back, 100 ns edges, 50 pF | at most 100 mV | 59.2 (+40.8) | 61.3 (+38.7) | 64.9 (+35.1) | 74.6 (+25.4) |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 90.6 (+45.6) / 94.6 (+49.6) | 91.3 (+46.3) / 94.7 (+49.7) | 89.4 (+44.4) / 94.0 (+49.0) | 91.6 (+46.6) / 95.3 (+50.3) |
+| function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.118 (+1.88) |  |  |  |
+| function: the same at every corner | at most 2 % | 0.118 (+1.88) | 0.535 (+1.47) | 0.664 (+1.34) | 0.675 (+1.32) |
+| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2014 (+22.6 mV) | 1.2064 (+17.6 mV) | 1.1921 (+16.1 mV) | 1.2081 (+15.9 mV) |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.166 (+0.434) | 0.176 (+0.424) | 0.208 (+0.392) | 0.181 (+0.419) |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.22 | 1.20 | 1.21 | 1.20 |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1839 to 1.2127 (+7.9 mV) | 1.1918 to 1.2154 (+8.6 mV) | 1.1651 to 1.2100 (-10.9 mV, missed) | 1.1816 to 1.2253 (-1.3 mV, missed) |
+| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 79.6 (+29.6) | 78.6 (+28.6) | 76.6 (+26.6) | 79.6 (+29.6) |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 33.7 (+3.7) | 30.9 (+0.9) | 34.7 (+4.7) | 32.2 (+2.2) |
+| load_step: 1 to 10 mA and back, 100 ns edges, 50 pF | at most 100 mV | 38.4 (+61.6) | 45.4 (+54.6) | 38.6 (+61.4) | 46.0 (+54.0) |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 73.0 (+28.0) / 73.3 (+28.3) | 82.3 (+37.3) / 84.0 (+39.0) | 68.0 (+23.0) / 68.7 (+23.7) | 72.9 (+27.9) / 74.3 (+29.3) |
 | startup: within 1 % and DONE high, after EN | at most 100 us | 76.5 (+23.5) | 77.5 (+22.5) | 76.5 (+23.5) | 77.5 (+22.5) |
-| iq: VDD33 current, no load, after calibration | at most 180 uA | 168.7 (+11.3) |  |  |  |
+| iq: VDD33 current, no load, after calibration | at most 180 uA | 166.5 (+13.5) |  |  |  |
 | bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 (+19.6) | 1.38 (+18.6) | 0.00 (+20.0) | 0.00 (+20.0) |
-| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 16.4 (+13.6) |  |  |  |
-| model: real-number model against the transistors | at most 2 mV | 0.029 (+1.971) | 0.048 (+1.952) | 0.183 (+1.817) | 0.031 (+1.969) |
+| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 15.3 (+14.7) |  |  |  |
+| model: real-number model against the transistors | at most 2 mV | 0.029 (+1.971) | 0.029 (+1.971) | 0.146 (+1.854) | 0.010 (+1.990) |
 | logic_bench: failed checks of the logic's bench around the model | 0 | 0 (+0) |  |  |  |
 | logic_reset: outputs unknown after reset | 0 | 0 (+0) |  |  |  |
 | flow_violations: routing and DRC violations of the routed logic | 0 | 0 (+0) |  |  |  |
 | slack_slow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.376 (+0.376) |  |  |  |
 | slack_fast: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.126 (+0.126) |  |  |  |
-| supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0054 (+94.6 mV) | 0.0010 (+99.0 mV) |
+| supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0055 (+94.5 mV) | 0.0011 (+98.9 mV) |
 | overload_limit: current into a 10 ohm short (project's row) | 15 to 40 mA | 26.3 (+11.3) | 20.2 (+5.2) | 32.7 (+7.3) | 30.9 (+9.1) |
-| overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2243 (+35.7 mV) | 1.2282 (+31.8 mV) | 1.2171 (+42.9 mV) | 1.2310 (+29.0 mV) |
-| startup_peak: highest VOUT through power-up, calibration and release (project's row) | at most 1.26 V | 1.2233 (+36.7 mV) | 1.2271 (+32.9 mV) | 1.2163 (+43.7 mV) | 1.2302 (+29.8 mV) |
+| overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2377 (+22.3 mV) | 1.2344 (+25.6 mV) | 1.2419 (+18.1 mV) | 1.2522 (+7.8 mV) |
+| startup_peak: highest VOUT through power-up, calibration and release (project's row) | at most 1.26 V | 1.2366 (+23.4 mV) | 1.2331 (+26.9 mV) | 1.2408 (+19.2 mV) | 1.2510 (+9.0 mV) |
 | ea_pm: the amplifier's own phase margin at 20 dB of closed-loop gain, 2 pF (project's row) | at least 45 deg | 72.0 (+27.0) | 75.2 (+30.2) | 67.1 (+22.1) | 75.4 (+30.4) |
-| load_step_zero: 0 to 10 mA and back from a settled zero load, 100 ns edges (project's row) | at most 100 mV | 140.5 (-40.5, missed) | 146.0 (-46.0, missed) | 145.5 (-45.5, missed) | 176.8 (-76.8, missed) |
-| model_codes: model against transistors at codes 0, 8, 56, 63 (project's row) | at most 2 mV | 0.209 (+1.791) | 0.151 (+1.849) | 0.353 (+1.647) | 0.415 (+1.585) |
-| model_temps: the same at codes 32 and 0, -40 and 125 C (project's row) | at most 2 mV | 0.304 (+1.696) | 0.183 (+1.817) | 0.364 (+1.636) | 0.200 (+1.800) |
-| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's row) | at most 2 mV | 0.059 (+1.941) | 0.011 (+1.989) | 0.202 (+1.798) | 0.028 (+1.972) |
+| load_step_zero: 0 to 10 mA and back, then 2 us pulses, from a settled zero load, 100 ns edges, largest deviation a dwell (project's row) | at most 100 mV | 68.1 (+31.9) | 76.4 (+23.6) | 70.0 (+30.0) | 82.7 (+17.3) |
+| out_det_offset: VOUT moved by the load-step detectors at rest, 0, 1 and 10 mA (project's row) | at most 0.5 mV | 0.117 (+0.383) | no value in this run (0.065 in a sim run since, see below) | 0.187 (+0.313) | 0.222 (+0.278) |
+| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's row) | at most 50 mV | 30.0 (+20.0) | 50.3 (-0.3), missed | 23.0 (+27.0) | 40.2 (+9.8) |
+| line_step_peak: highest VOUT through that step (project's row) | at most 1.26 V | 1.2251 (+34.9 mV) | 1.2343 (+25.7 mV) | 1.2134 (+46.6 mV) | 1.2374 (+22.6 mV) |
+| model_codes: model against transistors at codes 0, 8, 56, 63 (project's row) | at most 2 mV | 0.211 (+1.789) | 0.167 (+1.833) | 0.317 (+1.683) | 0.391 (+1.609) |
+| model_temps: the same at codes 32 and 0, -40 and 125 C (project's row) | at most 2 mV | 0.353 (+1.647) | 0.167 (+1.833) | 0.569 (+1.431) | 0.151 (+1.849) |
+| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's row) | at most 2 mV | 0.061 (+1.939) | 0.014 (+1.986) | 0.162 (+1.838) | 0.085 (+1.915) |
 
-Every row that the earlier CI run of ad65e3a had gave the same figure in this one. Rows with one corner
+Rows with one corner
 (function_typ, iq, drift, and the logic and flow rows) are held at that corner alone by the specification.
-The project's row load_step_zero is not met yet: a step from zero load finds the follower idling on its
-class-AB current, and the row stands in signoff/pending until the output stage is mended. The locked load
-step's release (10 to 1 mA) peaks at 1.2603, 1.2641, 1.2564 and 1.2821 V (tt, slow_cold, fast_hot,
-slow_hot), above the 1.26 V of the start-up and overload rows at three corners; no row judges it. The stretch row vout_mismatch misses at
+The project's row line_step misses at slow_cold by 0.3 mV, through the load-step detectors, and stands in
+signoff/pending (README.md, "Not done yet"). out_det_dc's run at slow_cold gave no value in this run (an
+operating point of the bench failed); the bench now sweeps the load and gave 0.117, 0.065, 0.187 and
+0.222 mV at the four corners in sim runs on the same circuit, but CI has not been run on it. The locked
+load step's release (10 to 1 mA) peaks at 1.2398, 1.2518, 1.2308 and 1.2541 V (tt, slow_cold, fast_hot,
+slow_hot); no row judges it. The stretch row vout_mismatch misses at
 fast_hot (low edge 1.1644 V) and at slow_hot (high edge 1.2250 V): the spread of the core's npn units,
 which the trim cannot see.
 
@@ -205,19 +211,19 @@ DONE reports the calibration, not the output.
 |---|---|---|
 | bg_core | 23513 um2 | drawn cell (CI of ad65e3a, signoff/bg_core.toml, bg_core.area_um2) |
 | ea_input | 7529.1 um2 | drawn cell (CI of ad65e3a, signoff/ea_input.toml, ea_input.area_um2) |
-| other analog blocks | about 83000 um2 | estimate from device sizes, not drawn |
+| other analog blocks | about 94000 um2 | estimate from device sizes, not drawn |
 | rebos_cal | about 3000 um2 | estimate, not synthesised |
-| whole IP | about 0.12 mm2 | sum; the estimated parts dominate |
+| whole IP | about 0.13 mm2 | sum; the estimated parts dominate |
 
 Basis of the estimate: each undrawn block's devices from its schematic netlist (build/spice/*.spice), each
 MOS as w (l + 1.2 um) of diffusion, each rppd and cap_cmim as its drawn w l, each npn13G2 at its 7.01 um
 pitch. The MOS sum is multiplied by 10.1, the ratio of drawn area to that sum in the drawn ea_input; the
 resistors by 3 (strip spacing and heads), the capacitors by 1.2, the npn units by 1.5. lvl_up counts ten
-times and lvl_down twice, as instanced in design/rebos.spice. This gives out_stage about 44000 um2
-(its 1500 um follower, 500 um sink and 4.7 pF detector capacitor), ptat_bias about 28700 um2 (mostly
+times and lvl_down twice, as instanced in design/rebos.spice. This gives out_stage about 55000 um2
+(its 1500 um follower, 500 um sink and the detectors' 18.8 pF capacitor, 112 by 112 um), ptat_bias about 28700 um2 (mostly
 its 7200 um2 of 0.5 um rppd strips, times 3), lvl_up 4800 um2 in all, ea_gain 4200 um2, and the rest under 1000 um2 each. The factor of
 ea_input is likely high for out_stage's wide multi-finger devices, which pack more densely; take the whole
-as 0.1 to 0.12 mm2 until the blocks are drawn. rebos_cal: about 30 flip-flops and their next-state logic
+as 0.11 to 0.13 mm2 until the blocks are drawn. rebos_cal: about 30 flip-flops and their next-state logic
 in sg13g2 standard cells, at a guessed 100 um2 a flip-flop with its logic.
 
 ## Using the model in a chip simulation

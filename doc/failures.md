@@ -427,3 +427,36 @@ an hour, so the run was stopped. At fs the next operating point, at the same -40
 V), so the bench printed no VBG and no TC there. The rail bench, which starts the IP from zero, is the
 crossings' test of the whole IP at both corners (the crossings table in doc/design_review.rst). Not
 mended: no row reads this bench, and its operating point, not the core, is what failed.
+
+## The detectors' DC bench without an operating point at slow_cold
+In the CI run of a4f7a77, out_det_dc at slow_cold gave no figure: it solved each load afresh (alterparam
+and reset), and the operating point at 1 mA failed gmin and source stepping and then the transient
+fallback ('timestep too small'). A first mend, one DC sweep of the load a configuration, ended 10.09 mV
+off at 10 mA without the detectors, because scaling their bias source MQ to nothing as well left the
+replica's nodes with no current. Fix: one DC sweep 0 to 10 mA a configuration, so that each load starts
+from the one before, and only the two output mirrors scaled for the stage without the detectors: 0.117,
+0.065, 0.187 and 0.222 mV at tt, slow_cold, fast_hot and slow_hot (sim of out_det_dc on a4f7a77's
+circuit); at slow_cold every operating point came by dynamic gmin stepping.
+
+## A VDD33 step through the detectors (line_step, not solved yet)
+CI run of a4f7a77: line_step (VDD33 3.0 -> 3.6 -> 3.0 V, 1 us edges, 0 and 10 mA) 29.99, 50.30, 22.99 and
+40.16 mV at tt, slow_cold, fast_hot and slow_hot, against at most 50 mV. On copies of that run's folder at
+slow_cold (10 mA figure): 16.98 mV with the detectors' output mirrors scaled to nothing, 23.53 mV with
+their capacitor at 9.4 pF in place of 18.8 pF, 50.76 mV with the class-AB bias back at 1 uA, 46.00 mV with
+the replica back at full size. The rise side's pmos MR and its replica MRP have their bodies on VDD33, so
+the rest level of dx and y follows VDD33 through the body effect, and the capacitor turns that slew into
+a current that the mirrors multiply by ten: a supply step read as a VOUT edge, through the body instead of
+a diode. With both bodies on their sources the same copy gave 17.89 mV at 0 mA (49.17 mV as drawn), which
+bears the reading out. But on the quick load-step deck the same change gave 59.1 / 76.4 mV at tt and
+80.4 / 93.2 mV at slow_hot (fall / rise) against 61.0 / 68.1 and 81.9 / 81.1 mV: the rest level of dx
+drops, and with it vbn, the gate of the nmos mirror's cascode, which starves the sink on a large rise.
+Not mended yet; the row stands in signoff/pending.
+
+## The Miller-size fault no longer seen by the phase margin
+The planted fault miller_cap_size (the Miller capacitor drawn 1 um by 1 um) turned phase_margin from pass
+to fail before the load-step detectors. In the CI run of a4f7a77 the regulator's phase margin with the
+fault was 77.9 to 91.3 degrees (0.1 and 10 mA, four corners), higher than the 68.0 to 84.0 degrees
+without it, so the fault's check failed. The detectors close a local loop from VOUT to the follower gate
+that the Tian probe measures inside the plant. The fault stays in, aimed at phase_margin, and stands in
+signoff/pending; the amplifier's own margin ea_pm, which catches the Miller capacitor drawn to VSS, was
+not run with it.
