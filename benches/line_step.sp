@@ -20,9 +20,10 @@ Il vout 0 {il}
 
 .control
 set num_threads=1
-let dv = 0
-let vtop = 0
-let bad = 0
+* the figures are kept in variables: each run makes a new plot, and vectors stay in their own
+set dv = 0
+set vtop = 0
+set bad = 0
 foreach iload 0 10m
   alterparam il = $iload
   reset
@@ -34,24 +35,24 @@ foreach iload 0 10m
   meas tran vmax max v(vout) from=5u to=27u
   if (v0 lt 1.176) | (v0 gt 1.224)
     echo "line_step: VOUT outside 1.176 to 1.224 V before the step at $iload A"
-    let bad = 1
+    set bad = 1
   end
   if abs(vend - v0) gt 0.5e-3
     echo "line_step: VOUT did not return to V0 at $iload A"
-    let bad = 1
+    set bad = 1
   end
   let dmv = 1000 * d
   echo "line_step at $iload A: dev $&dmv mV, highest $&vmax V"
-  if d gt dv
-    let dv = d
+  if d gt $dv
+    set dv = "$&d"
   end
-  if vmax gt vtop
-    let vtop = vmax
+  if vmax gt $vtop
+    set vtop = "$&vmax"
   end
 end
-let dv_mv = 1000 * dv
-let vout_max_v = vtop
-if bad gt 0
+let dv_mv = 1000 * $dv
+let vout_max_v = $vtop
+if $bad gt 0
   let dv_mv = 1000
   let vout_max_v = 10
 end

@@ -157,44 +157,45 @@ bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row
 
 Each curve comes from a simulation of the whole IP (transistors) with bg_core and ea_input from their
 extracted layouts (capacitance only) and every other block from its schematic netlist. The pictures are
-written by `tools/plot_datasheet.py` (`make datasheet`). The psrr, load step, start-up and offset pictures
-come from the CI run of ad65e3a, which gave the figures of the table above for those rows. The two pictures against temperature and load
-come from `make datasheet` in the clone of that run, after it (`signoff sim signoff/rebos.toml BENCH
---corner tt --out build/sheet/BENCH`, the same netlists).
+written by `tools/plot_datasheet.py` (`make datasheet RUN=...`). The psrr, load step, start-up and offset
+pictures come from the CI run of a4f7a77, which gave the figures of the table above. The two pictures
+against temperature and load come from `make datasheet` after it, on the same netlists (`signoff sim
+signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`).
 
 ![VOUT against temperature at codes 32, 48 and 63](datasheet_vout_temp.png)
 
 VOUT against temperature at 1 mA, at fixed trim codes 32, 48 and 63 (bench vout_temp, tt: tt process,
-3.3 V, VDD12 1.2 V), from DC operating points every 15 C. At code 32 VOUT goes from 1.2007 V at -40 C
-through 1.2012 V at 5 C to 1.1980 V at 125 C, 3.25 mV in all (CI's drift row, on 8 temperatures:
-16.4 ppm/C); code 48 sits 56 mV higher and moves 2.53 mV, code 63 sits 108 mV higher and moves 1.79 mV.
+3.3 V, VDD12 1.2 V), from DC operating points every 15 C. At code 32 VOUT goes from 1.2010 V at -40 C
+through 1.2015 V at 5 C to 1.1984 V at 125 C, 3.04 mV in all (the drift row of the CI run of a4f7a77, on
+8 temperatures: 15.3 ppm/C); code 48 sits 56 mV higher and moves 2.30 mV, code 63 sits 107 mV higher and
+moves 1.55 mV.
 No curve below mid-scale is shown: at codes 0, 8, 16, 20 and 24 the operating point at -40 C did not
 converge (see benches/vout_temp.sp and doc/failures.md).
 
 ![VOUT against load](datasheet_vout_load.png)
 
-VOUT against load current, 0 to 10 mA in 0.25 mA steps, at code 32 (bench vout_load, tt): 1.20113 V at no
-load and 1.20103 V at 10 mA, 0.09 mV apart, from DC operating points.
+VOUT against load current, 0 to 10 mA in 0.25 mA steps, at code 32 (bench vout_load, tt): 1.20142 V at no
+load and 1.20132 V at 10 mA, 0.10 mV apart, from DC operating points.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 78.4 dB at DC and 35.2 dB at 100 kHz,
-in the CI run of ad65e3a.
+Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 79.6 dB at DC and 33.7 dB at 100 kHz,
+in the CI run of a4f7a77.
 
 ![Load step](datasheet_loadstep.png)
 
 VOUT for a load step from 1 to 10 mA at 10 us and back at 30 us, 100 ns edges, 50 pF, code 32 (bench
-loadstep, tt): dv_mv 59.2 mV in the CI run of ad65e3a.
+loadstep, tt): dv_mv 38.4 mV, the largest deviation of either dwell, in the CI run of a4f7a77.
 
 ![Start-up with DONE](datasheet_startup.png)
 
 Power-up, calibration and regulation with the logic (bench rail, tt): VDD33 ramps in 10 us, EN rises at
-1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of ad65e3a); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
+1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of a4f7a77); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
 
 ![Offset before and after calibration](datasheet_offset.png)
 
 The amplifier's input offset over the 10 fixed-seed mismatch samples at each corner (bench offset, the CI
-run of ad65e3a): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
+run of a4f7a77): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
 sample's log), and after calibration the magnitude |V(a) - V(b)| in regulation (row vos_residual, from
 values.csv), against its limit of 0.6 mV.
 
