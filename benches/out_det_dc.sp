@@ -39,9 +39,9 @@ let in = -i(vsup)
 let vn0 = vn[0]
 let vn1 = vn[1]
 let vn10 = vn[10]
-let d0 = 1000 * ($vw0 - vn[0])
-let d1 = 1000 * ($vw1 - vn[1])
-let d10 = 1000 * ($vw10 - vn[10])
+let d0 = 1000 * ($vw0 - vn0)
+let d1 = 1000 * ($vw1 - vn1)
+let d10 = 1000 * ($vw10 - vn10)
 let i_det_ua = 1e6 * ($iw0 - in[0])
 echo "out_det_dc at 0 A: VOUT $vw0 V with the detectors, $&vn0 V without, $&d0 mV"
 echo "out_det_dc at 1 mA: VOUT $vw1 V with the detectors, $&vn1 V without, $&d1 mV"
