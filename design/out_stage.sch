@@ -393,7 +393,7 @@ and vbp so that MF and MR carry
 1 uA at rest} 3650 -100 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 110 0 1 {name=MRP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 110 0 0 {name=l29 lab=VDD33}
+C {lab_pin.sym} 3980 110 0 0 {name=l29 lab=vbn}
 N 4020 110 4040 110 {}
 N 4040 110 4040 200 {}
 N 4040 200 3980 200 {}
@@ -434,11 +434,15 @@ T {fall side: more current
 as dx falls} 4310 -105 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4280 110 0 0 {name=MR l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4300 110 0 1 {name=l34 lab=VDD33}
+C {lab_pin.sym} 4300 110 0 1 {name=l34 lab=vbn}
 N 4300 140 4300 250 {}
 N 4300 250 4300 300 {}
 T {rise side: more current
 as dx rises} 4310 155 0 0 0.2 0.2 {}
+T {well on vbn, not VDD33: with it on
+VDD33 dx followed the supply and a
+1 us VDD33 step moved VOUT 50 mV; on
+its source the rise lost gain} 4660 130 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4320 -390 0 1 {name=MPD l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4300 -420 4300 -460 {}

@@ -177,7 +177,9 @@ that sinks from it. At rest both mirrors carry 10 uA, into and out of the gate a
 construction (out_det_dc, sim runs on the circuit of a4f7a77: VOUT moves at most 0.22 mV against the
 stage without them), and dx is held
 near rest by the two devices themselves, so that a large rise or fall does not leave the detectors
-blind. The sink side also keeps VOUT from overshooting when a short on VOUT is removed, because the
+blind. The wells of the rise side's pmos and its replica sit on vbn, a node referred to VSS: on VDD33 the
+body effect made the rest level of dx follow the supply, and the capacitor turned a 1 us VDD33 step into
+a current that moved VOUT by 50 mV. The sink side also keeps VOUT from overshooting when a short on VOUT is removed, because the
 follower's gate otherwise rides up with VOUT through its gate capacitance.
 
 The core's two npn13G2 groups (16 and 128 single-emitter units) are emitter followers on a tap of VOUT,
@@ -274,10 +276,10 @@ as real variables that a bench sets (vdd33, temp_c, iload, vos) and reads (vout,
   VOUT bends with the offset: at code 0 (a - b = -10.7 mV) the bend is 2.9 mV at tt, 27 C, more when cold;
 - the amplifier in regulation: a - b = VOS_SYS + vos + (code - 32) LSB - (eo - EO_REF) / A0
   + R_EO I_VG + PSR_EA (VDD33 - VDD0), where eo is VOUT plus the follower's VGS at the load and I_VG the
-  current that out_stage draws from vg (its class-AB bias and what the detectors' mirrors leave, 1.8 uA
+  current that out_stage draws from vg (its class-AB bias and what the detectors' mirrors leave, 1.1 uA
   at tt);
   LSB(T) is quadratic and one for all codes, because each of the DAC's 63 steps lies within 0.3 % of their
-  mean (ea_dac at tt), so the step per code that shrinks with the code at VOUT is the core's bend. I_VG lowers a - b by about 18 uV (0.14 mV at VOUT) in regulation, where the search,
+  mean (ea_dac at tt), so the step per code that shrinks with the code at VOUT is the core's bend. I_VG lowers a - b by about 11 uV (0.11 mV at VOUT) at tt in regulation, where the search,
   with vg parked, does not see it;
 - the comparator during cal: sign high (code too high) when the offset with the half-LSB unit is above
   zero, valid T_CMP after eq falls, low while eq is high or eo is parked; in regulation, eo against

@@ -438,7 +438,7 @@ from the one before, and only the two output mirrors scaled for the stage withou
 0.065, 0.187 and 0.222 mV at tt, slow_cold, fast_hot and slow_hot (sim of out_det_dc on a4f7a77's
 circuit); at slow_cold every operating point came by dynamic gmin stepping.
 
-## A VDD33 step through the detectors (line_step, not solved yet)
+## A VDD33 step through the detectors (line_step)
 CI run of a4f7a77: line_step (VDD33 3.0 -> 3.6 -> 3.0 V, 1 us edges, 0 and 10 mA) 29.99, 50.30, 22.99 and
 40.16 mV at tt, slow_cold, fast_hot and slow_hot, against at most 50 mV. On copies of that run's folder at
 slow_cold (10 mA figure): 16.98 mV with the detectors' output mirrors scaled to nothing, 23.53 mV with
@@ -450,13 +450,23 @@ a diode. With both bodies on their sources the same copy gave 17.89 mV at 0 mA (
 bears the reading out. But on the quick load-step deck the same change gave 59.1 / 76.4 mV at tt and
 80.4 / 93.2 mV at slow_hot (fall / rise) against 61.0 / 68.1 and 81.9 / 81.1 mV: the rest level of dx
 drops, and with it vbn, the gate of the nmos mirror's cascode, which starves the sink on a large rise.
-Not mended yet; the row stands in signoff/pending.
+The cascode four times wider (40 um) gave back only 2 mV of it (91.7 mV at slow_hot), and MRD 2 um long
+raised vbp by only 40 mV, which points away from the cascode: with the well on its source the pmos loses
+the body's steeper subthreshold slope, and a 70 mV rise of dx multiplies its current less.
+
+Fix: both wells on vbn, a node that the replica refers to VSS and that stays about one nmos Vgs above dx.
+The wells stay reverse-biased by that much, which keeps the slope, and nothing in the stack follows VDD33.
+On copies of the runs: line_step 17.31 mV at slow_cold; load_step_zero 65.4 mV at tt and 82.3 mV at
+slow_hot (68.1 and 82.7 mV before). `signoff sim` on the mended cell: line_step 16.42, 17.31, 14.80 and
+17.60 mV (tt, slow_cold, fast_hot, slow_hot), out_det_offset 0.037, 0.055, 0.022 and 0.172 mV.
 
 ## The Miller-size fault no longer seen by the phase margin
 The planted fault miller_cap_size (the Miller capacitor drawn 1 um by 1 um) turned phase_margin from pass
 to fail before the load-step detectors. In the CI run of a4f7a77 the regulator's phase margin with the
 fault was 77.9 to 91.3 degrees (0.1 and 10 mA, four corners), higher than the 68.0 to 84.0 degrees
 without it, so the fault's check failed. The detectors close a local loop from VOUT to the follower gate
-that the Tian probe measures inside the plant. The fault stays in, aimed at phase_margin, and stands in
-signoff/pending; the amplifier's own margin ea_pm, which catches the Miller capacitor drawn to VSS, was
-not run with it.
+that the Tian probe measures inside the plant. The amplifier's own margin sees it: with the fault, ea_pm
+(the amplifier alone at 20 dB of closed-loop gain, 2 pF on eo) is -2.72, -2.64, -2.95 and -1.82 degrees at
+tt, slow_cold, fast_hot and slow_hot against at least 45 (`signoff sim signoff/rebos.toml ea_ac` on a copy
+with the patch applied), so the fault is now aimed at ea_pm, whose bench is an AC run of the amplifier
+alone in place of the whole regulator's stability run.
