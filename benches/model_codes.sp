@@ -7,7 +7,9 @@ model_codes: the whole IP at codes 0, 8, 56 and 63, against which the model is r
 .control
 set num_threads=1
 * figures: VOUT - 1.2 V in mV, whose six digits reach the uV; each code read at its end and 3 us before
-tran 100n 61u
+* Keep the largest step at 20 ns: with 100 ns the step from code 0 to 8 at slow_cold stopped with
+* 'timestep too small' at an npn13G2 of ptat_bias, as the trim buffers switched.
+tran 100n 61u 0 20n
 let vmv = (v(vout) - 1.2) * 1e3
 meas tran c32 find vmv at=1u
 meas tran c0 find vmv at=16u

@@ -470,3 +470,15 @@ that the Tian probe measures inside the plant. The amplifier's own margin sees i
 tt, slow_cold, fast_hot and slow_hot against at least 45 (`signoff sim signoff/rebos.toml ea_ac` on a copy
 with the patch applied), so the fault is now aimed at ea_pm, whose bench is an AC run of the amplifier
 alone in place of the whole regulator's stability run.
+
+## model_codes stopped at slow_cold after the detectors' wells moved
+In the CI run of f7e8927, which put the rise side's wells on vbn, model_codes' transistor run at slow_cold
+stopped at 16.003 us with 'timestep too small' at XQ2a, an npn13G2 of ptat_bias, as the trim buffers
+switched from code 0 to 8; the row had no value at that corner, so it and both planted faults aimed at it
+failed. On copies of that run: with trim edges of 100 ns in place of 10 ns it stopped at 16.03 us, with
+KLU and with itl4 = 100 at 16.003 us, and with the 52 dummy npn13G2 of the extracted core taken out as
+well, so neither the edge nor the dummies are the cause. With ptat_bias's npn13G2 self-heating off the run
+finished, and so it did with the largest step at 20 ns in place of the 100 ns that `tran 100n` implies
+(codes 0, 8, 56, 63 at -110.004, -79.826, 89.100 and 112.873 mV from 1.2 V; 82 s in place of about 40).
+
+Fix: the bench keeps the largest step at 20 ns. The kit's self-heating stays on.
