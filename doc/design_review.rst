@@ -657,19 +657,19 @@ levers' own gains, measured side by side on one machine, are listed after the ta
      - 61, 32 us
      - 17
      - 9
-     - split in two; 100 ns largest step
+     - split in two; 100 ns largest step (20 ns in model_codes since 89fd81f)
    * - psrr, ea_ac, bias_start, drift, logic, flow; faults miller_to_ground (ea_ac), logic_decision_bit
      - 23
      -
      - 7
      - 14
      - none
-   * - fault miller_cap_size: stability
-     - 8
+   * - fault miller_cap_size: ea_ac (stability until f7e8927)
+     - 4
      - AC
      - 19
      - 16
-     - none
+     - aimed at ea_pm, the amplifier alone (1.7 core-minutes in the CI run of f7e8927)
    * - fault bg_core_r1_long
      - 4
      - 61 us
@@ -719,6 +719,17 @@ rest under 4 each; the model benches, which run as commands, were not timed this
 the zero-load work was to keep within 10 % of their cost, rail at slow_hot and one offset sample, took
 less than before, on a machine that was not shared this time, so the comparison says only that they did
 not grow by much.
+
+The CI run of 89fd81f, which put the rise side's wells on vbn and aimed the Miller-size fault at ea_pm,
+took 52.9 minutes by its own clock and 382 CPU-minutes alone on 8 cores (the sign-off's rows 2819 s, its
+faults 225 s), on a faster machine than that of a4f7a77: loadstep, whose deck did not change, took 3.1
+core-minutes a run against 4.3. Its runs, in core-minutes: offset 233.9 (40 runs of 5.8 minutes on
+average), overload 36.0, rail 25.9 (slow_hot 6.3 minutes), model 14.9, loadstep 12.3, line_step 12.2,
+load_step_zero 11.0, model_codes 4.3 (20 ns largest step, against 2.2 with 100 ns in the CI run of
+f7e8927), the faults bg_core_r1_long 6.2 and model_trim_bits_swapped 6.4 (both on model_codes), the
+Miller-size fault on ea_ac 1.3 (6.2 on stability before), and the rest under 4 each. Against loadstep on
+the same machine, rail at slow_hot (2.0 times a loadstep run, against 2.2 in the run of a4f7a77) and one
+offset sample (1.9 times, against 2.0) cost no more than before the wells moved.
 
 The levers, each measured on one offset run at tt side by side on one machine (the same figures to the
 digits printed in every case): a largest step of 100 ns in place of the 10 ns that `.tran 10n` implies,
@@ -878,10 +889,10 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R20
      - load_step_zero (a row of the project's own); loadstep's vout_peak_v
-     - 68.1, 76.4, 70.0, 82.7 mV (the largest deviation of any dwell, pulses included; 140.5, 146.0, 145.5,
-       176.8 mV before the detectors, CI of bd4d81c); the locked step's release peaks at 1.2398, 1.2518,
-       1.2308, 1.2541 V (1.2603, 1.2641, 1.2564, 1.2821 V before)
-     - CI of a4f7a77
+     - 65.4, 73.3, 66.7, 82.3 mV (the largest deviation of any dwell, pulses included; 140.5, 146.0, 145.5,
+       176.8 mV before the detectors, CI of bd4d81c); the locked step's release peaks at 1.2381, 1.2494,
+       1.2289, 1.2522 V (1.2603, 1.2641, 1.2564, 1.2821 V before)
+     - CI of 89fd81f
      - met at every corner
    * - R21
      - model_codes, model_temps, model_supply; the fault model_trim_bits_swapped
@@ -895,9 +906,10 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - CI of bd4d81c
      - met at every corner
    * - R23
-     - ea_pm; the fault miller_to_ground
-     - 72.0, 75.2, 67.1, 75.4 degrees; with the fault 6.2, 7.4, 4.8, 8.6 degrees
-     - CI of bd4d81c
+     - ea_pm; the faults miller_to_ground and miller_cap_size
+     - 72.0, 75.2, 67.1, 75.4 degrees; with the Miller capacitor to VSS 6.2, 7.4, 4.8, 8.6 degrees (CI of
+       bd4d81c), with it a hundredth of its size -2.72, -2.64, -2.95, -1.82 degrees
+     - CI of 89fd81f
      - met at every corner
    * - R24
      - reading
@@ -934,31 +946,34 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - done
    * - R34
      - every bench's operating point, stability at every corner
-     - no bench took ngspice's transient fallback except out_det_dc at slow_cold, whose run failed there
-       (mended since: two DC sweeps, 0.065 mV at slow_cold in a sim run); stability at slow_cold and 10 mA
-       now converges by gmin stepping (phase margin 84.0 degrees). At slow_hot the dummy npn13G2 still
-       give singular-matrix warnings that gmin stepping rescues; their cause is not mended.
-     - CI of a4f7a77
-     - open until CI has run on the mended out_det_dc
+     - no bench took ngspice's transient fallback (offset starts from zero supplies with uic, by design);
+       out_det_dc solves its loads as two DC sweeps (0.055 mV at slow_cold); stability at slow_cold and
+       10 mA converges by gmin stepping (phase margin 82.5 degrees). At slow_hot the dummy npn13G2 still
+       give singular-matrix warnings that gmin stepping rescues; their cause is not mended. model_codes'
+       transient at slow_cold stopped at a trim step in the CI run of f7e8927 and keeps its largest step
+       at 20 ns since (doc/failures.md).
+     - CI of 89fd81f
+     - done
    * - R35
      - load_step_zero's 2 us pulses; iq after the detectors are at rest
-     - the two pulses from zero load, the second 2 us after a 10 to 0 mA release, fall by at most 60.9,
-       69.3, 61.9, 82.7 mV, against 61.0, 69.2, 62.3, 81.9 mV for the first step from a settled zero load; iq 166.5 uA (DONE at 77.5 us, the window
-       95 to 109 us); the detectors draw 10.9 uA at tt (out_det_dc)
-     - CI of a4f7a77
+     - the two pulses from zero load, the second 2 us after a 10 to 0 mA release, fall by at most 60.3,
+       67.7, 60.8, 82.3 mV, against 60.3, 67.6, 60.9, 81.4 mV for the first step from a settled zero load;
+       iq 167.4 uA (DONE at 77.5 us, the window 95 to 109 us); the detectors draw
+       10.3 uA at tt (out_det_dc)
+     - CI of 89fd81f
      - met
    * - R36
      - line_step, line_step_peak (rows of the project's own)
-     - 30.0, 50.3, 23.0, 40.2 mV against at most 50; peak 1.2251, 1.2343, 1.2134, 1.2374 V. The detector's
-       node is referred to VSS by its replica, but the rise side's pmos bodies on VDD33 bring VDD33 back
-       (doc/failures.md)
-     - CI of a4f7a77
-     - missed at slow_cold, in signoff/pending
+     - 16.4, 17.3, 14.8, 17.6 mV against at most 50; peak 1.2178, 1.2237, 1.2069, 1.2256 V (30.0, 50.3,
+       23.0, 40.2 mV in the CI of a4f7a77, while the rise side's pmos wells sat on VDD33; now on vbn,
+       doc/failures.md)
+     - CI of 89fd81f
+     - met at every corner
    * - R38
      - loadstep, load_step_zero
      - both take the largest |VOUT - V0| over each whole dwell and fail a dwell that ends unsettled:
-       loadstep 38.4, 45.4, 38.6, 46.0 mV
-     - CI of a4f7a77
+       loadstep 36.6, 43.0, 36.6, 44.1 mV
+     - CI of 89fd81f
      - met at every corner
 
 Where extraction costs margin (sim at tt unless named): with ea_input extracted the amplifier's own

@@ -29,60 +29,57 @@ core supply (VDD12).
 
 ## Results
 
-Each figure comes from the CI run of commit a4f7a77 (`.ci/run` in a clean clone, which runs `signoff run`
+Each figure comes from the CI run of commit 89fd81f (`.ci/run` in a clean clone, which runs `signoff run`
 on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
-to build/signoff/rebos/spec/table.md. That commit brought the output stage's load-step detectors; the
-commit after it mends the bench out_det_dc and lists two items in `signoff/pending` (below), and CI has
-not been run on it. bg_core and ea_input are
+to build/signoff/rebos/spec/table.md. bg_core and ea_input are
 simulated from their extracted layouts (capacitance only); every other block from its schematic netlist,
 with the kit's junction areas and estimated wire loads. The calibration logic runs in Icarus through ngspice's d_cosim.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | status |
 |---|---|---|---|---|---|---|
-| function_typ: largest output error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.118 |  |  |  | met |
-| function: the same at every corner | at most 2 % | 0.118 | 0.535 | 0.664 | 0.675 | met |
-| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2014 | 1.2064 | 1.1921 | 1.2081 | met |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.166 | 0.176 | 0.208 | 0.181 | met |
+| function_typ: largest output error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.125 |  |  |  | met |
+| function: the same at every corner | at most 2 % | 0.125 | 0.536 | 0.650 | 0.679 | met |
+| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2015 | 1.2064 | 1.1923 | 1.2081 | met |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.160 | 0.175 | 0.192 | 0.177 | met |
 | vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.22 | 1.20 | 1.21 | 1.20 | printed |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1839 to 1.2127 | 1.1918 to 1.2154 | 1.1651 to 1.2100 | 1.1816 to 1.2253 | met at tt and slow_cold; under 1.176 V at fast_hot, over 1.224 V at slow_hot |
-| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 79.6 | 78.6 | 76.6 | 79.6 | met |
-| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 33.7 | 30.9 | 34.7 | 32.2 | met |
-| load_step: 1 to 10 mA and back, 100 ns edges, largest deviation a dwell | at most 100 mV | 38.4 | 45.4 | 38.6 | 46.0 | met |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 73.0 / 73.3 | 82.3 / 84.0 | 68.0 / 68.7 | 72.9 / 74.3 | met |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1840 to 1.2127 | 1.1918 to 1.2154 | 1.1653 to 1.2102 | 1.1816 to 1.2253 | met at tt and slow_cold; under 1.176 V at fast_hot, over 1.224 V at slow_hot |
+| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 73.7 | 74.2 | 71.3 | 73.6 | met |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 34.9 | 32.6 | 35.8 | 34.5 | met |
+| load_step: 1 to 10 mA and back, 100 ns edges, largest deviation a dwell | at most 100 mV | 36.6 | 43.0 | 36.6 | 44.1 | met |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 72.0 / 72.3 | 80.8 / 82.5 | 66.4 / 67.0 | 72.4 / 73.9 | met |
 | startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 76.5 | 77.5 | met |
-| iq: VDD33 current, no load, after calibration | at most 180 uA | 166.5 |  |  |  | met |
+| iq: VDD33 current, no load, after calibration | at most 180 uA | 167.4 |  |  |  | met |
 | bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 | 1.38 | 0.00 | 0.00 | met |
-| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 15.3 |  |  |  | met |
-| supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0055 | 0.0011 | met |
+| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 15.1 |  |  |  | met |
+| supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0011 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
-| overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2377 | 1.2344 | 1.2419 | 1.2522 | met |
-| startup_peak: highest VOUT through power-up, calibration and release (project's own row) | at most 1.26 V | 1.2366 | 1.2331 | 1.2408 | 1.2510 | met |
+| overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2395 | 1.2347 | 1.2457 | 1.2532 | met |
+| startup_peak: highest VOUT through power-up, calibration and release (project's own row) | at most 1.26 V | 1.2382 | 1.2335 | 1.2446 | 1.2521 | met |
 | ea_pm: the amplifier's own phase margin at 20 dB of closed-loop gain, 2 pF (project's own row) | at least 45 deg | 72.0 | 75.2 | 67.1 | 75.4 | met |
-| load_step_zero: 0 to 10 mA and back, then 2 us pulses, 100 ns edges, from a settled zero load, largest deviation a dwell (project's own row) | at most 100 mV | 68.1 | 76.4 | 70.0 | 82.7 | met |
-| out_det_offset: VOUT moved by the load-step detectors at rest, 0, 1 and 10 mA (project's own row) | at most 0.5 mV | 0.117 | no value (its log reads 0.065; one operating point failed, which voids the run) | 0.187 | 0.222 | no value at slow_cold in this run; the bench is mended since (see below) |
-| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's own row) | at most 50 mV | 30.0 | 50.3 | 23.0 | 40.2 | missed at slow_cold; pending |
-| line_step_peak: highest VOUT through that step (project's own row) | at most 1.26 V | 1.2251 | 1.2343 | 1.2134 | 1.2374 | met |
-| model: real-number model against the transistors, at the code they chose, 0 to 10 mA | at most 2 mV | 0.029 | 0.029 | 0.146 | 0.010 | met |
-| model_codes: the model against the transistors at codes 0, 8, 56 and 63, 1 mA (project's own row) | at most 2 mV | 0.211 | 0.167 | 0.317 | 0.391 | met |
-| model_temps: the same at codes 32 and 0, -40 and 125 C (project's own row) | at most 2 mV | 0.353 | 0.167 | 0.569 | 0.151 | met |
-| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's own row) | at most 2 mV | 0.061 | 0.014 | 0.162 | 0.085 | met |
+| load_step_zero: 0 to 10 mA and back, then 2 us pulses, 100 ns edges, from a settled zero load, largest deviation a dwell (project's own row) | at most 100 mV | 65.4 | 73.3 | 66.7 | 82.3 | met |
+| out_det_offset: VOUT moved by the load-step detectors at rest, 0, 1 and 10 mA (project's own row) | at most 0.5 mV | 0.037 | 0.055 | 0.022 | 0.172 | met |
+| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's own row) | at most 50 mV | 16.4 | 17.3 | 14.8 | 17.6 | met |
+| line_step_peak: highest VOUT through that step (project's own row) | at most 1.26 V | 1.2178 | 1.2237 | 1.2069 | 1.2256 | met |
+| model: real-number model against the transistors, at the code they chose, 0 to 10 mA | at most 2 mV | 0.033 | 0.029 | 0.155 | 0.007 | met |
+| model_codes: the model against the transistors at codes 0, 8, 56 and 63, 1 mA (project's own row) | at most 2 mV | 0.213 | 0.166 | 0.327 | 0.392 | met |
+| model_temps: the same at codes 32 and 0, -40 and 125 C (project's own row) | at most 2 mV | 0.370 | 0.166 | 0.638 | 0.187 | met |
+| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's own row) | at most 2 mV | 0.075 | 0.039 | 0.195 | 0.024 | met |
 | logic_bench: failed checks of the logic's bench around the model (Icarus) | 0 | 0 |  |  |  | met |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | met |
 | flow_violations: routing and DRC violations of the routed logic | 0 | 0 |  |  |  | met |
 | slack_slow: worst setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.376 |  |  |  | met |
 | slack_fast: worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.126 |  |  |  | met |
 
-Other figures of the same run: the output peaks at 1.2366, 1.2331, 1.2408, 1.2510 V when the parks open
-(tt, slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.2, -0.6 mV;
-the nominal circuit calibrates to code 32 at every corner; the loop crosses over at 0.82, 0.82, 0.87,
+Other figures of the same run: the output peaks at 1.2382, 1.2335, 1.2446, 1.2521 V when the parks open
+(tt, slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.1, -0.6 mV;
+the nominal circuit calibrates to code 32 at every corner; the loop crosses over at 0.82, 0.79, 0.87,
 0.63 MHz at 0.1 mA (2.15, 1.86, 2.4, 1.62 MHz before the detectors, which close a local loop from VOUT to
-the follower gate inside the probed plant); after a 20 us short VOUT is back within 1 % in 4.31, 5.99,
-2.81, 4.32 us; the locked load step's release (10 to 1 mA) peaks at 1.2398, 1.2518, 1.2308 and 1.2541 V
+the follower gate inside the probed plant); after a 20 us short VOUT is back within 1 % in 4.24, 6.01,
+2.70, 4.28 us; the locked load step's release (10 to 1 mA) peaks at 1.2381, 1.2494, 1.2289 and 1.2522 V
 (loadstep's vout_peak_v, judged by no row; 1.2603, 1.2641, 1.2564 and 1.2821 V before the detectors);
-the load-step detectors draw 10.9 uA at tt (out_det_dc). The CI run of a4f7a77 took 81.5 minutes by its
-own clock and 585 CPU-minutes on 8 cores (the sign-off's rows 4390 s, its faults 264 s), alone on the
-machine; the CI run of 2068946 took 98.1 minutes
-and 617 CPU-minutes, with simulations of long runs sharing the machine for its first 21 minutes.
+the load-step detectors draw 10.3, 5.1, 17.4 and 10.8 uA (out_det_dc). The CI run of 89fd81f took
+52.9 minutes by its own clock and 382 CPU-minutes on 8 cores, alone on the machine; the CI run of a4f7a77
+took 81.5 minutes and 585 CPU-minutes on another machine of 8 cores.
 doc/design_review.rst, "Runs of CI", lists every run that it makes and what each costs.
 
 | drawn block | DRC | LVS | own row | area |
@@ -90,20 +87,13 @@ doc/design_review.rst, "Runs of CI", lists every run that it makes and what each
 | bg_core | clean | match | vout_alone, the core closed by an ideal amplifier: 1.185 to 1.215 V, met at every corner | 23513 um2 |
 | ea_input | clean | match | lsb, the trim's step at the input: 0.28 to 0.38 mV, met at every corner | 7529.1 um2 |
 
-Both drawn blocks' configurations end SIGNOFF PASS. The whole IP's run of a4f7a77 ended SIGNOFF FAIL,
-for three items: out_det_offset had no value at slow_cold (an operating point of its bench failed; the
-bench now sweeps the load, and gave 0.117, 0.065, 0.187 and 0.222 mV at the four corners in sim runs
-since, on the same circuit), line_step
-missed at slow_cold (50.30 mV against 50), and the planted fault of the Miller capacitor drawn 1 um by
-1 um no longer turned phase_margin from pass to fail (77.9 to 91.3 degrees with it). The last two stand
-in `signoff/pending` with their reasons (doc/failures.md). The other planted faults turned their rows from
-pass to fail: the Miller capacitor drawn to VSS (ea_pm 4.84 to 8.58 degrees against 45), the cut emitter
-strap of bg_core (its own configuration), R1 of bg_core drawn 3 % long (model_codes 13.22 to 21.61 mV
-against 2 mV), the model's trim bits 3 and 4 swapped (model_codes 28.71 to 29.81 mV) and the decision
-stored in the wrong bit (logic_bench).
+Both drawn blocks' configurations end SIGNOFF PASS, and so does the whole IP's, with nothing in
+`signoff/pending`. Each planted fault turned its row from pass to fail: the Miller capacitor drawn to VSS
+(ea_pm 4.84 to 8.58 degrees against 45), the Miller capacitor drawn 1 um by 1 um (ea_pm -2.95 to -1.82 degrees), the cut emitter strap of bg_core
+(its own configuration), R1 of bg_core drawn 3 % long (model_codes 13.22 to 21.62 mV against 2 mV), the model's trim bits 3 and 4
+swapped (model_codes 28.70 to 29.82 mV) and the decision stored in the wrong bit (logic_bench).
 
-Only a run whose last line is SIGNOFF PASS is signed off. The whole IP is not: its last CI run ended
-SIGNOFF FAIL, and every item that is not met stands in `signoff/pending` with its reason.
+Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## Getting started
 
@@ -174,13 +164,13 @@ sources (node dx) of an nmos and a pmos whose gates a replica stack biases from 
 of 1 uA flows through both at rest. A fall of VOUT turns the nmos on and the pmos off, and a 1:10 pmos
 mirror sources into the follower gate; a rise does the opposite through a 1:10 nmos mirror (cascoded)
 that sinks from it. At rest both mirrors carry 10 uA, into and out of the gate alike, so they cancel by
-construction (out_det_dc, sim runs on the circuit of a4f7a77: VOUT moves at most 0.22 mV against the
-stage without them), and dx is held
-near rest by the two devices themselves, so that a large rise or fall does not leave the detectors
-blind. The wells of the rise side's pmos and its replica sit on vbn, a node referred to VSS: on VDD33 the
-body effect made the rest level of dx follow the supply, and the capacitor turned a 1 us VDD33 step into
-a current that moved VOUT by 50 mV. The sink side also keeps VOUT from overshooting when a short on VOUT is removed, because the
-follower's gate otherwise rides up with VOUT through its gate capacitance.
+construction (out_det_dc in the CI run of 89fd81f: VOUT moves at most 0.17 mV against the stage
+without them), and dx is held near rest by the two devices themselves, so that a large rise or fall does
+not leave the detectors blind. The wells of the rise side's pmos and its replica sit on vbn, a node
+referred to VSS: on VDD33 the body effect made the rest level of dx follow the supply, and the capacitor
+turned a 1 us VDD33 step into a current that moved VOUT by 50 mV. The sink side also keeps VOUT from
+overshooting when a short on VOUT is removed, because the follower's gate otherwise rides up with VOUT
+through its gate capacitance.
 
 The core's two npn13G2 groups (16 and 128 single-emitter units) are emitter followers on a tap of VOUT,
 with sg13_hv cascodes on their collectors. Where a = b, I = VT ln 8 / R1 (8 uA a side) and
@@ -375,17 +365,14 @@ in the CI run of 2068946, for four runs of about a minute and a half in place of
 - The benches model_check.py and model_bench.py share their run helpers as two copies.
 - The stretch row vout_mismatch misses at fast_hot and slow_hot (the core's npn spread, which the trim
   cannot see).
-- The project's row line_step misses at slow_cold (50.30 mV against 50): the rise side of the load-step
-  detectors has its pmos bodies on VDD33 (signoff/pending, doc/failures.md).
-- The planted fault of a Miller capacitor a hundredth of its size no longer fails phase_margin with the
-  load-step detectors in (signoff/pending).
-- The CI run of a4f7a77 ended SIGNOFF FAIL (the two items above and out_det_offset's run at slow_cold,
-  whose bench is mended since); CI has not been run on the commit that mends it.
-- In the CI run of a4f7a77 no bench of the sign-off needed ngspice's transient fallback for its operating
-  point except out_det_dc at slow_cold (since mended; stability at slow_cold and 10 mA now converges by gmin
-  stepping); at slow_hot the extracted core's dummy npn13G2 still give singular-matrix warnings that gmin
-  stepping rescues.
-- CI took 81.5 minutes and 585 CPU-minutes on 8 cores (a4f7a77), over its aim of 45 minutes and far over
+- The planted fault of a Miller capacitor a hundredth of its size is caught by the amplifier's own margin
+  ea_pm; the regulator's phase margin rises with it, because the load-step detectors close a local loop
+  inside the probed plant (doc/failures.md).
+- In the CI run of 89fd81f no bench of the sign-off needed ngspice's transient fallback for its operating
+  point (offset starts from zero supplies with uic, by design). Most operating points converge by ngspice's
+  gmin stepping after plain Newton iteration fails, and at slow_hot the extracted core's dummy npn13G2 give
+  singular-matrix warnings on the way.
+- CI took 52.9 minutes and 382 CPU-minutes on 8 cores (89fd81f), over its aim of 45 minutes and far over
   the 240 CPU-minutes in which it would land on a machine of 2 cores; the offset row alone simulates the
   whole IP 40 times (10 samples at four corners).
   doc/design_review.rst, "Runs of CI", says what was cut and what the rest would need.

@@ -92,7 +92,7 @@ its own VOUT monitor.
 ## Characteristics
 
 Every row of the sign-off at each corner, with its limit and its margin (in brackets: the distance from the
-worst value to the limit, positive where the row is met). All figures are from the CI run of commit a4f7a77
+worst value to the limit, positive where the row is met). All figures are from the CI run of commit 89fd81f
 (`.ci/run` in a clean clone: `signoff run` on signoff/rebos.toml; its outputs are
 build/signoff/rebos/spec/values.csv and table.md), the run whose figures README.md "Results" lists. In that
 run bg_core and ea_input are simulated from their extracted layouts (capacitance only) and every other
@@ -101,53 +101,50 @@ are printed and gate nothing.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.118 (+1.88) |  |  |  |
-| function: the same at every corner | at most 2 % | 0.118 (+1.88) | 0.535 (+1.47) | 0.664 (+1.34) | 0.675 (+1.32) |
-| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2014 (+22.6 mV) | 1.2064 (+17.6 mV) | 1.1921 (+16.1 mV) | 1.2081 (+15.9 mV) |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.166 (+0.434) | 0.176 (+0.424) | 0.208 (+0.392) | 0.181 (+0.419) |
+| function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.125 (+1.875) |  |  |  |
+| function: the same at every corner | at most 2 % | 0.125 (+1.875) | 0.536 (+1.464) | 0.650 (+1.350) | 0.679 (+1.321) |
+| vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2015 (+22.5 mV) | 1.2064 (+17.6 mV) | 1.1923 (+16.3 mV) | 1.2081 (+15.9 mV) |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.160 (+0.440) | 0.175 (+0.425) | 0.192 (+0.408) | 0.177 (+0.423) |
 | vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.22 | 1.20 | 1.21 | 1.20 |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1839 to 1.2127 (+7.9 mV) | 1.1918 to 1.2154 (+8.6 mV) | 1.1651 to 1.2100 (-10.9 mV, missed) | 1.1816 to 1.2253 (-1.3 mV, missed) |
-| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 79.6 (+29.6) | 78.6 (+28.6) | 76.6 (+26.6) | 79.6 (+29.6) |
-| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 33.7 (+3.7) | 30.9 (+0.9) | 34.7 (+4.7) | 32.2 (+2.2) |
-| load_step: 1 to 10 mA and back, 100 ns edges, 50 pF | at most 100 mV | 38.4 (+61.6) | 45.4 (+54.6) | 38.6 (+61.4) | 46.0 (+54.0) |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 73.0 (+28.0) / 73.3 (+28.3) | 82.3 (+37.3) / 84.0 (+39.0) | 68.0 (+23.0) / 68.7 (+23.7) | 72.9 (+27.9) / 74.3 (+29.3) |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1840 to 1.2127 (+8.0 mV) | 1.1918 to 1.2154 (+8.6 mV) | 1.1653 to 1.2102 (-10.7 mV, missed) | 1.1816 to 1.2253 (-1.3 mV, missed) |
+| psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 73.7 (+23.7) | 74.2 (+24.2) | 71.3 (+21.3) | 73.6 (+23.6) |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 34.9 (+4.9) | 32.6 (+2.6) | 35.8 (+5.8) | 34.5 (+4.5) |
+| load_step: 1 to 10 mA and back, 100 ns edges, 50 pF | at most 100 mV | 36.6 (+63.4) | 43.0 (+57.0) | 36.6 (+63.4) | 44.1 (+55.9) |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 72.0 (+27.0) / 72.3 (+27.3) | 80.8 (+35.8) / 82.5 (+37.5) | 66.4 (+21.4) / 67.0 (+22.0) | 72.4 (+27.4) / 73.9 (+28.9) |
 | startup: within 1 % and DONE high, after EN | at most 100 us | 76.5 (+23.5) | 77.5 (+22.5) | 76.5 (+23.5) | 77.5 (+22.5) |
-| iq: VDD33 current, no load, after calibration | at most 180 uA | 166.5 (+13.5) |  |  |  |
-| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 (+19.6) | 1.38 (+18.6) | 0.00 (+20.0) | 0.00 (+20.0) |
-| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 15.3 (+14.7) |  |  |  |
-| model: real-number model against the transistors | at most 2 mV | 0.029 (+1.971) | 0.029 (+1.971) | 0.146 (+1.854) | 0.010 (+1.990) |
+| iq: VDD33 current, no load, after calibration | at most 180 uA | 167.4 (+12.6) |  |  |  |
+| bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 (+19.57) | 1.38 (+18.62) | 0.00 (+20.00) | 0.00 (+20.00) |
+| drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 15.1 (+14.9) |  |  |  |
+| model: real-number model against the transistors | at most 2 mV | 0.033 (+1.967) | 0.029 (+1.971) | 0.155 (+1.845) | 0.007 (+1.993) |
 | logic_bench: failed checks of the logic's bench around the model | 0 | 0 (+0) |  |  |  |
 | logic_reset: outputs unknown after reset | 0 | 0 (+0) |  |  |  |
 | flow_violations: routing and DRC violations of the routed logic | 0 | 0 (+0) |  |  |  |
 | slack_slow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.376 (+0.376) |  |  |  |
 | slack_fast: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.126 (+0.126) |  |  |  |
-| supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0055 (+94.5 mV) | 0.0011 (+98.9 mV) |
+| supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0054 (+94.6 mV) | 0.0011 (+98.9 mV) |
 | overload_limit: current into a 10 ohm short (project's row) | 15 to 40 mA | 26.3 (+11.3) | 20.2 (+5.2) | 32.7 (+7.3) | 30.9 (+9.1) |
-| overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2377 (+22.3 mV) | 1.2344 (+25.6 mV) | 1.2419 (+18.1 mV) | 1.2522 (+7.8 mV) |
-| startup_peak: highest VOUT through power-up, calibration and release (project's row) | at most 1.26 V | 1.2366 (+23.4 mV) | 1.2331 (+26.9 mV) | 1.2408 (+19.2 mV) | 1.2510 (+9.0 mV) |
+| overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2395 (+20.5 mV) | 1.2347 (+25.3 mV) | 1.2457 (+14.3 mV) | 1.2532 (+6.8 mV) |
+| startup_peak: highest VOUT through power-up, calibration and release (project's row) | at most 1.26 V | 1.2382 (+21.8 mV) | 1.2335 (+26.5 mV) | 1.2446 (+15.4 mV) | 1.2521 (+7.9 mV) |
 | ea_pm: the amplifier's own phase margin at 20 dB of closed-loop gain, 2 pF (project's row) | at least 45 deg | 72.0 (+27.0) | 75.2 (+30.2) | 67.1 (+22.1) | 75.4 (+30.4) |
-| load_step_zero: 0 to 10 mA and back, then 2 us pulses, from a settled zero load, 100 ns edges, largest deviation a dwell (project's row) | at most 100 mV | 68.1 (+31.9) | 76.4 (+23.6) | 70.0 (+30.0) | 82.7 (+17.3) |
-| out_det_offset: VOUT moved by the load-step detectors at rest, 0, 1 and 10 mA (project's row) | at most 0.5 mV | 0.117 (+0.383) | no value in this run (0.065 in a sim run since, see below) | 0.187 (+0.313) | 0.222 (+0.278) |
-| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's row) | at most 50 mV | 30.0 (+20.0) | 50.3 (-0.3), missed | 23.0 (+27.0) | 40.2 (+9.8) |
-| line_step_peak: highest VOUT through that step (project's row) | at most 1.26 V | 1.2251 (+34.9 mV) | 1.2343 (+25.7 mV) | 1.2134 (+46.6 mV) | 1.2374 (+22.6 mV) |
-| model_codes: model against transistors at codes 0, 8, 56, 63 (project's row) | at most 2 mV | 0.211 (+1.789) | 0.167 (+1.833) | 0.317 (+1.683) | 0.391 (+1.609) |
-| model_temps: the same at codes 32 and 0, -40 and 125 C (project's row) | at most 2 mV | 0.353 (+1.647) | 0.167 (+1.833) | 0.569 (+1.431) | 0.151 (+1.849) |
-| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's row) | at most 2 mV | 0.061 (+1.939) | 0.014 (+1.986) | 0.162 (+1.838) | 0.085 (+1.915) |
+| load_step_zero: 0 to 10 mA and back, then 2 us pulses, from a settled zero load, 100 ns edges, largest deviation a dwell (project's row) | at most 100 mV | 65.4 (+34.6) | 73.3 (+26.7) | 66.7 (+33.3) | 82.3 (+17.7) |
+| out_det_offset: VOUT moved by the load-step detectors at rest, 0, 1 and 10 mA (project's row) | at most 0.5 mV | 0.037 (+0.463) | 0.055 (+0.445) | 0.022 (+0.478) | 0.172 (+0.328) |
+| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's row) | at most 50 mV | 16.4 (+33.6) | 17.3 (+32.7) | 14.8 (+35.2) | 17.6 (+32.4) |
+| line_step_peak: highest VOUT through that step (project's row) | at most 1.26 V | 1.2178 (+42.2 mV) | 1.2237 (+36.3 mV) | 1.2069 (+53.1 mV) | 1.2256 (+34.4 mV) |
+| model_codes: model against transistors at codes 0, 8, 56, 63 (project's row) | at most 2 mV | 0.213 (+1.787) | 0.166 (+1.834) | 0.327 (+1.673) | 0.392 (+1.608) |
+| model_temps: the same at codes 32 and 0, -40 and 125 C (project's row) | at most 2 mV | 0.370 (+1.630) | 0.166 (+1.834) | 0.638 (+1.362) | 0.187 (+1.813) |
+| model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's row) | at most 2 mV | 0.075 (+1.925) | 0.039 (+1.961) | 0.195 (+1.805) | 0.024 (+1.976) |
 
 Rows with one corner
 (function_typ, iq, drift, and the logic and flow rows) are held at that corner alone by the specification.
-The project's row line_step misses at slow_cold by 0.3 mV, through the load-step detectors, and stands in
-signoff/pending (README.md, "Not done yet"). out_det_dc's run at slow_cold gave no value in this run (an
-operating point of the bench failed); the bench now sweeps the load and gave 0.117, 0.065, 0.187 and
-0.222 mV at the four corners in sim runs on the same circuit, but CI has not been run on it. The locked
-load step's release (10 to 1 mA) peaks at 1.2398, 1.2518, 1.2308 and 1.2541 V (tt, slow_cold, fast_hot,
-slow_hot); no row judges it. The stretch row vout_mismatch misses at
-fast_hot (low edge 1.1644 V) and at slow_hot (high edge 1.2250 V): the spread of the core's npn units,
-which the trim cannot see.
+The locked load step's release (10 to 1 mA) peaks at 1.2381, 1.2494, 1.2289 and 1.2522 V (tt,
+slow_cold, fast_hot, slow_hot); no row judges it. The stretch row vout_mismatch misses at fast_hot (low
+edge 1.1653 V) and at slow_hot (high edge 1.2253 V): the spread of the core's npn units, which the trim
+cannot see.
 
 Other figures of the same run: the nominal circuit calibrates to code 32 at every corner; the output peaks
-at 1.2233, 1.2271, 1.2163 and 1.2302 V (tt, slow_cold, fast_hot, slow_hot) when the parks open; the loop
-crosses over at 2.15, 1.86, 2.40 and 1.62 MHz at 0.1 mA.
+at 1.2382, 1.2335, 1.2446 and 1.2521 V (tt, slow_cold, fast_hot, slow_hot) when the parks open; the loop
+crosses over at 0.82, 0.79, 0.87 and 0.63 MHz at 0.1 mA; the load-step detectors draw 10.3, 5.1, 17.4
+and 10.8 uA.
 
 The drawn blocks' own configurations, in the same CI run (extracted layout, DRC clean, LVS match):
 bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row vout_alone, 1.185 to
@@ -158,7 +155,7 @@ bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row
 Each curve comes from a simulation of the whole IP (transistors) with bg_core and ea_input from their
 extracted layouts (capacitance only) and every other block from its schematic netlist. The pictures are
 written by `tools/plot_datasheet.py` (`make datasheet RUN=...`). The psrr, load step, start-up and offset
-pictures come from the CI run of a4f7a77, which gave the figures of the table above. The two pictures
+pictures come from the CI run of 89fd81f, which gave the figures of the table above. The two pictures
 against temperature and load come from `make datasheet` after it, on the same netlists (`signoff sim
 signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`).
 
@@ -166,36 +163,36 @@ signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`).
 
 VOUT against temperature at 1 mA, at fixed trim codes 32, 48 and 63 (bench vout_temp, tt: tt process,
 3.3 V, VDD12 1.2 V), from DC operating points every 15 C. At code 32 VOUT goes from 1.2010 V at -40 C
-through 1.2015 V at 5 C to 1.1984 V at 125 C, 3.04 mV in all (the drift row of the CI run of a4f7a77, on
-8 temperatures: 15.3 ppm/C); code 48 sits 56 mV higher and moves 2.30 mV, code 63 sits 107 mV higher and
-moves 1.55 mV.
+through 1.2015 V at 5 C to 1.1986 V at 125 C, 3.00 mV in all (the drift row of the CI run of 89fd81f, on
+8 temperatures: 15.1 ppm/C); code 48 sits 56 mV higher and moves 2.26 mV, code 63 sits 107 mV higher and
+moves 1.50 mV.
 No curve below mid-scale is shown: at codes 0, 8, 16, 20 and 24 the operating point at -40 C did not
 converge (see benches/vout_temp.sp and doc/failures.md).
 
 ![VOUT against load](datasheet_vout_load.png)
 
-VOUT against load current, 0 to 10 mA in 0.25 mA steps, at code 32 (bench vout_load, tt): 1.20142 V at no
-load and 1.20132 V at 10 mA, 0.10 mV apart, from DC operating points.
+VOUT against load current, 0 to 10 mA in 0.25 mA steps, at code 32 (bench vout_load, tt): 1.20149 V at no
+load and 1.20140 V at 10 mA, 0.10 mV apart, from DC operating points.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 79.6 dB at DC and 33.7 dB at 100 kHz,
-in the CI run of a4f7a77.
+Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 73.7 dB at DC and 34.9 dB at 100 kHz,
+in the CI run of 89fd81f.
 
 ![Load step](datasheet_loadstep.png)
 
 VOUT for a load step from 1 to 10 mA at 10 us and back at 30 us, 100 ns edges, 50 pF, code 32 (bench
-loadstep, tt): dv_mv 38.4 mV, the largest deviation of either dwell, in the CI run of a4f7a77.
+loadstep, tt): dv_mv 36.6 mV, the largest deviation of either dwell, in the CI run of 89fd81f.
 
 ![Start-up with DONE](datasheet_startup.png)
 
 Power-up, calibration and regulation with the logic (bench rail, tt): VDD33 ramps in 10 us, EN rises at
-1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of a4f7a77); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
+1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of 89fd81f); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
 
 ![Offset before and after calibration](datasheet_offset.png)
 
 The amplifier's input offset over the 10 fixed-seed mismatch samples at each corner (bench offset, the CI
-run of a4f7a77): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
+run of 89fd81f): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
 sample's log), and after calibration the magnitude |V(a) - V(b)| in regulation (row vos_residual, from
 values.csv), against its limit of 0.6 mV.
 

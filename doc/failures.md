@@ -458,7 +458,9 @@ Fix: both wells on vbn, a node that the replica refers to VSS and that stays abo
 The wells stay reverse-biased by that much, which keeps the slope, and nothing in the stack follows VDD33.
 On copies of the runs: line_step 17.31 mV at slow_cold; load_step_zero 65.4 mV at tt and 82.3 mV at
 slow_hot (68.1 and 82.7 mV before). `signoff sim` on the mended cell: line_step 16.42, 17.31, 14.80 and
-17.60 mV (tt, slow_cold, fast_hot, slow_hot), out_det_offset 0.037, 0.055, 0.022 and 0.172 mV.
+17.60 mV (tt, slow_cold, fast_hot, slow_hot), out_det_offset 0.037, 0.055, 0.022 and 0.172 mV. The
+supply rejection at DC fell with it, from 76.6 to 79.6 dB to 71.3 to 74.2 dB (CI runs of a4f7a77 and
+89fd81f), still well above the 50 dB of psrr_dc; what couples VDD33 in through vbn was not traced.
 
 ## The Miller-size fault no longer seen by the phase margin
 The planted fault miller_cap_size (the Miller capacitor drawn 1 um by 1 um) turned phase_margin from pass
