@@ -360,6 +360,11 @@ in the CI run of 2068946, for four runs of about a minute and a half in place of
 
 ## Not done yet
 
+- The two modes that the specification leaves for later are not built: a second output level (1.10 V)
+  selected by a pin, and curvature correction of the core.
+- Only bg_core and ea_input are drawn; every other block is simulated from its schematic, and the area of
+  the whole IP is an estimate (doc/datasheet.md, "Area").
+- The schematics of bg_core and cal_switch are still devices joined by labels alone, not drawn with wires.
 - The datasheet's VOUT against temperature has codes 32, 48 and 63, none below mid-scale: below code 32
   the operating point at -40 C does not converge (doc/failures.md).
 - The benches model_check.py and model_bench.py share their run helpers as two copies.
