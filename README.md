@@ -2,8 +2,8 @@
 
 REBOS is a capacitor-less 1.20 V supply for IHP SG13G2 in which the bandgap core is itself the regulator.
 From the 3.3 V pad rail (VDD33, 3.0 to 3.6 V) it delivers 1.20 V at 0 to 10 mA into 50 pF on chip, from
--40 to 125 C, to a quiet analog island. The error amplifier's offset, which the bandgap's resistor ratio
-multiplies about eight times into the output, is nulled at every enable by a 6-bit successive-approximation
+-40 to 125 C, to a quiet analog island. The error amplifier's offset, which the bandgap core
+multiplies about 10.6 times into the output, is nulled at every enable by a 6-bit successive-approximation
 trim, with the amplifier serving as its own comparator. The calibration logic runs from the chip's 1.2 V
 core supply (VDD12).
 
@@ -129,7 +129,7 @@ Its last line is its verdict.
 | VSS | supply | 0 | ground and substrate |
 | VOUT | output | 1.20 V | regulated output, 0 to 10 mA, 50 pF on chip, no external capacitor |
 | VDD12 | supply | 1.08 to 1.32 V | core supply of the calibration logic and level shifters |
-| EN | input | VDD12 | high enables; low resets the logic and parks the output |
+| EN | input | VDD12 | high enables; low resets the logic and parks the output. Hold EN low until VDD12 is up: the logic has no power-on reset, so an EN that is high as VDD12 rises can give DONE with a stray code and no search |
 | CLK | input | VDD12 | 1 MHz bench clock for the calibration |
 | SKIP | input | VDD12 | high skips the search and regulates at mid-scale code |
 | DONE | output | VDD12 | high once the search has run and the loop has settled for 16 cycles after release; low while bias_ok is low; reports the calibration, not a good output (with VOUT shorted it rises while the current limit holds VOUT low) |

@@ -6,11 +6,12 @@ REBOS makes a 1.20 V rail for a quiet analog island from the 3.3 V pad rail, wit
 regulates into the 50 pF that the island itself puts on its supply. Its bandgap core is the regulator's
 feedback network: two groups of npn13G2 emitter followers (16 and 128 units) with their bases on a tap of
 VOUT set VOUT = VBG (1 + Rt/Rb). An error amplifier holds the core's two emitter nodes equal and drives an
-nmos follower that sources the load. The amplifier's input offset, which the core multiplies about 6.5 times
-into VOUT, is measured and nulled at every enable: with its inputs shorted the amplifier serves as its own
-comparator, and a 6-bit successive-approximation search sets a current trim. The search runs in a small
-logic block (rebos_cal) on the chip's 1.2 V core supply, clocked at 1 MHz. DONE tells the chip when the
-rail is ready.
+nmos follower that sources the load. The amplifier's input offset, which the core multiplies about 10.6 times
+into VOUT (dVOUT/d(a - b) = 10.60 to 10.62 at the four corners: bench bg_core_model on the extracted
+core, the model's G_AB in model/rebos_params.svh), is measured and nulled at every enable: with its inputs
+shorted the amplifier serves as its own comparator, and a 6-bit successive-approximation search sets a
+current trim. The search runs in a small logic block (rebos_cal) on the chip's 1.2 V core supply, clocked
+at 1 MHz. DONE tells the chip when the rail is ready.
 
 What the designer must know before use:
 - The rail is ready about 77 us after EN rises (DONE high). Before DONE the output is parked low, and a load
@@ -20,6 +21,10 @@ What the designer must know before use:
 - The trim code is kept until EN falls. A VDD33 dip below 2.7 V after DONE parks the output for the dip and
   about 19 us after it, with DONE low, and brings it back with the same code and no new search.
 - With VDD12 absent, or with EN low, the output stays below 0.1 V while VDD33 rises (row supply_order).
+- Hold EN low until VDD12 is up. The logic has no power-on reset, so an EN that is high as VDD12 rises can
+  give DONE with a stray code and no search: the trim flops keep whatever state they took at power-up, and
+  a code at an end of the range leaves VOUT about 107 mV off its trimmed level while DONE is high (code 63
+  against code 32, bench vout_temp at tt, curve "VOUT against temperature" below).
 
 ## Pins
 
@@ -29,7 +34,7 @@ What the designer must know before use:
 | VSS | supply | 0 V | ground and substrate |
 | VOUT | output | 1.20 V | regulated output, 0 to 10 mA, 50 pF on chip, no external capacitor |
 | VDD12 | supply | 1.08 to 1.32 V | chip core supply: the calibration logic and the level shifters |
-| EN | input | VDD12 | high enables; low resets the logic, turns the bias off and parks the output |
+| EN | input | VDD12 | high enables; low resets the logic, turns the bias off and parks the output. Hold EN low until VDD12 is up: the logic has no power-on reset, so an EN that is high as VDD12 rises can give DONE with a stray code and no search |
 | CLK | input | VDD12 | 1 MHz clock of the calibration |
 | SKIP | input | VDD12 | high: no search, the trim stays at mid-scale code 32 (test and fast start) |
 | DONE | output | VDD12 | high once the search has run and the loop has settled for 16 cycles after release; low while bias_ok is low; reports the calibration, not a good output (see "Operating sequence and timing") |

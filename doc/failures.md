@@ -484,3 +484,14 @@ finished, and so it did with the largest step at 20 ns in place of the 100 ns th
 (codes 0, 8, 56, 63 at -110.004, -79.826, 89.100 and 112.873 mV from 1.2 V; 82 s in place of about 40).
 
 Fix: the bench keeps the largest step at 20 ns. The kit's self-heating stays on.
+
+## Two statements of the documents that would mislead a user
+README gave the core's offset gain as about eight and the datasheet as about 6.5. The characterisation of
+the extracted core (bench bg_core_model, the model's G_AB in model/rebos_params.svh) gives dVOUT/d(a - b) =
+10.596, 10.599, 10.597 and 10.623 at tt, slow_cold, fast_hot and slow_hot, and the datasheet's curve of
+VOUT against temperature agrees (code 48 sits 56 mV above code 32). A user sizing the error of an
+uncalibrated start (SKIP) from 6.5 would have found it a third too small. Both now say about 10.6.
+Neither document said that EN must be low while VDD12 comes up. rebos_cal has no power-on reset: only EN
+low resets its flops, so an EN that is high as VDD12 rises lets the logic start from the flops' power-up
+states, which can end in DONE with a stray code and no search. The EN rows of both pin tables and the
+datasheet's list of what to know before use now say so. No circuit or logic changed.
