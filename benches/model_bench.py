@@ -8,6 +8,7 @@ Prints err_mv, the largest |model - transistors| in mV. Exits non-zero when a ru
 can't be read.
 """
 
+import re
 import os
 import subprocess
 import sys
@@ -37,6 +38,16 @@ def filled(path, work):
     lines = []
     for line in path.read_text().splitlines():
         line = line.replace("$ROOT", str(ROOT))
+        # ngspice lowercases a model's string parameters, so a d_cosim path with capitals (a clone in
+        # /tmp/ci_A) is lost: the logic's image is linked into the run folder under a lowercase name and
+        # named relative to it, as signoff does for its own decks
+        vvp = re.search(r'sim_args=\["([^"]+\.vvp)"\]', line)
+        if vvp:
+            link = work / Path(vvp.group(1)).name.lower()
+            if link.is_symlink() or link.exists():
+                link.unlink()
+            link.symlink_to(vvp.group(1))
+            line = line.replace(vvp.group(1), link.name)
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT / "benches")):
             inc = Path(words[1])

@@ -495,3 +495,12 @@ Neither document said that EN must be low while VDD12 comes up. rebos_cal has no
 low resets its flops, so an EN that is high as VDD12 rises lets the logic start from the flops' power-up
 states, which can end in DONE with a stray code and no search. The EN rows of both pin tables and the
 datasheet's list of what to know before use now say so. No circuit or logic changed.
+
+## The model bench lost its logic in a clone whose path has capitals
+In a CI run made in a clone at /tmp/ci_A (a trial of a later change, on a branch), the model row had no
+value at any corner: the transistors' run never left reset ("DONE was low when the loads were read"),
+because ngspice lowercases a model's string parameters and the d_cosim image, named by its absolute path,
+became /tmp/ci_a/..., which does not exist ("Unable to open input file"). signoff's own decks name the
+image by a link in the run folder and were not hit. Fix: benches/model_bench.py links the image into its
+run folder under a lowercase name and names it relative to the folder; the model bench then ran in a
+clone at /tmp/Mtest (err_mv 0.0375 at tt).
