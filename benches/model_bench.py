@@ -8,8 +8,8 @@ Prints err_mv, the largest |model - transistors| in mV. Exits non-zero when a ru
 can't be read.
 """
 
-import re
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path

@@ -502,5 +502,6 @@ value at any corner: the transistors' run never left reset ("DONE was low when t
 because ngspice lowercases a model's string parameters and the d_cosim image, named by its absolute path,
 became /tmp/ci_a/..., which does not exist ("Unable to open input file"). signoff's own decks name the
 image by a link in the run folder and were not hit. Fix: benches/model_bench.py links the image into its
-run folder under a lowercase name and names it relative to the folder; the model bench then ran in a
-clone at /tmp/Mtest (err_mv 0.0375 at tt).
+run folder under a lowercase name and names it relative to the folder. In the CI run of 68d9fee, made in
+a clone at /tmp/ci_C, the model row gave 0.033, 0.029, 0.155 and 0.007 mV (tt, slow_cold, fast_hot,
+slow_hot).
