@@ -14,6 +14,10 @@ current trim. The search runs in a small logic block (rebos_cal) on the chip's 1
 at 1 MHz. DONE tells the chip when the rail is ready.
 
 What the designer must know before use:
+- This circuit as it stands fails the specification's limit on the core's collector-emitter voltage (far
+  below the 1.6 V breakdown of npn13G2): it is 1.52 to 1.77 V while VOUT is parked and up to 1.84 V just
+  after the release, at every enable and after every VDD33 dip that parks the output (schematic with the
+  extracted core, tt, slow_cold, fast_hot, slow_hot; signoff/pending, row core_vce_far_below_bvceo).
 - The rail is ready about 77 us after EN rises (DONE high). Before DONE the output is parked low, and a load
   on VOUT must draw no current from a rail near 0 V (a resistor, or a current source that needs some 0.1 V).
 - VOUT is set by the core; the trim removes the amplifier's offset only. The core's own npn mismatch, which
