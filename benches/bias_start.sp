@@ -3,7 +3,8 @@ ptat_bias start-up on a 10 us and a 1 ms VDD33 ramp
 vsup vs 0 PWL(0 0 {tr} {vdd})
 rs vs vdd 1
 viq vdd vddb 0
-X1 vddb 0 vddb ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+* VOUT and park_h at 0: the park follower off, as while the rail regulates
+X1 vddb 0 vddb ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h 0 0 ptat_bias
 * real loads: diode-connected hv pmos 2u/2u to VDD33 on each sink
 Xl1 dt dt vddb vddb sg13_hv_pmos w=2u l=2u ng=1 m=1
 vmt dt ib_tail 0

@@ -12,7 +12,8 @@ vlo lo 0 0
 bhi hi 0 v = v(vdd)
 vp inp 0 0.34
 * code 0
-X0 vdd 0 vdd ib_tail0 ib_s20 ib_out0 ib_sd0 ib_st0 iz_dac0 vcas0 vcm0 bias_ok_h0 ptat_bias
+* VOUT and park_h at 0: the park follower off, as while the rail regulates
+X0 vdd 0 vdd ib_tail0 ib_s20 ib_out0 ib_sd0 ib_st0 iz_dac0 vcas0 vcm0 bias_ok_h0 0 0 ptat_bias
 Xl30 ib_out0 ib_out0 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl40 ib_sd0 ib_sd0 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl50 ib_st0 ib_st0 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
@@ -21,7 +22,7 @@ cvcm0 vcm0 0 100f
 xea0 vdd 0 inp inn0 eo0 calh eq lo lo lo lo lo lo ib_tail0 ib_s20 iz_dac0 error_amp
 efb0 inn0 0 eo0 0 0.147
 * code 63
-X1 vdd 0 vdd ib_tail1 ib_s21 ib_out1 ib_sd1 ib_st1 iz_dac1 vcas1 vcm1 bias_ok_h1 ptat_bias
+X1 vdd 0 vdd ib_tail1 ib_s21 ib_out1 ib_sd1 ib_st1 iz_dac1 vcas1 vcm1 bias_ok_h1 0 0 ptat_bias
 Xl31 ib_out1 ib_out1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl41 ib_sd1 ib_sd1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl51 ib_st1 ib_st1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1

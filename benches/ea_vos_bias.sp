@@ -3,7 +3,8 @@ ea_vos_bias: the offset of error_amp at code 32 fed by ptat_bias, for the model
 * sources; ptat_bias's other outputs loaded as in ptat_bias_ok. Started by a transient (VDD33 ramp).
 vsup vs 0 pwl(0 0 5u {vdd})
 rs vs vdd 1
-X1 vdd 0 vdd ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+* VOUT and park_h at 0: the park follower off, as while the rail regulates
+X1 vdd 0 vdd ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h 0 0 ptat_bias
 Xl3 ib_out ib_out vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl4 ib_sd ib_sd vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl5 ib_st ib_st vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1

@@ -26,6 +26,7 @@ Bl vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
 
 .option method=gear
 .save v(vout) v(done) v(vdd12) v(x1.xana.xc.a) v(x1.xana.xc.b)
++ v(x1.xana.xc.xcore.c1) v(x1.xana.xc.xcore.c2) v(x1.xana.xc.xcore.e2)
 .tran 100n 149u uic
 
 .control
@@ -60,5 +61,16 @@ let vos_raw_mv = 1000 * ab_raw
 let vos_res_mv = 1000 * abs(ab_res)
 echo "vos_raw_mv = $&vos_raw_mv"
 echo "vos_res_mv = $&vos_res_mv"
+
+* the core's collector-emitter voltages, Q1 (c1 - a) and Q2 (c2 - e2), over both enables
+let vce1 = v(x1.xana.xc.xcore.c1) - v(x1.xana.xc.a)
+let vce2 = v(x1.xana.xc.xcore.c2) - v(x1.xana.xc.xcore.e2)
+meas tran vce1_max max vce1
+meas tran vce2_max max vce2
+let vce_max_v = vce1_max
+if vce2_max gt vce_max_v
+  let vce_max_v = vce2_max
+end
+echo "vce_max_v = $&vce_max_v"
 .endc
 .end

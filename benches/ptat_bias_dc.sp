@@ -1,6 +1,7 @@
 ptat_bias over temperature and pin voltage
 vsup vdd 0 {vdd}
-X1 vdd 0 vdd ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+* VOUT and park_h at 0: the park follower off, as while the rail regulates
+X1 vdd 0 vdd ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h 0 0 ptat_bias
 vt ib_tail 0 2.5
 Xl2 ib_s2 ib_s2 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl3 ib_out ib_out vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1

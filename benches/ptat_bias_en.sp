@@ -7,7 +7,8 @@ vsup vs 0 pwl(0 0 5u {ramp > 0.5 ? 2.2 : vdd} 20u {ramp > 0.5 ? 2.2 : vdd} 220u 
 rs vs vdd 1
 ven en 0 pwl(0 0 10u 0 10.01u 1)
 ben enh 0 V = v(vdd)*(ramp > 0.5 ? 1 : v(en))
-X1 vdd 0 enh ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+* VOUT and park_h at 0: the park follower off, as while the rail regulates
+X1 vdd 0 enh ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h 0 0 ptat_bias
 Xl1 ib_tail ib_tail vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl2 ib_s2 ib_s2 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 Xl3 ib_out ib_out vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1

@@ -3,7 +3,8 @@ vsup vs 0 PWL(0 0 2m 3.2 2.2m 3.2 3.2m 2.2 3.4m 2.2 3.5m {vdd})
 rs vs vdd 1
 ven en 0 PWL(0 0 10n 0 20n 1 3.7m 1 3.70001m 0 3.8m 0 3.80001m 1)
 ben enh 0 V = v(vdd)*v(en)
-X1 vdd 0 enh ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+* VOUT and park_h at 0: the park follower off, as while the rail regulates
+X1 vdd 0 enh ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h 0 0 ptat_bias
 Xl1 dt dt vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 vmt dt ib_tail 0
 Xl2 ib_s2 ib_s2 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1

@@ -14,6 +14,7 @@ Bl vout 0 i = pwl(time, 0, 0, 10u, 1m, 115u, 1m, 115.1u, 0, 135u, 0, 135.1u, 0.1
 
 .option method=gear
 .save v(vout) v(done) v(en) v(vdd12) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
++ v(x1.xana.xc.xcore.c1) v(x1.xana.xc.a) v(x1.xana.xc.xcore.c2) v(x1.xana.xc.xcore.e2)
 .tran 100n 175u
 
 .control
@@ -30,6 +31,17 @@ meas tran v_10m find v(vout) at=174u
 meas tran vout_peak_v max v(vout) from=0 to=114u
 meas tran vout_min_v min v(vout) from=0 to=114u
 echo "vout_min_v = $&vout_min_v"
+
+* the core's collector-emitter voltages, Q1 (c1 - a) and Q2 (c2 - e2), over the whole run
+let vce1 = v(x1.xana.xc.xcore.c1) - v(x1.xana.xc.a)
+let vce2 = v(x1.xana.xc.xcore.c2) - v(x1.xana.xc.xcore.e2)
+meas tran vce1_max max vce1
+meas tran vce2_max max vce2
+let vce_max_v = vce1_max
+if vce2_max gt vce_max_v
+  let vce_max_v = vce2_max
+end
+echo "vce_max_v = $&vce_max_v"
 
 * ready: done raised and VOUT inside 1% of its value at 114 us for good
 let lo = 0.99 * vout_v

@@ -12,6 +12,7 @@ Bl vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
 
 .option method=gear
 .save v(vout) v(done) v(vdd12) v(vdd) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) v(x1.trim4) v(x1.trim5)
++ v(x1.xana.xc.xcore.c1) v(x1.xana.xc.a) v(x1.xana.xc.xcore.c2) v(x1.xana.xc.xcore.e2)
 .tran 100n 1.12m
 
 .control
@@ -36,5 +37,16 @@ meas tran b4 find v(x1.trim4) at=1.119m
 meas tran b5 find v(x1.trim5) at=1.119m
 let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half)
 echo "code = $&code"
+
+* the core's collector-emitter voltages, Q1 (c1 - a) and Q2 (c2 - e2), over the whole run
+let vce1 = v(x1.xana.xc.xcore.c1) - v(x1.xana.xc.a)
+let vce2 = v(x1.xana.xc.xcore.c2) - v(x1.xana.xc.xcore.e2)
+meas tran vce1_max max vce1
+meas tran vce2_max max vce2
+let vce_max_v = vce1_max
+if vce2_max gt vce_max_v
+  let vce_max_v = vce2_max
+end
+echo "vce_max_v = $&vce_max_v"
 .endc
 .end

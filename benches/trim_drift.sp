@@ -7,7 +7,8 @@ trim_drift: an input offset trimmed at -40 C and held to 125 C
 
 vs vdd 0 {vdd}
 rs vdd vdd33 1
-xbias vdd33 0 vdd33 ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+* VOUT and park_h at 0: the park follower off, as while the rail regulates
+xbias vdd33 0 vdd33 ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h 0 0 ptat_bias
 xl3 ib_out ib_out vdd33 vdd33 sg13_hv_pmos w=2u l=2u ng=1 m=1
 xl4 ib_sd ib_sd vdd33 vdd33 sg13_hv_pmos w=2u l=2u ng=1 m=1
 xl5 ib_st ib_st vdd33 vdd33 sg13_hv_pmos w=2u l=2u ng=1 m=1

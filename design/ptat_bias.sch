@@ -344,6 +344,54 @@ N 2020 180 2020 400 {}
 T {CTAT part: VBE / R2,
 about 0.55 uA} 2000 240 0 1 0.2 0.2 {}
 
+T {park follower: while VOUT is parked vcas follows it, so the core's VCE stays low} 1000 520 0 0 0.3 0.3 {}
+N 1000 600 1700 600 {}
+C {lab_pin.sym} 1000 600 0 0 {name=l140 lab=VDD33}
+N 1000 1400 1700 1400 {}
+C {lab_pin.sym} 1000 1400 0 0 {name=l141 lab=VSS}
+C {ipin.sym} 1000 1120 0 0 {name=pin12 lab=VOUT}
+C {ipin.sym} 1000 1040 0 0 {name=pin13 lab=park_h}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 720 0 0 {name=MPR l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 720 0 0 {name=l142 lab=pg}
+N 1120 690 1120 600 {}
+N 1120 720 1140 720 {}
+N 1140 720 1140 600 {}
+N 1120 750 1120 900 {}
+T {fg pull-up, 1/8 of MP4's W/L:
+about 60 nA, so fg climbs some
+60 mV/us on CBS after release} 1150 740 0 0 0.2 0.2 {}
+N 1120 900 1520 900 {}
+C {lab_wire.sym} 1220 900 0 0 {name=l143 lab=fg}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1040 0 0 {name=MNG l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1000 1040 1280 1040 {}
+N 1320 1010 1320 900 {}
+N 1320 1070 1320 1120 {}
+N 1320 1040 1340 1040 {}
+N 1340 1040 1340 1400 {}
+T {parked: fg = VOUT} 1350 1060 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1440 1000 0 0 {name=CBS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 1440 970 1440 900 {}
+N 1440 1030 1440 1120 {}
+N 1000 1120 1440 1120 {}
+T {1 pF: from release fg
+rides on VOUT, plus the ramp} 1450 1130 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 900 0 0 {name=MPF l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1560 870 1560 780 {}
+N 1560 900 1600 900 {}
+N 1600 900 1600 820 {}
+N 1600 820 1560 820 {}
+C {lab_pin.sym} 1560 780 0 1 {name=l144 lab=vcas}
+N 1560 930 1560 1000 {}
+C {lab_pin.sym} 1560 1000 0 1 {name=l145 lab=vx}
+T {follower, well on vcas: vcas = fg + |VGS|,
+about 1.1 V parked; MP4's 0.5 uA passes
+on to vx, so vx and vcm keep their current.
+Off in regulation (fg at VDD33)} 1610 930 0 0 0.2 0.2 {}
+
 T {vcas and vcm} -1100 520 0 0 0.3 0.3 {}
 T {comparator references: replicas of the core} -480 520 0 0 0.3 0.3 {}
 N -1400 600 900 600 {}

@@ -21,7 +21,7 @@ xld_bias  VDD33 VSS VDD12 bias_ok_h bias_ok lvl_down
 xld_sign  VDD33 VSS VDD12 sign_h    sign    lvl_down
 
 * bias
-xbias VDD33 VSS en_h ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h ptat_bias
+xbias VDD33 VSS en_h ib_tail ib_s2 ib_out ib_sd ib_st iz_dac vcas vcm bias_ok_h VOUT park_h ptat_bias
 
 * core and loop
 xcore VDD33 VSS VOUT a b vcas st_en ib_st bg_core

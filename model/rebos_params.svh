@@ -73,9 +73,9 @@ initial begin
     VOS_SYS = 1.75512e-05;
     VOS_CAL = 1.75512e-05;
     EO_REF = 2.31304;
-    LSB_0 = 0.000331784;
-    LSB_TC1 = -5.876867e-05;
-    LSB_TC2 = 1.606442e-06;
+    LSB_0 = 0.000331787;
+    LSB_TC1 = -5.844344e-05;
+    LSB_TC2 = 1.611274e-06;
     HALF_LSB = -0.499038;
     A0 = 39505.27;
     R_EO = -10.0434;
@@ -85,9 +85,9 @@ initial begin
     ILIM = 0.0273802;
     IVG_1M = 1.0759e-06;
     IVG_SLOPE = 1.547444e-05;
-    T_BIAS_NS = 161.96;
-    VOK_RISE = 2.73236;
-    VOK_FALL = 2.65472;
+    T_BIAS_NS = 163.46;
+    VOK_RISE = 2.73237;
+    VOK_FALL = 2.65473;
     T_CMP_NS = 582.826;
     SD_THR = 2.295;
   end else if (corner_name == "slow_cold") begin
@@ -113,9 +113,9 @@ initial begin
     VOS_SYS = 1.13521e-06;
     VOS_CAL = 1.13521e-06;
     EO_REF = 2.31293;
-    LSB_0 = 0.000330802;
-    LSB_TC1 = -0.0002680447;
-    LSB_TC2 = 1.602639e-06;
+    LSB_0 = 0.000330805;
+    LSB_TC1 = -0.0002680807;
+    LSB_TC2 = 1.602524e-06;
     HALF_LSB = -0.498822;
     A0 = 42109.39;
     R_EO = -9.59635;
@@ -125,9 +125,9 @@ initial begin
     ILIM = 0.0219201;
     IVG_1M = 1.06411e-06;
     IVG_SLOPE = 1.078111e-05;
-    T_BIAS_NS = 180.17;
-    VOK_RISE = 2.73105;
-    VOK_FALL = 2.64976;
+    T_BIAS_NS = 181.48;
+    VOK_RISE = 2.73106;
+    VOK_FALL = 2.64978;
     T_CMP_NS = 472.997;
     SD_THR = 1.953;
   end else if (corner_name == "fast_hot") begin
@@ -153,9 +153,9 @@ initial begin
     VOS_SYS = 4.34124e-05;
     VOS_CAL = 4.34124e-05;
     EO_REF = 2.31322;
-    LSB_0 = 0.000343583;
-    LSB_TC1 = 0.0002589508;
-    LSB_TC2 = 1.616224e-06;
+    LSB_0 = 0.000343537;
+    LSB_TC1 = 0.0002565451;
+    LSB_TC2 = 1.606996e-06;
     HALF_LSB = -0.494072;
     A0 = 34505.71;
     R_EO = -11.6193;
@@ -165,8 +165,8 @@ initial begin
     ILIM = 0.0320265;
     IVG_1M = 1.00475e-06;
     IVG_SLOPE = 2.001778e-05;
-    T_BIAS_NS = 154.48;
-    VOK_RISE = 2.72533;
+    T_BIAS_NS = 156.01;
+    VOK_RISE = 2.72534;
     VOK_FALL = 2.65285;
     T_CMP_NS = 587.359;
     SD_THR = 2.637;
@@ -194,8 +194,8 @@ initial begin
     VOS_CAL = 2.61522e-05;
     EO_REF = 2.3131;
     LSB_0 = 0.000330605;
-    LSB_TC1 = 0.0002609817;
-    LSB_TC2 = 1.603594e-06;
+    LSB_TC1 = 0.0002609101;
+    LSB_TC2 = 1.603494e-06;
     HALF_LSB = -0.499121;
     A0 = 29523.92;
     R_EO = -11.5487;
@@ -205,9 +205,9 @@ initial begin
     ILIM = 0.0332354;
     IVG_1M = 2.45382e-06;
     IVG_SLOPE = 2.002e-05;
-    T_BIAS_NS = 249.71;
-    VOK_RISE = 2.74665;
-    VOK_FALL = 2.66704;
+    T_BIAS_NS = 252.13;
+    VOK_RISE = 2.74667;
+    VOK_FALL = 2.66705;
     T_CMP_NS = 932.467;
     SD_THR = 1.915;
   end else $fatal(1, "rebos_model: no parameters for corner %s", corner_name);

@@ -87,9 +87,8 @@ doc/design_review.rst, "Runs of CI", lists every run that it makes and what each
 | bg_core | clean | match | vout_alone, the core closed by an ideal amplifier: 1.185 to 1.215 V, met at every corner | 23513 um2 |
 | ea_input | clean | match | lsb, the trim's step at the input: 0.28 to 0.38 mV, met at every corner | 7529.1 um2 |
 
-Both drawn blocks' configurations end SIGNOFF PASS, and so does the whole IP's, but no row of it reads the
-core's collector-emitter voltage, which fails its limit and stands in `signoff/pending` (see "Not done
-yet"). Each planted fault turned its row from pass to fail: the Miller capacitor drawn to VSS
+Both drawn blocks' configurations end SIGNOFF PASS, and so does the whole IP's, with nothing in
+`signoff/pending`. Each planted fault turned its row from pass to fail: the Miller capacitor drawn to VSS
 (ea_pm 4.84 to 8.58 degrees against 45), the Miller capacitor drawn 1 um by 1 um (ea_pm -2.95 to -1.82 degrees), the cut emitter strap of bg_core
 (its own configuration), R1 of bg_core drawn 3 % long (model_codes 13.22 to 21.62 mV against 2 mV), the model's trim bits 3 and 4
 swapped (model_codes 28.70 to 29.82 mV) and the decision stored in the wrong bit (logic_bench).
@@ -176,6 +175,13 @@ through its gate capacitance.
 The core's two npn13G2 groups (16 and 128 single-emitter units) are emitter followers on a tap of VOUT,
 with sg13_hv cascodes on their collectors. Where a = b, I = VT ln 8 / R1 (8 uA a side) and
 VB = VBE1 + (RA/R1) VT ln 8, the zero-TC bandgap of about 1.037 V; the tap lifts it to 1.20 V.
+The cascode gates, vcas, come from ptat_bias's stack at about 2.36 V, which in regulation sets each
+collector-emitter voltage near 0.9 V. While VOUT is parked the bases sit at 0 V, and with vcas held there
+the collectors would rise to about 1.7 V, above the npn13G2's 1.6 V breakdown. So a park follower in
+ptat_bias (MPF, well on vcas, drain into the stack below it) holds vcas one pmos |VGS| above its gate fg,
+which MNG ties to VOUT while parked; from release a 1 pF capacitor carries fg up with VOUT and a 60 nA
+copy of the bias current ramps it on top, until the follower is off and fg rests at VDD33. The core's VCE
+is then at most {VCE_ALL} V in the runs of the sign-off (rows vce_park, vce_rail and vce_enable).
 
 ## Files
 
@@ -361,9 +367,6 @@ in the CI run of 2068946, for four runs of about a minute and a half in place of
 
 ## Not done yet
 
-- The core's npn13G2 collector-emitter voltage is above the 1.6 V breakdown while VOUT is parked (1.52 to
-  1.77 V) and just after the release (up to 1.84 V), at every enable and after every VDD33 dip that parks
-  the output. The specification asks for far below 1.6 V.
 - The two modes that the specification leaves for later are not built: a second output level (1.10 V)
   selected by a pin, and curvature correction of the core.
 - Only bg_core and ea_input are drawn; every other block is simulated from its schematic, and the area of

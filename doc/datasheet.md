@@ -14,10 +14,6 @@ current trim. The search runs in a small logic block (rebos_cal) on the chip's 1
 at 1 MHz. DONE tells the chip when the rail is ready.
 
 What the designer must know before use:
-- This circuit as it stands fails the specification's limit on the core's collector-emitter voltage (far
-  below the 1.6 V breakdown of npn13G2): it is 1.52 to 1.77 V while VOUT is parked and up to 1.84 V just
-  after the release, at every enable and after every VDD33 dip that parks the output (schematic with the
-  extracted core, tt, slow_cold, fast_hot, slow_hot; signoff/pending, row core_vce_far_below_bvceo).
 - The rail is ready about 77 us after EN rises (DONE high). Before DONE the output is parked low, and a load
   on VOUT must draw no current from a rail near 0 V (a resistor, or a current source that needs some 0.1 V).
 - VOUT is set by the core; the trim removes the amplifier's offset only. The core's own npn mismatch, which
@@ -218,7 +214,7 @@ DONE reports the calibration, not the output.
 |---|---|---|
 | bg_core | 23513 um2 | drawn cell (CI of ad65e3a, signoff/bg_core.toml, bg_core.area_um2) |
 | ea_input | 7529.1 um2 | drawn cell (CI of ad65e3a, signoff/ea_input.toml, ea_input.area_um2) |
-| other analog blocks | about 94000 um2 | estimate from device sizes, not drawn |
+| other analog blocks | about 95000 um2 | estimate from device sizes, not drawn |
 | rebos_cal | about 3000 um2 | estimate, not synthesised |
 | whole IP | about 0.13 mm2 | sum; the estimated parts dominate |
 
@@ -227,8 +223,8 @@ MOS as w (l + 1.2 um) of diffusion, each rppd and cap_cmim as its drawn w l, eac
 pitch. The MOS sum is multiplied by 10.1, the ratio of drawn area to that sum in the drawn ea_input; the
 resistors by 3 (strip spacing and heads), the capacitors by 1.2, the npn units by 1.5. lvl_up counts ten
 times and lvl_down twice, as instanced in design/rebos.spice. This gives out_stage about 55000 um2
-(its 1500 um follower, 500 um sink and the detectors' 18.8 pF capacitor, 112 by 112 um), ptat_bias about 28700 um2 (mostly
-its 7200 um2 of 0.5 um rppd strips, times 3), lvl_up 4800 um2 in all, ea_gain 4200 um2, and the rest under 1000 um2 each. The factor of
+(its 1500 um follower, 500 um sink and the detectors' 18.8 pF capacitor, 112 by 112 um), ptat_bias about 29900 um2 (mostly
+its 7200 um2 of 0.5 um rppd strips, times 3; the park follower and its 1 pF add about 1200 um2), lvl_up 4800 um2 in all, ea_gain 4200 um2, and the rest under 1000 um2 each. The factor of
 ea_input is likely high for out_stage's wide multi-finger devices, which pack more densely; take the whole
 as 0.11 to 0.13 mm2 until the blocks are drawn. rebos_cal: about 30 flip-flops and their next-state logic
 in sg13g2 standard cells, at a guessed 100 um2 a flip-flop with its logic.

@@ -505,3 +505,33 @@ image by a link in the run folder and were not hit. Fix: benches/model_bench.py 
 run folder under a lowercase name and names it relative to the folder. In the CI run of 68d9fee, made in
 a clone at /tmp/ci_C, the model row gave 0.033, 0.029, 0.155 and 0.007 mV (tt, slow_cold, fast_hot,
 slow_hot).
+
+## The core's collector-emitter voltage above 1.6 V while VOUT is parked and at release
+The specification asks for sg13_hv cascodes that keep every collector-emitter voltage far below the 1.6 V
+breakdown. vcas came from the bias stack alone and stood at about 2.36 V in every state, so while VOUT was
+parked (bases and emitters at 0 V, cascodes nearly off) the collectors rose to vcas less a threshold:
+1.64, 1.52, 1.77 and 1.73 V parked, DC, and up to 1.81, 1.75, 1.84 and 1.80 V over a power-up, the largest
+1 to 4 us after the parks opened (tt, slow_cold, fast_hot, slow_hot; schematic with the extracted core, on
+the circuit of 68d9fee). No bench read it: the note on bg_core's schematic spoke of the regulating state.
+
+Attempts, on development branches that did not land:
+1. vcas taken from VOUT, by an nmos diode and then by a pmos follower whose gate is VOUT in every state:
+   low VCE, but some whole-IP operating point at slow_cold lost convergence in each variant (out_det_dc,
+   stability at 10 mA, line_step, psrr); in regulation the follower sat near its own turn-off.
+2. A park follower MPF (source and well on vcas, drain to VSS, gate on VOUT while parked, on VDD33 once
+   open): stealing MP4's current starved vx and vcm while parked, and the search trimmed VOUT to 1.313 V
+   at slow_cold. With the drain on vx that was mended, but the follower let go at once on release and
+   1 pF from vcas to VOUT held VCE only to 1.31 to 1.51 V.
+3. The same with 4 pF from vcas to VOUT and MPF 4 um by 8 um: VCE at most 1.33 V (CI run of faa2284), but
+   the capacitor hung on the stack's top node, which MP4's 0.5 uA charges before vx comes up: bias_start
+   12.4, 22.1, 6.4 and 14.3 us against at most 20 (0.43 to 1.38 before). In the same run out_det_offset
+   found no operating point at slow_cold and overload took the transient fallback there.
+
+Fix: the capacitor leaves the stack. MPF (source and well on vcas, drain on vx) keeps the park follower of
+attempt 3, but its gate fg is a node of its own: MNG ties it to VOUT while parked; from release CBS (1 pF,
+fg to VOUT) carries it up with VOUT, and MPR, a 60 nA copy of the bias current, ramps it on top until the
+follower is off and fg rests at VDD33. In regulation the stack and vcas are as before, and in the DC
+problem fg stands at VDD33 whatever VOUT does. Development runs (`signoff sim`, schematic with the
+extracted core): vce_park 0.656, 0.516, 0.757 and 0.677 V; rail's largest VCE 0.922, 1.029, 0.839 and
+0.824 V; bias_start 1.38 us at slow_cold; out_det_dc, overload, stability, line_step and psrr met at
+slow_cold with no transient fallback.
