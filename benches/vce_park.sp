@@ -21,6 +21,10 @@ Xb_t5 trim5 hi vdd12 0 sg13g2_buf_1
 X1 vdd 0 vout vdd12 en cal eq park trim0 trim1 trim2 trim3 trim4 trim5 sign bias_ok rebos
 RL vout 0 1.2k
 
+* KLU, as the benches with the logic use it (cosim.inc): with the default solver this state had no
+* operating point at fast_hot
+.option klu
+
 .control
 set num_threads=1
 op

@@ -321,6 +321,26 @@ output level and is taken with it.
        settled.
      - loadstep, load_step_zero
 
+Review of the core's collector-emitter voltage
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R40
+     - vcas stood at 2.36 V in every state, so while VOUT was parked and just after release the core's
+       VCE reached 1.52 to 1.84 V, above the npn13G2's 1.6 V breakdown; no bench read it.
+     - serious
+     - A park follower in ptat_bias holds vcas one pmos VGS above VOUT while parked and through the
+       release (doc/failures.md).
+     - vce_park, vce_rail, vce_enable
+
 Crossings of the corners
 ------------------------
 
