@@ -20,7 +20,7 @@ N -200 0 1240 0 {}
 
 N 20 -610 20 -700 {}
 N 320 -610 320 -700 {}
-T {cascodes: VCE about 0.9 V in regulation; while VOUT is parked vcas follows it (ptat_bias), so VCE stays at most VCEMAX V, below the 1.6 V BVceo} 440 -610 0 0 0.25 0.25 {}
+T {cascodes: VCE about 0.9 V in regulation; while VOUT is parked vcas follows it (ptat_bias), so VCE stays at most 1.34 V (rows vce_park, vce_rail, vce_enable), below the 1.6 V BVceo} 440 -610 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -580 0 1 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 -580 -60 -580 {}
 C {lab_pin.sym} -60 -580 0 0 {name=l1 lab=VSS}

@@ -714,6 +714,12 @@ levers' own gains, measured side by side on one machine, are listed after the ta
      - -
      - -
      - 12.3 core-minutes in the CI run of a4f7a77, one run voided at slow_cold; now two DC sweeps
+   * - vce_park (4, operating points; new with the park follower)
+     - 4
+     - DC
+     - -
+     - -
+     - 0.3 core-minutes in the CI run of c1d9177
    * - sum of the runs
      - 122
      -
@@ -750,6 +756,13 @@ f7e8927), the faults bg_core_r1_long 6.2 and model_trim_bits_swapped 6.4 (both o
 Miller-size fault on ea_ac 1.3 (6.2 on stability before), and the rest under 4 each. Against loadstep on
 the same machine, rail at slow_hot (2.0 times a loadstep run, against 2.2 in the run of a4f7a77) and one
 offset sample (1.9 times, against 2.0) cost no more than before the wells moved.
+
+The CI run of 6f20712, which brought the park follower in ptat_bias and the rows of the core's
+collector-emitter voltage, took 60.7 minutes by its own clock and 430 CPU-minutes alone on 8 cores,
+against 59.9 minutes and 427 CPU-minutes for the CI run of 68d9fee, the last of the circuit before. The rows
+vce_rail and vce_enable read runs that CI made already; the new bench vce_park adds four operating points
+of the whole IP, 0.3 core-minutes in the CI run of c1d9177. The CI run of c1d9177 took 48.3 minutes and
+350 CPU-minutes alone on 8 cores.
 
 The levers, each measured on one offset run at tt side by side on one machine (the same figures to the
 digits printed in every case): a largest step of 100 ns in place of the 10 ns that `.tran 10n` implies,
@@ -842,7 +855,9 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - met at every corner
    * - R10
      - CI wall time; the table of CI's runs below
-     - 98.1 minutes (5885 s) and 617 CPU-minutes for the whole of .ci/run in the CI of 2068946, on 8 cores
+     - 48.3 minutes and 350 CPU-minutes for the whole of .ci/run in the CI of c1d9177, alone on 8 cores
+       (60.7 and 430 in the CI of 6f20712, 59.9 and 427 in the CI of 68d9fee);
+       98.1 minutes (5885 s) and 617 CPU-minutes in the CI of 2068946, on 8 cores
        (sign-off's rows 4869 s, its faults 828 s); 110.0 minutes and 618 CPU-minutes in the CI of dbd399e;
        109.3 minutes in the CI of bd4d81c, on 8 cores shared with three other simulations; 68.6 minutes in
        the CI of ad65e3a, before the rows model_codes, model_temps, model_supply, load_step_zero, ea_pm and
@@ -955,8 +970,8 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - done
    * - R33
      - .ci/run's clock; the table of CI's runs below
-     - 617 CPU-minutes, against the 240 that 120 minutes on 2 cores allow
-     - CI of 2068946
+     - 350 CPU-minutes, against the 240 that 120 minutes on 2 cores allow (617 in the CI of 2068946)
+     - CI of c1d9177
      - open
    * - R39
      - offset at every corner
@@ -994,6 +1009,13 @@ Each finding's covering bench or run, its figure and its status. Runs named here
      - both take the largest |VOUT - V0| over each whole dwell and fail a dwell that ends unsettled:
        loadstep 36.6, 43.0, 36.6, 44.1 mV
      - CI of 89fd81f
+     - met at every corner
+   * - R40
+     - vce_park, vce_rail, vce_enable (rows of the project's own)
+     - at most 1.6 V: parked 0.656, 0.516, 0.757, 0.677 V; over rail 0.922, 1.029, 0.839, 0.824 V; over
+       two enables from zero, worst of 10 samples, 1.328, 1.338, 1.282, 1.077 V (1.52 to 1.84 V before).
+       Outside CI at slow_cold: 1.026 V on a 1 ms ramp, 1.042 V through dips to 2.5 V (long)
+     - CI of c1d9177
      - met at every corner
 
 Where extraction costs margin (sim at tt unless named): with ea_input extracted the amplifier's own

@@ -29,7 +29,7 @@ core supply (VDD12).
 
 ## Results
 
-Each figure comes from the CI run of commit 89fd81f (`.ci/run` in a clean clone, which runs `signoff run`
+Each figure comes from the CI run of commit c1d9177 (`.ci/run` in a clean clone, which runs `signoff run`
 on signoff/rebos.toml, signoff/bg_core.toml and signoff/ea_input.toml), and the run writes its own table
 to build/signoff/rebos/spec/table.md. bg_core and ea_input are
 simulated from their extracted layouts (capacitance only); every other block from its schematic netlist,
@@ -40,29 +40,32 @@ with the kit's junction areas and estimated wire loads. The calibration logic ru
 | function_typ: largest output error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.125 |  |  |  | met |
 | function: the same at every corner | at most 2 % | 0.125 | 0.536 | 0.650 | 0.679 | met |
 | vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2015 | 1.2064 | 1.1923 | 1.2081 | met |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.160 | 0.175 | 0.192 | 0.177 | met |
-| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.22 | 1.20 | 1.21 | 1.20 | printed |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1840 to 1.2127 | 1.1918 to 1.2154 | 1.1653 to 1.2102 | 1.1816 to 1.2253 | met at tt and slow_cold; under 1.176 V at fast_hot, over 1.224 V at slow_hot |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.109 | 0.196 | 0.202 | 0.264 | met |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed | 1.47 | 1.42 | 1.48 | 1.47 | printed |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1748 to 1.2272 | 1.1850 to 1.2260 | 1.1559 to 1.2260 | 1.1732 to 1.2402 | missed at every corner: over 1.224 V at each, under 1.176 V at tt, fast_hot and slow_hot |
 | psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 73.7 | 74.2 | 71.3 | 73.6 | met |
-| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 34.9 | 32.6 | 35.8 | 34.5 | met |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 35.0 | 32.6 | 35.8 | 34.6 | met |
 | load_step: 1 to 10 mA and back, 100 ns edges, largest deviation a dwell | at most 100 mV | 36.6 | 43.0 | 36.6 | 44.1 | met |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 72.0 / 72.3 | 80.8 / 82.5 | 66.4 / 67.0 | 72.4 / 73.9 | met |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 71.6 / 71.9 | 80.6 / 82.3 | 66.0 / 66.6 | 72.1 / 73.5 | met |
 | startup: within 1 % and DONE raised, after EN | at most 100 us | 76.5 | 77.5 | 76.5 | 77.5 | met |
 | iq: VDD33 current, no load, after calibration | at most 180 uA | 167.4 |  |  |  | met |
 | bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 | 1.38 | 0.00 | 0.00 | met |
 | drift: box method, -40 to 125 C, fixed code (stretch) | at most 30 ppm/C | 15.1 |  |  |  | met |
-| supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0054 | 0.0011 | met |
+| supply_order: largest VOUT with VDD12 absent, then EN low (project's own row) | at most 0.1 V | 0.0010 | 0.0012 | 0.0055 | 0.0011 | met |
 | overload_limit: current into a 10 ohm short (project's own row) | 15 to 40 mA | 26.3 | 20.2 | 32.7 | 30.9 | met |
-| overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2395 | 1.2347 | 1.2457 | 1.2532 | met |
-| startup_peak: highest VOUT through power-up, calibration and release (project's own row) | at most 1.26 V | 1.2382 | 1.2335 | 1.2446 | 1.2521 | met |
+| overload_peak: VOUT after the short is removed (project's own row) | at most 1.26 V | 1.2396 | 1.2348 | 1.2459 | 1.2533 | met |
+| startup_peak: highest VOUT through power-up, calibration and release (project's own row) | at most 1.26 V | 1.2381 | 1.2335 | 1.2445 | 1.2521 | met |
 | ea_pm: the amplifier's own phase margin at 20 dB of closed-loop gain, 2 pF (project's own row) | at least 45 deg | 72.0 | 75.2 | 67.1 | 75.4 | met |
-| load_step_zero: 0 to 10 mA and back, then 2 us pulses, 100 ns edges, from a settled zero load, largest deviation a dwell (project's own row) | at most 100 mV | 65.4 | 73.3 | 66.7 | 82.3 | met |
+| load_step_zero: 0 to 10 mA and back, then 2 us pulses, 100 ns edges, from a settled zero load, largest deviation a dwell (project's own row) | at most 100 mV | 65.4 | 73.2 | 66.7 | 82.1 | met |
 | out_det_offset: VOUT moved by the load-step detectors at rest, 0, 1 and 10 mA (project's own row) | at most 0.5 mV | 0.037 | 0.055 | 0.022 | 0.172 | met |
-| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's own row) | at most 50 mV | 16.4 | 17.3 | 14.8 | 17.6 | met |
-| line_step_peak: highest VOUT through that step (project's own row) | at most 1.26 V | 1.2178 | 1.2237 | 1.2069 | 1.2256 | met |
+| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's own row) | at most 50 mV | 16.3 | 17.2 | 14.6 | 17.2 | met |
+| line_step_peak: highest VOUT through that step (project's own row) | at most 1.26 V | 1.2176 | 1.2235 | 1.2066 | 1.2252 | met |
+| vce_rail: largest collector-emitter voltage of the core over power-up, search, release, regulation and the load steps (project's own row) | at most 1.6 V | 0.922 | 1.029 | 0.839 | 0.824 | met |
+| vce_park: the same with VOUT parked, code 32, 1.2 kohm (project's own row) | at most 1.6 V | 0.656 | 0.516 | 0.757 | 0.677 | met |
+| vce_enable: the same from an all-zero start through two enables, worst of 10 mismatch samples (project's own row) | at most 1.6 V | 1.328 | 1.338 | 1.282 | 1.077 | met |
 | model: real-number model against the transistors, at the code they chose, 0 to 10 mA | at most 2 mV | 0.033 | 0.029 | 0.155 | 0.007 | met |
-| model_codes: the model against the transistors at codes 0, 8, 56 and 63, 1 mA (project's own row) | at most 2 mV | 0.213 | 0.166 | 0.327 | 0.392 | met |
-| model_temps: the same at codes 32 and 0, -40 and 125 C (project's own row) | at most 2 mV | 0.370 | 0.166 | 0.638 | 0.187 | met |
+| model_codes: the model against the transistors at codes 0, 8, 56 and 63, 1 mA (project's own row) | at most 2 mV | 0.215 | 0.165 | 0.312 | 0.392 | met |
+| model_temps: the same at codes 32 and 0, -40 and 125 C (project's own row) | at most 2 mV | 0.369 | 0.165 | 0.636 | 0.186 | met |
 | model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's own row) | at most 2 mV | 0.075 | 0.039 | 0.195 | 0.024 | met |
 | logic_bench: failed checks of the logic's bench around the model (Icarus) | 0 | 0 |  |  |  | met |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | met |
@@ -70,16 +73,16 @@ with the kit's junction areas and estimated wire loads. The calibration logic ru
 | slack_slow: worst setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.376 |  |  |  | met |
 | slack_fast: worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 0.126 |  |  |  | met |
 
-Other figures of the same run: the output peaks at 1.2382, 1.2335, 1.2446, 1.2521 V when the parks open
+Other figures of the same run: the output peaks at 1.2381, 1.2335, 1.2445, 1.2521 V when the parks open
 (tt, slow_cold, fast_hot, slow_hot), and its lowest value before release is -1.1, -1.4, -0.1, -0.6 mV;
-the nominal circuit calibrates to code 32 at every corner; the loop crosses over at 0.82, 0.79, 0.87,
-0.63 MHz at 0.1 mA (2.15, 1.86, 2.4, 1.62 MHz before the detectors, which close a local loop from VOUT to
+the nominal circuit calibrates to code 32 at every corner; the loop crosses over at 0.81, 0.79, 0.87,
+0.62 MHz at 0.1 mA (2.15, 1.86, 2.4, 1.62 MHz before the detectors, which close a local loop from VOUT to
 the follower gate inside the probed plant); after a 20 us short VOUT is back within 1 % in 4.24, 6.01,
 2.70, 4.28 us; the locked load step's release (10 to 1 mA) peaks at 1.2381, 1.2494, 1.2289 and 1.2522 V
 (loadstep's vout_peak_v, judged by no row; 1.2603, 1.2641, 1.2564 and 1.2821 V before the detectors);
-the load-step detectors draw 10.3, 5.1, 17.4 and 10.8 uA (out_det_dc). The CI run of 89fd81f took
-52.9 minutes by its own clock and 382 CPU-minutes on 8 cores, alone on the machine; the CI run of a4f7a77
-took 81.5 minutes and 585 CPU-minutes on another machine of 8 cores.
+the load-step detectors draw 10.3, 5.1, 17.4 and 10.8 uA (out_det_dc). The CI run of c1d9177 took
+48.3 minutes by its own clock and 350 CPU-minutes on 8 cores, alone on the machine; that of 6f20712, which differs only in vce_park's solver, took 60.7
+minutes and 430 CPU-minutes alone on the machine.
 doc/design_review.rst, "Runs of CI", lists every run that it makes and what each costs.
 
 | drawn block | DRC | LVS | own row | area |
@@ -164,7 +167,7 @@ sources (node dx) of an nmos and a pmos whose gates a replica stack biases from 
 of 1 uA flows through both at rest. A fall of VOUT turns the nmos on and the pmos off, and a 1:10 pmos
 mirror sources into the follower gate; a rise does the opposite through a 1:10 nmos mirror (cascoded)
 that sinks from it. At rest both mirrors carry 10 uA, into and out of the gate alike, so they cancel by
-construction (out_det_dc in the CI run of 89fd81f: VOUT moves at most 0.17 mV against the stage
+construction (out_det_dc in the CI run of c1d9177: VOUT moves at most 0.17 mV against the stage
 without them), and dx is held near rest by the two devices themselves, so that a large rise or fall does
 not leave the detectors blind. The wells of the rise side's pmos and its replica sit on vbn, a node
 referred to VSS: on VDD33 the body effect made the rest level of dx follow the supply, and the capacitor
@@ -181,7 +184,11 @@ the collectors would rise to about 1.7 V, above the npn13G2's 1.6 V breakdown. S
 ptat_bias (MPF, well on vcas, drain into the stack below it) holds vcas one pmos |VGS| above its gate fg,
 which MNG ties to VOUT while parked; from release a 1 pF capacitor carries fg up with VOUT and a 60 nA
 copy of the bias current ramps it on top, until the follower is off and fg rests at VDD33. The core's VCE
-is then at most {VCE_ALL} V in the runs of the sign-off (rows vce_park, vce_rail and vce_enable).
+is then at most 1.34 V in the CI run of c1d9177 (rows vce_park, vce_rail and vce_enable), the largest in
+the slow rise of VOUT after a calibrating enable, while the npn13G2 are barely on; 0.52 to 0.76 V parked;
+1.03 V on a 1 ms VDD33 ramp and 1.04 V through two VDD33 dips to 2.5 V after DONE at 10 mA (slow_cold,
+`signoff sim benches/long.toml rail_ramp` and `dip --at vdip=2.5`, outside CI, on the circuit of c1d9177).
+All from the schematic with bg_core and ea_input extracted.
 
 ## Files
 
@@ -371,20 +378,22 @@ in the CI run of 2068946, for four runs of about a minute and a half in place of
   selected by a pin, and curvature correction of the core.
 - Only bg_core and ea_input are drawn; every other block is simulated from its schematic, and the area of
   the whole IP is an estimate (doc/datasheet.md, "Area").
-- The schematics of bg_core and cal_switch are still devices joined by labels alone, not drawn with wires.
+- The schematic of cal_switch is still devices joined by labels alone, not drawn with wires.
 - The datasheet's VOUT against temperature has codes 32, 48 and 63, none below mid-scale: below code 32
   the operating point at -40 C does not converge (doc/failures.md).
 - The benches model_check.py and model_bench.py share their run helpers as two copies.
-- The stretch row vout_mismatch misses at fast_hot and slow_hot (the core's npn spread, which the trim
-  cannot see).
+- The stretch row vout_mismatch misses at every corner (the core's npn spread, which the trim cannot
+  see). Its ten samples are other draws than before the park follower was added (doc/datasheet.md,
+  "Characteristics").
 - The planted fault of a Miller capacitor a hundredth of its size is caught by the amplifier's own margin
   ea_pm; the regulator's phase margin rises with it, because the load-step detectors close a local loop
   inside the probed plant (doc/failures.md).
-- In the CI run of 89fd81f no bench of the sign-off needed ngspice's transient fallback for its operating
+- In the CI run of c1d9177 no bench of the sign-off needed ngspice's transient fallback for its operating
   point (offset starts from zero supplies with uic, by design). Most operating points converge by ngspice's
-  gmin stepping after plain Newton iteration fails, and at slow_hot the extracted core's dummy npn13G2 give
-  singular-matrix warnings on the way.
-- CI took 52.9 minutes and 382 CPU-minutes on 8 cores (89fd81f), over its aim of 45 minutes and far over
+  gmin stepping after plain Newton iteration fails, and rail at slow_hot and slow_cold (and the model's
+  transistor runs at three corners) give singular-matrix warnings on the way, at internal nodes of
+  several devices (at slow_cold, of the park follower's pull-up MPR); their cause is not traced.
+- CI took 60.7 minutes and 430 CPU-minutes alone on 8 cores (6f20712), over its aim of 45 minutes and far over
   the 240 CPU-minutes in which it would land on a machine of 2 cores; the offset row alone simulates the
   whole IP 40 times (10 samples at four corners).
   doc/design_review.rst, "Runs of CI", says what was cut and what the rest would need.

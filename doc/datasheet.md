@@ -97,7 +97,7 @@ its own VOUT monitor.
 ## Characteristics
 
 Every row of the sign-off at each corner, with its limit and its margin (in brackets: the distance from the
-worst value to the limit, positive where the row is met). All figures are from the CI run of commit 89fd81f
+worst value to the limit, positive where the row is met). All figures are from the CI run of commit c1d9177
 (`.ci/run` in a clean clone: `signoff run` on signoff/rebos.toml; its outputs are
 build/signoff/rebos/spec/values.csv and table.md), the run whose figures README.md "Results" lists. In that
 run bg_core and ea_input are simulated from their extracted layouts (capacitance only) and every other
@@ -109,13 +109,13 @@ are printed and gate nothing.
 | function_typ: largest error from 1.20 V, 0 to 10 mA, after calibration | at most 2 % | 0.125 (+1.875) |  |  |  |
 | function: the same at every corner | at most 2 % | 0.125 (+1.875) | 0.536 (+1.464) | 0.650 (+1.350) | 0.679 (+1.321) |
 | vout: output at 1 mA after calibration | 1.176 to 1.224 V | 1.2015 (+22.5 mV) | 1.2064 (+17.6 mV) | 1.1923 (+16.3 mV) | 1.2081 (+15.9 mV) |
-| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.160 (+0.440) | 0.175 (+0.425) | 0.192 (+0.408) | 0.177 (+0.423) |
-| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.22 | 1.20 | 1.21 | 1.20 |
-| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1840 to 1.2127 (+8.0 mV) | 1.1918 to 1.2154 (+8.6 mV) | 1.1653 to 1.2102 (-10.7 mV, missed) | 1.1816 to 1.2253 (-1.3 mV, missed) |
+| vos_residual: residual offset, worst of 10 mismatch samples | at most 0.6 mV | 0.109 (+0.491) | 0.196 (+0.404) | 0.202 (+0.398) | 0.264 (+0.336) |
+| vos_before: offset before calibration, sigma of 10 samples (stretch) | printed, mV | 1.47 | 1.42 | 1.48 | 1.47 |
+| vout_mismatch: output over 10 samples, mean and 3 sigma (stretch) | 1.176 to 1.224 V | 1.1748 to 1.2272 (-3.2 mV, missed) | 1.1850 to 1.2260 (-2.0 mV, missed) | 1.1559 to 1.2260 (-20.1 mV, missed) | 1.1732 to 1.2402 (-16.2 mV, missed) |
 | psrr_dc: rejection of VDD33 at DC, 1 mA | at least 50 dB | 73.7 (+23.7) | 74.2 (+24.2) | 71.3 (+21.3) | 73.6 (+23.6) |
-| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 34.9 (+4.9) | 32.6 (+2.6) | 35.8 (+5.8) | 34.5 (+4.5) |
+| psrr_100k: rejection at 100 kHz (stretch) | at least 30 dB | 35.0 (+5.0) | 32.6 (+2.6) | 35.8 (+5.8) | 34.6 (+4.6) |
 | load_step: 1 to 10 mA and back, 100 ns edges, 50 pF | at most 100 mV | 36.6 (+63.4) | 43.0 (+57.0) | 36.6 (+63.4) | 44.1 (+55.9) |
-| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 72.0 (+27.0) / 72.3 (+27.3) | 80.8 (+35.8) / 82.5 (+37.5) | 66.4 (+21.4) / 67.0 (+22.0) | 72.4 (+27.4) / 73.9 (+28.9) |
+| phase_margin at 0.1 / 10 mA, 50 pF | at least 45 deg | 71.6 (+26.6) / 71.9 (+26.9) | 80.6 (+35.6) / 82.3 (+37.3) | 66.0 (+21.0) / 66.6 (+21.6) | 72.1 (+27.1) / 73.5 (+28.5) |
 | startup: within 1 % and DONE high, after EN | at most 100 us | 76.5 (+23.5) | 77.5 (+22.5) | 76.5 (+23.5) | 77.5 (+22.5) |
 | iq: VDD33 current, no load, after calibration | at most 180 uA | 167.4 (+12.6) |  |  |  |
 | bias_start: PTAT bias within 5 %, worst of 10 us and 1 ms ramps | at most 20 us | 0.43 (+19.57) | 1.38 (+18.62) | 0.00 (+20.00) | 0.00 (+20.00) |
@@ -126,29 +126,36 @@ are printed and gate nothing.
 | flow_violations: routing and DRC violations of the routed logic | 0 | 0 (+0) |  |  |  |
 | slack_slow: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.376 (+0.376) |  |  |  |
 | slack_fast: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.126 (+0.126) |  |  |  |
-| supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0054 (+94.6 mV) | 0.0011 (+98.9 mV) |
+| supply_order: largest VOUT with VDD12 absent, then EN low (project's row) | at most 0.1 V | 0.0010 (+99.0 mV) | 0.0012 (+98.8 mV) | 0.0055 (+94.5 mV) | 0.0011 (+98.9 mV) |
 | overload_limit: current into a 10 ohm short (project's row) | 15 to 40 mA | 26.3 (+11.3) | 20.2 (+5.2) | 32.7 (+7.3) | 30.9 (+9.1) |
-| overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2395 (+20.5 mV) | 1.2347 (+25.3 mV) | 1.2457 (+14.3 mV) | 1.2532 (+6.8 mV) |
-| startup_peak: highest VOUT through power-up, calibration and release (project's row) | at most 1.26 V | 1.2382 (+21.8 mV) | 1.2335 (+26.5 mV) | 1.2446 (+15.4 mV) | 1.2521 (+7.9 mV) |
+| overload_peak: VOUT after the short is removed (project's row) | at most 1.26 V | 1.2396 (+20.4 mV) | 1.2348 (+25.2 mV) | 1.2459 (+14.1 mV) | 1.2533 (+6.7 mV) |
+| startup_peak: highest VOUT through power-up, calibration and release (project's row) | at most 1.26 V | 1.2381 (+21.9 mV) | 1.2335 (+26.5 mV) | 1.2445 (+15.5 mV) | 1.2521 (+7.9 mV) |
 | ea_pm: the amplifier's own phase margin at 20 dB of closed-loop gain, 2 pF (project's row) | at least 45 deg | 72.0 (+27.0) | 75.2 (+30.2) | 67.1 (+22.1) | 75.4 (+30.4) |
-| load_step_zero: 0 to 10 mA and back, then 2 us pulses, from a settled zero load, 100 ns edges, largest deviation a dwell (project's row) | at most 100 mV | 65.4 (+34.6) | 73.3 (+26.7) | 66.7 (+33.3) | 82.3 (+17.7) |
+| load_step_zero: 0 to 10 mA and back, then 2 us pulses, from a settled zero load, 100 ns edges, largest deviation a dwell (project's row) | at most 100 mV | 65.4 (+34.6) | 73.2 (+26.8) | 66.7 (+33.3) | 82.1 (+17.9) |
 | out_det_offset: VOUT moved by the load-step detectors at rest, 0, 1 and 10 mA (project's row) | at most 0.5 mV | 0.037 (+0.463) | 0.055 (+0.445) | 0.022 (+0.478) | 0.172 (+0.328) |
-| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's row) | at most 50 mV | 16.4 (+33.6) | 17.3 (+32.7) | 14.8 (+35.2) | 17.6 (+32.4) |
-| line_step_peak: highest VOUT through that step (project's row) | at most 1.26 V | 1.2178 (+42.2 mV) | 1.2237 (+36.3 mV) | 1.2069 (+53.1 mV) | 1.2256 (+34.4 mV) |
-| model_codes: model against transistors at codes 0, 8, 56, 63 (project's row) | at most 2 mV | 0.213 (+1.787) | 0.166 (+1.834) | 0.327 (+1.673) | 0.392 (+1.608) |
-| model_temps: the same at codes 32 and 0, -40 and 125 C (project's row) | at most 2 mV | 0.370 (+1.630) | 0.166 (+1.834) | 0.638 (+1.362) | 0.187 (+1.813) |
+| line_step: VDD33 3.0 to 3.6 V and back, 1 us edges, 0 and 10 mA (project's row) | at most 50 mV | 16.3 (+33.7) | 17.2 (+32.8) | 14.6 (+35.4) | 17.2 (+32.8) |
+| line_step_peak: highest VOUT through that step (project's row) | at most 1.26 V | 1.2176 (+42.4 mV) | 1.2235 (+36.5 mV) | 1.2066 (+53.4 mV) | 1.2252 (+34.8 mV) |
+| model_codes: model against transistors at codes 0, 8, 56, 63 (project's row) | at most 2 mV | 0.215 (+1.785) | 0.165 (+1.835) | 0.312 (+1.688) | 0.392 (+1.608) |
+| model_temps: the same at codes 32 and 0, -40 and 125 C (project's row) | at most 2 mV | 0.369 (+1.631) | 0.165 (+1.835) | 0.636 (+1.364) | 0.186 (+1.814) |
 | model_supply: the same at code 32, VDD33 3.0 and 3.6 V (project's row) | at most 2 mV | 0.075 (+1.925) | 0.039 (+1.961) | 0.195 (+1.805) | 0.024 (+1.976) |
+| vce_rail: largest collector-emitter voltage of the core over power-up, search, release, regulation and load steps (project's row) | at most 1.6 V | 0.922 (+0.678) | 1.029 (+0.571) | 0.839 (+0.761) | 0.824 (+0.776) |
+| vce_park: the same with VOUT parked, code 32, 1.2 kohm (project's row) | at most 1.6 V | 0.656 (+0.944) | 0.516 (+1.084) | 0.757 (+0.843) | 0.677 (+0.923) |
+| vce_enable: the same from an all-zero start through two enables, worst of 10 mismatch samples (project's row) | at most 1.6 V | 1.328 (+0.272) | 1.338 (+0.262) | 1.282 (+0.318) | 1.077 (+0.523) |
 
 Rows with one corner
 (function_typ, iq, drift, and the logic and flow rows) are held at that corner alone by the specification.
 The locked load step's release (10 to 1 mA) peaks at 1.2381, 1.2494, 1.2289 and 1.2522 V (tt,
-slow_cold, fast_hot, slow_hot); no row judges it. The stretch row vout_mismatch misses at fast_hot (low
-edge 1.1653 V) and at slow_hot (high edge 1.2253 V): the spread of the core's npn units, which the trim
-cannot see.
+slow_cold, fast_hot, slow_hot); no row judges it. The stretch row vout_mismatch misses at every corner (high
+edge 1.2260 to 1.2402 V, low edge down to 1.1559 V at fast_hot): the spread of the core's npn units, which
+the trim cannot see. Its ten samples are not those of the runs before the park follower (CI run of 89fd81f:
+met at tt and slow_cold): with the same seeds the offset before calibration changed in every sample, its
+sigma from 1.20 to 1.22 mV to 1.42 to 1.48 mV, although the amplifier and its bias in regulation did not
+change. The kit draws each device's mismatch from the run's seed, and four devices now come before the core
+and the amplifier in the netlist.
 
 Other figures of the same run: the nominal circuit calibrates to code 32 at every corner; the output peaks
-at 1.2382, 1.2335, 1.2446 and 1.2521 V (tt, slow_cold, fast_hot, slow_hot) when the parks open; the loop
-crosses over at 0.82, 0.79, 0.87 and 0.63 MHz at 0.1 mA; the load-step detectors draw 10.3, 5.1, 17.4
+at 1.2381, 1.2335, 1.2445 and 1.2521 V (tt, slow_cold, fast_hot, slow_hot) when the parks open; the loop
+crosses over at 0.81, 0.79, 0.87 and 0.62 MHz at 0.1 mA; the load-step detectors draw 10.3, 5.1, 17.4
 and 10.8 uA.
 
 The drawn blocks' own configurations, in the same CI run (extracted layout, DRC clean, LVS match):
@@ -160,7 +167,7 @@ bg_core closed by an ideal amplifier gives 1.2014, 1.2065, 1.1920, 1.2081 V (row
 Each curve comes from a simulation of the whole IP (transistors) with bg_core and ea_input from their
 extracted layouts (capacitance only) and every other block from its schematic netlist. The pictures are
 written by `tools/plot_datasheet.py` (`make datasheet RUN=...`). The psrr, load step, start-up and offset
-pictures come from the CI run of 89fd81f, which gave the figures of the table above. The two pictures
+pictures come from the CI run of c1d9177, which gave the figures of the table above. The two pictures
 against temperature and load come from `make datasheet` after it, on the same netlists (`signoff sim
 signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`).
 
@@ -168,7 +175,7 @@ signoff/rebos.toml BENCH --corner tt --out build/sheet/BENCH`).
 
 VOUT against temperature at 1 mA, at fixed trim codes 32, 48 and 63 (bench vout_temp, tt: tt process,
 3.3 V, VDD12 1.2 V), from DC operating points every 15 C. At code 32 VOUT goes from 1.2010 V at -40 C
-through 1.2015 V at 5 C to 1.1986 V at 125 C, 3.00 mV in all (the drift row of the CI run of 89fd81f, on
+through 1.2015 V at 5 C to 1.1986 V at 125 C, 3.00 mV in all (the drift row of the CI run of c1d9177, on
 8 temperatures: 15.1 ppm/C); code 48 sits 56 mV higher and moves 2.26 mV, code 63 sits 107 mV higher and
 moves 1.50 mV.
 No curve below mid-scale is shown: at codes 0, 8, 16, 20 and 24 the operating point at -40 C did not
@@ -181,23 +188,23 @@ load and 1.20140 V at 10 mA, 0.10 mV apart, from DC operating points.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 73.7 dB at DC and 34.9 dB at 100 kHz,
-in the CI run of 89fd81f.
+Rejection of VDD33 at VOUT, 1 mA, 50 pF, code 32 (bench psrr, tt): 73.7 dB at DC and 35.0 dB at 100 kHz,
+in the CI run of c1d9177.
 
 ![Load step](datasheet_loadstep.png)
 
 VOUT for a load step from 1 to 10 mA at 10 us and back at 30 us, 100 ns edges, 50 pF, code 32 (bench
-loadstep, tt): dv_mv 36.6 mV, the largest deviation of either dwell, in the CI run of 89fd81f.
+loadstep, tt): dv_mv 36.6 mV, the largest deviation of either dwell, in the CI run of c1d9177.
 
 ![Start-up with DONE](datasheet_startup.png)
 
 Power-up, calibration and regulation with the logic (bench rail, tt): VDD33 ramps in 10 us, EN rises at
-1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of 89fd81f); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
+1 us; the search chose code 32, VOUT is within 1 % and DONE high 76.5 us after EN (the CI run of c1d9177); the load steps to 0, 0.1 and 10 mA from 115 us. The curve is on a 0.1 us grid.
 
 ![Offset before and after calibration](datasheet_offset.png)
 
 The amplifier's input offset over the 10 fixed-seed mismatch samples at each corner (bench offset, the CI
-run of 89fd81f): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
+run of c1d9177): before calibration, the signed offset with SKIP at code 32 (vos_raw_mv, from each
 sample's log), and after calibration the magnitude |V(a) - V(b)| in regulation (row vos_residual, from
 values.csv), against its limit of 0.6 mV.
 

@@ -531,7 +531,17 @@ Fix: the capacitor leaves the stack. MPF (source and well on vcas, drain on vx) 
 attempt 3, but its gate fg is a node of its own: MNG ties it to VOUT while parked; from release CBS (1 pF,
 fg to VOUT) carries it up with VOUT, and MPR, a 60 nA copy of the bias current, ramps it on top until the
 follower is off and fg rests at VDD33. In regulation the stack and vcas are as before, and in the DC
-problem fg stands at VDD33 whatever VOUT does. Development runs (`signoff sim`, schematic with the
-extracted core): vce_park 0.656, 0.516, 0.757 and 0.677 V; rail's largest VCE 0.922, 1.029, 0.839 and
-0.824 V; bias_start 1.38 us at slow_cold; out_det_dc, overload, stability, line_step and psrr met at
-slow_cold with no transient fallback.
+problem fg stands at VDD33 whatever VOUT does. In the CI run of c1d9177 (schematic with the extracted
+core; tt, slow_cold, fast_hot, slow_hot): vce_park 0.656, 0.516, 0.757 and 0.677 V; rail's largest VCE
+0.922, 1.029, 0.839 and 0.824 V; over the offset bench's two enables from zero, worst of 10 samples,
+1.328, 1.338, 1.282 and 1.077 V, the largest in the slow rise of VOUT after the calibrating enable, while
+the npn13G2 are barely on and the collectors sit near vcas; bias_start 0.43 and 1.38 us at tt and
+slow_cold, as before; every other row within a few tenths of its unit of before, but for the mismatch
+rows, whose ten samples are new draws (doc/datasheet.md, "Characteristics"). Outside CI
+(benches/long.toml, slow_cold): 1.026 V on a 1 ms ramp and 1.042 V through two dips to 2.5 V at 10 mA,
+code 32 held.
+
+The first CI run of this circuit (6f20712) failed one item: vce_park at fast_hot found no operating
+point (gmin and source stepping and the transient fallback all failed), although it had converged in
+development runs whose netlist held the same four devices in another order. With KLU, as the benches with
+the logic use it, all four corners converge by gmin stepping and give the same figures.
