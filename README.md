@@ -81,8 +81,8 @@ the follower gate inside the probed plant); after a 20 us short VOUT is back wit
 2.70, 4.28 us; the locked load step's release (10 to 1 mA) peaks at 1.2381, 1.2494, 1.2289 and 1.2522 V
 (loadstep's vout_peak_v, judged by no row; 1.2603, 1.2641, 1.2564 and 1.2821 V before the detectors);
 the load-step detectors draw 10.3, 5.1, 17.4 and 10.8 uA (out_det_dc). The CI run of c1d9177 took
-48.3 minutes by its own clock and 350 CPU-minutes on 8 cores, alone on the machine; that of 6f20712, which differs only in vce_park's solver, took 60.7
-minutes and 430 CPU-minutes alone on the machine.
+48.3 minutes by its own clock and 350 CPU-minutes on 8 cores, alone on the machine; that of 6f20712,
+which differs only in vce_park's solver, took 60.7 minutes and 430 CPU-minutes alone on the machine.
 doc/design_review.rst, "Runs of CI", lists every run that it makes and what each costs.
 
 | drawn block | DRC | LVS | own row | area |
@@ -393,7 +393,8 @@ in the CI run of 2068946, for four runs of about a minute and a half in place of
   gmin stepping after plain Newton iteration fails, and rail at slow_hot and slow_cold (and the model's
   transistor runs at three corners) give singular-matrix warnings on the way, at internal nodes of
   several devices (at slow_cold, of the park follower's pull-up MPR); their cause is not traced.
-- CI took 60.7 minutes and 430 CPU-minutes alone on 8 cores (6f20712), over its aim of 45 minutes and far over
+- CI took 48.3 minutes and 350 CPU-minutes alone on 8 cores (c1d9177; 60.7 and 430 in the run of
+  6f20712), over its aim of 45 minutes and far over
   the 240 CPU-minutes in which it would land on a machine of 2 cores; the offset row alone simulates the
   whole IP 40 times (10 samples at four corners).
   doc/design_review.rst, "Runs of CI", says what was cut and what the rest would need.
